@@ -1,0 +1,1 @@
+"""Measurement helpers for the reuse-window benches."""

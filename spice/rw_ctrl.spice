@@ -1,0 +1,91 @@
+* rw_ctrl: input latches, wordline enables, replica toggle, strobe pulse and pass flag
+.subckt rw_ctrl CLK RE WE RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 DLY RDR RQ RAP0 RAP1 RAP2 RAP3 WAP0 WAP1 WAP2
++ WAP3 RWLEN WWLEN LEN TGL STB RPASS VDD VSS
+
+* clock buffer
+XMP1 CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fanout of about 4 from the pin
+XMN1 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
+XMP2 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NOR3 and two NAND2 inputs
+XMN2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the pfet
+
+* latch enable: high only once CLK and both wordline enables are low
+* RWLEN and WWLEN are taken here after their wire, so no latch reopens while a wordline can still be high.
+XMP3 LN1 CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XMP4 LN2 RWLEN LN1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XMP5 LENN WWLEN LN2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+XMN3 LENN CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN4 LENN RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN5 LENN WWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP6 LENB LENN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the LEN driver
+XMN6 LENB LENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
+XMP7 LEN LENB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 27 latch enables, about 90 fF
+XMN7 LEN LENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+CLEN LEN VSS 12f $ LEN wire to 16 write drivers and the latches here
+
+* input latches
+XLRE RE LEN REL RELB VDD VSS rw_dlat
+XLWE WE LEN WEL WELB VDD VSS rw_dlat
+XLRA0 RA0 LEN RAP0 RAN0 VDD VSS rw_dlat
+XLRA1 RA1 LEN RAP1 RAN1 VDD VSS rw_dlat
+XLRA2 RA2 LEN RAP2 RAN2 VDD VSS rw_dlat
+XLRA3 RA3 LEN RAP3 RAN3 VDD VSS rw_dlat
+XLWA0 WA0 LEN WAP0 WAN0 VDD VSS rw_dlat
+XLWA1 WA1 LEN WAP1 WAN1 VDD VSS rw_dlat
+XLWA2 WA2 LEN WAP2 WAN2 VDD VSS rw_dlat
+XLWA3 WA3 LEN WAP3 WAN3 VDD VSS rw_dlat
+
+* read wordline enable
+XMP8 RWN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the enable driver
+XMP9 RWN REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XMN8 RWN CK RW1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN9 RW1 REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMP10 RWLEN RWN VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 17 NAND3 inputs and the decoder's wire
+XMN10 RWLEN RWN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+
+* write wordline enable
+XMP11 WWN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the enable driver
+XMP12 WWN WEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XMN11 WWN CK WW1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN12 WW1 WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMP13 WWLEN WWN VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 NAND3 inputs and the decoder's wire
+XMN13 WWLEN WWN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+
+* replica toggle, the inverse of RDR held through the read
+XLTG RDR LEN TGQ TGQB VDD VSS rw_dlat
+XMP14 TGL TGQ VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ replica write drivers, detector and XNOR
+XMN14 TGL TGQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
+
+* strobe pulse, opened by DLY and closed three inverters later
+XMP15 DL1 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMN15 DL1 DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMP16 DL2 DL1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMN16 DL2 DL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMP17 DL3 DL2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMN17 DL3 DL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow chain sets the pulse width
+XMP18 STBN DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the strobe driver
+XMP19 STBN DL3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XMN18 STBN DLY SB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN19 SB1 DL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+
+* strobe driver
+XMP20 STB STBN VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 17 latch tails and 70 um of wire
+XMN20 STB STBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+CSTB STB VSS 10f $ STB wire across 16 columns and the replica
+
+* pass flag: RQ equal to TGL, sampled at the end of a read cycle only
+XMP21 RQB RQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN21 RQB RQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP22 TGB TGL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN22 TGB TGL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP23 EQ1 RQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ XNOR pull-up, two in series
+XMP24 EQ1 TGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ XNOR pull-up, two in series
+XMP25 EQ RQB EQ1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ XNOR pull-up, two in series
+XMP26 EQ TGL EQ1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ XNOR pull-up, two in series
+XMN23 EQ RQ EQ2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN24 EQ2 TGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN25 EQ RQB EQ3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN26 EQ3 TGL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* The master opens with RWLEN, so a cycle with RE low leaves RPASS as it was.
+XLPM EQ RWLEN PM PMB VDD VSS rw_dlat
+XLPS PM CKB RPASS RPASSB VDD VSS rw_dlat
+.ends rw_ctrl
