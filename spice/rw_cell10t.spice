@@ -1,0 +1,22 @@
+* rw_cell10t: 10T non-precharge cell, 6T core with a buffered transmission-gate read port
+.subckt rw_cell10t WBL WBLB WWL RWL RWLB RBL VDD VSS
+
+* storage core
+* The read port never loads q or qb, so the access devices can outpull the pull-ups freely.
+XMN1 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel halves the threshold mismatch for hold SNM
+XMP1 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, the access device must win a write
+XMN2 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN1
+XMP2 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMP1
+
+* write access
+XMN3 WBL WWL q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length, about 3x the pull-up current
+XMN4 WBLB WWL qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN3
+
+* read buffer, rd = not q
+XMN5 rd q VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ overdrives the keeper's pfet on a falling RBL
+XMP5 rd q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overdrives the keeper's nfet on a rising RBL
+
+* read transmission gate
+XMN6 RBL RWL rd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of 16 drain loads on RBL
+XMP6 RBL RWLB rd VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes the rising edge, sets the rise and fall balance
+.ends rw_cell10t
