@@ -84,6 +84,15 @@ def bits(word, count):
     return [(word >> bit) & 1 for bit in range(count)]
 
 
+def trim_schedule(codes):
+    """PWL levels that give cycle n its code from 1 ns after its own edge.
+
+    TRIM is not latched, so a new code must arrive inside the idle cycle that it belongs to, never in
+    the read before it.
+    """
+    return [codes[0]] + list(codes)
+
+
 def code_levels(codes):
     return [[(code >> bit) & 1 for code in codes] for bit in range(3)]
 
@@ -140,7 +149,7 @@ def search_deck(where):
     cycles = len(read) + 1
     lines = deck_head("trim search on the replica fixture", where)
     lines += driven("clk", clock(cycles, where.vdd)) + driven("re", pwl(read + [0], where.vdd))
-    for bit, levels in enumerate(code_levels(codes + [codes[-1]])):
+    for bit, levels in enumerate(code_levels(trim_schedule(codes))):
         lines += driven(f"trim{bit}", pwl(levels, where.vdd))
     lines += ["Vwe we 0 0", *[f"Vra{bit} ra{bit} 0 0" for bit in range(4)], *[f"Vwa{bit} wa{bit} 0 0" for bit in range(4)]]
     lines += ["XCTRL clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 dly rdr rq rap0 rap1 rap2 rap3 wap0 wap1 wap2 wap3 rwlen wwlen len"
@@ -175,3 +184,14 @@ def run_search(where):
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
+
+
+def wrap_instance(name, nodes, cell):
+    """An instance line split into continuation lines of a readable width."""
+    words, lines, line = [name, *nodes, cell], [], ""
+    for word in words:
+        if line and len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += (" " if line else "") + word
+    return lines + [line]

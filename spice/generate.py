@@ -115,7 +115,7 @@ def column():
     return subckt("rw_column", ports, body, "rw_column: 16 cells on one read bitline, receiver and output latch")
 
 
-REPLICA_LOADS = 31
+REPLICA_LOADS = 41
 
 
 def replica():
@@ -128,7 +128,7 @@ def replica():
     for index in range(REPLICA_LOADS):
         body.append(device(f"MDN{index}", "RBLR", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (index == 0)))
         body.append(device(f"MDP{index}", "RBLR", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (index == 0)))
-    body += ["CRBLR RBLR VSS 12f $ wire as in a data column, plus the extra load's"]
+    body += ["CRBLR RBLR VSS 14f $ wire as in a data column, plus the extra load's"]
     body += ["", "* receiver, keeper and latch as in a data column", "XRX RBLR RDR VDD VSS rw_rx", "XLAT RDR STB RQ VDD VSS rw_latch"]
     body += ["", "* early detector: a falling bitline trips HF, a rising one trips LF"]
     body.append(device("MPF", "HF", "RBLR", "VDD", "pfet", 1.26, 0.15, "strong pfet, trips near 0.7 VDD"))
@@ -141,10 +141,10 @@ def replica():
     body.append(device("MPA2", "A1", "HF", "VDD", "pfet", 0.84, 0.15))
     body.append(device("MPA3", "ARRB", "WBLBR", "A1", "pfet", 0.84, 0.15))
     body.append(device("MPA4", "ARRB", "HR", "A1", "pfet", 0.84, 0.15))
-    body.append(device("MNA1", "ARRB", "TGL", "A2", "nfet", 0.42, 0.15, "minimum"))
-    body.append(device("MNA2", "A2", "HF", "VSS", "nfet", 0.42, 0.15))
-    body.append(device("MNA3", "ARRB", "WBLBR", "A3", "nfet", 0.42, 0.15))
-    body.append(device("MNA4", "A3", "HR", "VSS", "nfet", 0.42, 0.15))
+    body.append(device("MNA1", "ARRB", "TGL", "A2", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
+    body.append(device("MNA2", "A2", "HF", "VSS", "nfet", 0.84, 0.15))
+    body.append(device("MNA3", "ARRB", "WBLBR", "A3", "nfet", 0.84, 0.15))
+    body.append(device("MNA4", "A3", "HR", "VSS", "nfet", 0.84, 0.15))
     body += inverter("A", "ARRB", "ARR", 0.64, 1.26, "drives the delay line input")
     ports = ["RWLR", "RWLBR", "TGL", "STB", "ARR", "RDR", "RQ", "VDD", "VSS"]
     return subckt("rw_replica", ports, body, "rw_replica: replica column, early detector and replica latch")

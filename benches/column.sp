@@ -1,0 +1,199 @@
+column: read path of rw_column against its keeper in both directions
+
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+
+* column under test
+xcol wbl wblb wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5
++ rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7
++ rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 stb rd q vdd 0 rw_column
+
+* write port idle
+Rwwl wwl 0 200
+Rwbl wbl vdd 200
+Rwblb wblb 0 200
+
+* row driver as in the decoder, with the load of a whole row
+.subckt row_driver NB RWL RWLB VDD VSS
+XMPW RWL NB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the decoder's RWL driver
+XMNW RWL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+XMPX XB NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, feeds the RWLB driver
+XMNX XB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMPB RWLB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the decoder's RWLB driver
+XMNB RWLB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+CRWL RWL VSS 8f
+CRWLB RWLB VSS 8f
+XMLN VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ read-gate nfets of the other 15 columns
+XMLP VDD RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ read-gate pfets of the other 15 columns
+.ends row_driver
+
+* one read a cycle, row N at cycle N
+Vrow0 nb0_src 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 6.5n 0 6.6n {vdd})
+Rrow0 nb0_src nb0 200
+xrow0 nb0 rwl0 rwlb0 vdd 0 row_driver
+Vrow1 nb1_src 0 PWL(0 {vdd} 12n {vdd} 12.1n 0 16.5n 0 16.6n {vdd})
+Rrow1 nb1_src nb1 200
+xrow1 nb1 rwl1 rwlb1 vdd 0 row_driver
+Vrow2 nb2_src 0 PWL(0 {vdd} 22n {vdd} 22.1n 0 26.5n 0 26.6n {vdd})
+Rrow2 nb2_src nb2 200
+xrow2 nb2 rwl2 rwlb2 vdd 0 row_driver
+Vrow3 nb3_src 0 PWL(0 {vdd} 32n {vdd} 32.1n 0 36.5n 0 36.6n {vdd})
+Rrow3 nb3_src nb3 200
+xrow3 nb3 rwl3 rwlb3 vdd 0 row_driver
+Vrow4 nb4_src 0 PWL(0 {vdd} 42n {vdd} 42.1n 0 46.5n 0 46.6n {vdd})
+Rrow4 nb4_src nb4 200
+xrow4 nb4 rwl4 rwlb4 vdd 0 row_driver
+Vrow5 nb5_src 0 PWL(0 {vdd} 52n {vdd} 52.1n 0 56.5n 0 56.6n {vdd})
+Rrow5 nb5_src nb5 200
+xrow5 nb5 rwl5 rwlb5 vdd 0 row_driver
+Vrow6 nb6_src 0 PWL(0 {vdd} 62n {vdd} 62.1n 0 66.5n 0 66.6n {vdd})
+Rrow6 nb6_src nb6 200
+xrow6 nb6 rwl6 rwlb6 vdd 0 row_driver
+Vrow7 nb7_src 0 PWL(0 {vdd} 72n {vdd} 72.1n 0 76.5n 0 76.6n {vdd})
+Rrow7 nb7_src nb7 200
+xrow7 nb7 rwl7 rwlb7 vdd 0 row_driver
+Vrow8 nb8_src 0 PWL(0 {vdd} 82n {vdd} 82.1n 0 86.5n 0 86.6n {vdd})
+Rrow8 nb8_src nb8 200
+xrow8 nb8 rwl8 rwlb8 vdd 0 row_driver
+Vrow9 nb9_src 0 PWL(0 {vdd} 92n {vdd} 92.1n 0 96.5n 0 96.6n {vdd})
+Rrow9 nb9_src nb9 200
+xrow9 nb9 rwl9 rwlb9 vdd 0 row_driver
+Vrow10 nb10_src 0 PWL(0 {vdd} 102n {vdd} 102.1n 0 106.5n 0 106.6n {vdd})
+Rrow10 nb10_src nb10 200
+xrow10 nb10 rwl10 rwlb10 vdd 0 row_driver
+Vrow11 nb11_src 0 PWL(0 {vdd} 112n {vdd} 112.1n 0 116.5n 0 116.6n {vdd})
+Rrow11 nb11_src nb11 200
+xrow11 nb11 rwl11 rwlb11 vdd 0 row_driver
+Vrow12 nb12_src 0 PWL(0 {vdd} 122n {vdd} 122.1n 0 126.5n 0 126.6n {vdd})
+Rrow12 nb12_src nb12 200
+xrow12 nb12 rwl12 rwlb12 vdd 0 row_driver
+Vrow13 nb13_src 0 PWL(0 {vdd} 132n {vdd} 132.1n 0 136.5n 0 136.6n {vdd})
+Rrow13 nb13_src nb13 200
+xrow13 nb13 rwl13 rwlb13 vdd 0 row_driver
+Vrow14 nb14_src 0 PWL(0 {vdd} 142n {vdd} 142.1n 0 146.5n 0 146.6n {vdd})
+Rrow14 nb14_src nb14 200
+xrow14 nb14 rwl14 rwlb14 vdd 0 row_driver
+Vrow15 nb15_src 0 PWL(0 {vdd} 152n {vdd} 152.1n 0 156.5n 0 156.6n {vdd})
+Rrow15 nb15_src nb15 200
+xrow15 nb15 rwl15 rwlb15 vdd 0 row_driver
+
+* strobe driver with the other 16 latches and the wire
+Vstb stbn_src 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 7.5n 0 7.6n {vdd} 15n {vdd} 15.1n 0 17.5n 0 17.6n {vdd} 25n {vdd}
++ 25.1n 0 27.5n 0 27.6n {vdd} 35n {vdd} 35.1n 0 37.5n 0 37.6n {vdd} 45n {vdd} 45.1n 0 47.5n 0 47.6n {vdd}
++ 55n {vdd} 55.1n 0 57.5n 0 57.6n {vdd} 65n {vdd} 65.1n 0 67.5n 0 67.6n {vdd} 75n {vdd} 75.1n 0 77.5n 0
++ 77.6n {vdd} 85n {vdd} 85.1n 0 87.5n 0 87.6n {vdd} 95n {vdd} 95.1n 0 97.5n 0 97.6n {vdd} 105n {vdd} 105.1n 0
++ 107.5n 0 107.6n {vdd} 115n {vdd} 115.1n 0 117.5n 0 117.6n {vdd} 125n {vdd} 125.1n 0 127.5n 0 127.6n {vdd}
++ 135n {vdd} 135.1n 0 137.5n 0 137.6n {vdd} 145n {vdd} 145.1n 0 147.5n 0 147.6n {vdd} 155n {vdd} 155.1n 0
++ 157.5n 0 157.6n {vdd})
+Rstb stbn_src stbn 200
+XMPS stb stbn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the strobe driver of 17 latches
+XMNS stb stbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+XMLS 0 stb 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ strobe devices of the other 16 latches
+Cstb stb 0 10f
+
+* next stage on Q
+XMPQ q_next q vload vload sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNQ q_next q 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Cq_next q_next 0 2f
+
+* preset contents
+.ic v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
+.ic v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd}
+.ic v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0
+.ic v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
+.ic v(xcol.xc4.q)=0 v(xcol.xc4.qb)={vdd}
+.ic v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
+.ic v(xcol.xc6.q)=0 v(xcol.xc6.qb)={vdd}
+.ic v(xcol.xc7.q)=0 v(xcol.xc7.qb)={vdd}
+.ic v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0
+.ic v(xcol.xc9.q)=0 v(xcol.xc9.qb)={vdd}
+.ic v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
+.ic v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
+.ic v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
+.ic v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
+.ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd}
+.ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
+* RD and Q low, as after a read of 0
+.ic v(xcol.rbl)={vdd} v(rd)=0 v(xcol.xlat.sb)={vdd} v(xcol.xlat.s)=0
+
+.control
+set num_threads=1
+save v(vdd) v(rd) v(q) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+tran 10p 163n
+* Quiet the measures, so that only the figures print.
+meas tran supply find v(vdd) at=1n > /dev/null
+let half = supply/2
+
+* access of every read that changes RD
+* A missing RD edge is found at a later read or not at all, so a failed read never passes.
+meas tran access0 trig v(rwl0) val=$&half rise=1 targ v(rd) val=$&half td=2n rise=1 > /dev/null
+meas tran access1 trig v(rwl1) val=$&half rise=1 targ v(rd) val=$&half td=12n fall=1 > /dev/null
+meas tran access2 trig v(rwl2) val=$&half rise=1 targ v(rd) val=$&half td=22n rise=1 > /dev/null
+meas tran access4 trig v(rwl4) val=$&half rise=1 targ v(rd) val=$&half td=42n fall=1 > /dev/null
+meas tran access5 trig v(rwl5) val=$&half rise=1 targ v(rd) val=$&half td=52n rise=1 > /dev/null
+meas tran access6 trig v(rwl6) val=$&half rise=1 targ v(rd) val=$&half td=62n fall=1 > /dev/null
+meas tran access8 trig v(rwl8) val=$&half rise=1 targ v(rd) val=$&half td=82n rise=1 > /dev/null
+meas tran access9 trig v(rwl9) val=$&half rise=1 targ v(rd) val=$&half td=92n fall=1 > /dev/null
+meas tran access10 trig v(rwl10) val=$&half rise=1 targ v(rd) val=$&half td=102n rise=1 > /dev/null
+meas tran access11 trig v(rwl11) val=$&half rise=1 targ v(rd) val=$&half td=112n fall=1 > /dev/null
+meas tran access12 trig v(rwl12) val=$&half rise=1 targ v(rd) val=$&half td=122n rise=1 > /dev/null
+meas tran access14 trig v(rwl14) val=$&half rise=1 targ v(rd) val=$&half td=142n fall=1 > /dev/null
+meas tran access15 trig v(rwl15) val=$&half rise=1 targ v(rd) val=$&half td=152n rise=1 > /dev/null
+
+* the worse read of each direction of RBL, which moves against RD
+let rise = access1
+let rise = max(rise, access4)
+let rise = max(rise, access6)
+let rise = max(rise, access9)
+let rise = max(rise, access11)
+let rise = max(rise, access14)
+let fall = access0
+let fall = max(fall, access2)
+let fall = max(fall, access5)
+let fall = max(fall, access8)
+let fall = max(fall, access10)
+let fall = max(fall, access12)
+let fall = max(fall, access15)
+let rbl_access_rise_ns = rise*1e9
+let rbl_access_fall_ns = fall*1e9
+let rbl_access_ns = max(rise, fall)*1e9
+print rbl_access_ns rbl_access_rise_ns rbl_access_fall_ns
+
+* Q at the end of every cycle
+let q_errors = 0
+meas tran q0 find v(q) at=11.5n > /dev/null
+let q_errors = q_errors + (abs(q0 - supply) gt 0.1*supply)
+meas tran q1 find v(q) at=21.5n > /dev/null
+let q_errors = q_errors + (abs(q1 - 0) gt 0.1*supply)
+meas tran q2 find v(q) at=31.5n > /dev/null
+let q_errors = q_errors + (abs(q2 - supply) gt 0.1*supply)
+meas tran q3 find v(q) at=41.5n > /dev/null
+let q_errors = q_errors + (abs(q3 - supply) gt 0.1*supply)
+meas tran q4 find v(q) at=51.5n > /dev/null
+let q_errors = q_errors + (abs(q4 - 0) gt 0.1*supply)
+meas tran q5 find v(q) at=61.5n > /dev/null
+let q_errors = q_errors + (abs(q5 - supply) gt 0.1*supply)
+meas tran q6 find v(q) at=71.5n > /dev/null
+let q_errors = q_errors + (abs(q6 - 0) gt 0.1*supply)
+meas tran q7 find v(q) at=81.5n > /dev/null
+let q_errors = q_errors + (abs(q7 - 0) gt 0.1*supply)
+meas tran q8 find v(q) at=91.5n > /dev/null
+let q_errors = q_errors + (abs(q8 - supply) gt 0.1*supply)
+meas tran q9 find v(q) at=101.5n > /dev/null
+let q_errors = q_errors + (abs(q9 - 0) gt 0.1*supply)
+meas tran q10 find v(q) at=111.5n > /dev/null
+let q_errors = q_errors + (abs(q10 - supply) gt 0.1*supply)
+meas tran q11 find v(q) at=121.5n > /dev/null
+let q_errors = q_errors + (abs(q11 - 0) gt 0.1*supply)
+meas tran q12 find v(q) at=131.5n > /dev/null
+let q_errors = q_errors + (abs(q12 - supply) gt 0.1*supply)
+meas tran q13 find v(q) at=141.5n > /dev/null
+let q_errors = q_errors + (abs(q13 - supply) gt 0.1*supply)
+meas tran q14 find v(q) at=151.5n > /dev/null
+let q_errors = q_errors + (abs(q14 - 0) gt 0.1*supply)
+meas tran q15 find v(q) at=161.5n > /dev/null
+let q_errors = q_errors + (abs(q15 - supply) gt 0.1*supply)
+print q_errors
+.endc
+
+.end

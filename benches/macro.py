@@ -1,0 +1,159 @@
+"""Macro bench: trim search on the replica fixture, then the pattern on the whole macro."""
+
+import sys
+
+from benches import harness
+from benches.harness import BITS, ROWS, SimulationError, bits, driven, edge_time, next_stage, pwl, report
+from meas import edges, trim
+from meas.pattern import sequence
+from meas.raw import RawError
+
+# The untrimmed reads follow the pattern and never enter the trimmed figures.
+PATTERN_CYCLES = 33
+
+
+def macro_pins():
+    return (["vdd", "0", "clk", "re", "ra0", "ra1", "ra2", "ra3", "we", "wa0", "wa1", "wa2", "wa3"]
+            + [f"wd{bit}" for bit in range(BITS)] + ["trim0", "trim1", "trim2"]
+            + [f"q{bit}" for bit in range(BITS)] + ["rpass"])
+
+
+def stimulus(cycles, codes, vdd):
+    """Sources for every macro input, cycle n's values set up during cycle n-1."""
+    count = len(cycles) + 1
+    idle = [0]
+    read = [int(c.read) for c in cycles] + idle
+    write = [int(c.write) for c in cycles] + idle
+    lines = driven("clk", harness.clock(count, vdd))
+    lines += driven("re", pwl(read, vdd)) + driven("we", pwl(write, vdd))
+    for bit in range(4):
+        lines += driven(f"ra{bit}", pwl([(c.read_row >> bit) & 1 for c in cycles] + [0], vdd))
+        lines += driven(f"wa{bit}", pwl([(c.write_row >> bit) & 1 for c in cycles] + [0], vdd))
+    words = [bits(c.write_word, BITS) for c in cycles]
+    for bit in range(BITS):
+        lines += driven(f"wd{bit}", pwl([word[bit] for word in words] + [0], vdd))
+    for bit, levels in enumerate(harness.code_levels(harness.trim_schedule(codes))):
+        lines += driven(f"trim{bit}", pwl(levels, vdd))
+    return lines, count
+
+
+def pattern_codes(cycles, code):
+    """The searched code through the pattern, then the untrimmed code from the idle cycle on."""
+    codes, current = [], code
+    for cycle in cycles:
+        if cycle.trim_change:
+            if cycle.read:
+                raise ValueError("TRIM may change only in a cycle with RE low")
+            current = trim.UNTRIMMED
+        codes.append(current)
+    return codes
+
+
+def pattern_deck(where, code):
+    cycles = sequence()
+    lines = harness.deck_head("pattern on the whole macro", where)
+    sources, count = stimulus(cycles, pattern_codes(cycles, code), where.vdd)
+    lines += sources
+    lines += harness.wrap_instance("XM", macro_pins(), "rw_macro")
+    for bit in range(BITS):
+        lines += next_stage(f"q{bit}")
+    lines += next_stage("rpass")
+    saves = (["v(clk)", "v(xm.rwlen)", "v(xm.stb)"] + [f"v(q{bit})" for bit in range(BITS)]
+             + [f"v(xm.rd{bit})" for bit in range(BITS)] + [f"v(xm.rwl{row})" for row in range(ROWS)])
+    lines += harness.transient(edge_time(count), saves, "pattern")
+    return "\n".join(lines) + "\n", cycles
+
+
+def measure_read(raw, number, cycle, vdd, first):
+    """Figures of one read: arrivals, strobe, Q edges and errors."""
+    time = raw.scale
+    half = vdd / 2
+    edge = edge_time(number)
+    end = edge_time(number + 1)
+    clk = edges.first_crossing(time, raw["v(clk)"], half, "rise", edge - 0.5e-9, end)
+    rwlen = edges.first_crossing(time, raw["v(xm.rwlen)"], half, "rise", clk, end)
+    rwl = edges.first_crossing(time, raw[f"v(xm.rwl{cycle.read_row})"], half, "rise", clk, end)
+    strobe = edges.first_crossing(time, raw["v(xm.stb)"], half, "rise", clk, end)
+    expected = bits(cycle.expected, BITS)
+    arrivals, outputs, errors = [], [], 0
+    for bit in range(BITS):
+        got = edges.logic_at(time, raw[f"v(q{bit})"], edge + harness.CYCLE_SAMPLE, vdd)
+        errors += got != expected[bit]
+        direction = "rise" if expected[bit] else "fall"
+        before = edges.logic_at(time, raw[f"v(xm.rd{bit})"], clk, vdd)
+        if first and before == expected[bit]:
+            # Nothing was read before, so a column that already holds its datum has no edge.
+            continue
+        try:
+            arrivals.append(edges.first_crossing(time, raw[f"v(xm.rd{bit})"], half, direction, clk, end))
+            outputs.append(edges.first_crossing(time, raw[f"v(q{bit})"], half, direction, clk, end))
+        except edges.MeasureError:
+            if got == expected[bit]:
+                raise
+            # A wrong bit counts as an error, and has no edge to time.
+    figures = {"errors": errors, "clk": clk, "rwlen": rwlen, "rwl": rwl, "strobe": strobe}
+    if arrivals:
+        latest = max(arrivals)
+        figures.update(latest=latest, margin=edges.capture_margin(strobe, arrivals), clk_to_q=max(outputs) - clk,
+                       last_q=max(outputs))
+    return figures
+
+
+def measure_pattern(raw, cycles, vdd):
+    trimmed, untrimmed = [], []
+    first = True
+    for number, cycle in enumerate(cycles):
+        if not cycle.read:
+            continue
+        figures = measure_read(raw, number, cycle, vdd, first)
+        first = False
+        (trimmed if number < PATTERN_CYCLES else untrimmed).append(figures)
+    return trimmed, untrimmed
+
+
+def report_pattern(trimmed, untrimmed):
+    timed = [read for read in trimmed if "clk_to_q" in read]
+    if not timed:
+        raise edges.MeasureError("no read of the pattern moved a column")
+    worst_q, index = edges.worst([read["clk_to_q"] for read in timed])
+    report("clk_to_q_ns", worst_q * 1e9)
+    report("bit_errors", sum(read["errors"] for read in trimmed))
+    report("capture_margin_ns", edges.worst([read["margin"] for read in timed], largest=False)[0] * 1e9)
+    late = [read for read in untrimmed if "margin" in read]
+    if not late:
+        raise edges.MeasureError("no untrimmed read moved a column")
+    report("margin_untrimmed_ns", edges.worst([read["margin"] for read in late], largest=False)[0] * 1e9)
+    report("untrimmed_bit_errors", sum(read["errors"] for read in untrimmed))
+    report("reads_checked", len(trimmed))
+
+    # budget segments of the slowest read
+    read = timed[index]
+    report("seg_clk_rwlen_ns", (read["rwlen"] - read["clk"]) * 1e9)
+    report("seg_rwlen_rwl_ns", (read["rwl"] - read["rwlen"]) * 1e9)
+    report("seg_rwl_rd_ns", (read["latest"] - read["rwl"]) * 1e9)
+    report("seg_margin_ns", read["margin"] * 1e9)
+    report("seg_stb_q_ns", (read["last_q"] - read["strobe"]) * 1e9)
+
+
+def main():
+    where = harness.conditions()
+    found, idle_flips = harness.run_search(where)
+    for code, reads in found.passes.items():
+        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
+    print(f"search: {found.reason}", file=sys.stderr)
+    report("trim_code", found.code)
+    report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
+    report("rpass_idle_flips", idle_flips)
+
+    # A failed search still runs the pattern, at code 7, so that the rows show the miss.
+    text, cycles = pattern_deck(where, found.code)
+    raw = harness.run(text, "pattern", where, minutes=30)
+    report_pattern(*measure_pattern(raw, cycles, where.vdd))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, RawError, edges.MeasureError, ValueError) as error:
+        print(f"macro bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
