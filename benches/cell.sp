@@ -1,6 +1,7 @@
 cell: rw_cell10t write margin and hold static noise margin, DC sweeps
 
 .param start_q=1
+.param wwl_on=1
 .param force_q=1e15
 .param force_qb=1e15
 
@@ -11,7 +12,7 @@ Vwbl wbl_src 0 {vdd}
 Rwbl wbl_src wbl 200
 Vwblb wblb_src 0 {vdd}
 Rwblb wblb_src wblb 200
-Vwwl wwl_src 0 {vdd}
+Vwwl wwl_src 0 {wwl_on*vdd}
 Rwwl wwl_src wwl 200
 Vrwl rwl_src 0 0
 Rrwl rwl_src rwl 200
@@ -20,7 +21,7 @@ Rrwlb rwlb_src rwlb 200
 
 xcell wbl wblb wwl rwl rwlb rbl vdd 0 rw_cell10t
 
-* RBL held low by a keeper-sized resistor and loaded by a receiver inverter
+* RBL parked low and loaded by a receiver inverter
 Rkeep rbl 0 100k
 XMPR rx rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNR rx rbl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,6 +53,7 @@ dc Vwbl $top 0 -1m
 let held_q = v(xcell.q)[0] gt v(xcell.qb)[0]
 let flipped_q = v(xcell.q) lt v(xcell.qb)
 let write_margin_q_mv = held_q * vecmax(v(wbl) * flipped_q) * 1000
+set write_margin_q_mv = "$&write_margin_q_mv"
 
 * write 0 into qb: q holds 0, WBL at VDD, WBLB swept down
 alterparam start_q=0
@@ -62,11 +64,15 @@ let flipped_qb = v(xcell.qb) lt v(xcell.q)
 let write_margin_qb_mv = held_qb * vecmax(v(wblb) * flipped_qb) * 1000
 
 * A cell that starts in the wrong state or never flips reads 0 mV.
-let write_margin_mv = min(write_margin_q_mv, write_margin_qb_mv)
+let write_margin_q_mv = $write_margin_q_mv
+let sides = vector(2)
+let sides[0] = write_margin_q_mv
+let sides[1] = write_margin_qb_mv
+let write_margin_mv = vecmin(sides)
 print write_margin_q_mv write_margin_qb_mv write_margin_mv
 
 * hold: WWL low, both bitlines at VDD, one storage node forced at a time
-alter Vwwl dc=0
+alterparam wwl_on=0
 alterparam start_q=1
 alterparam force_q=1
 reset

@@ -97,6 +97,7 @@ XMNQ q_next q 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 Cq_next q_next 0 2f
 
 * preset contents
+* Every storage node is preset, so the operating point has a single solution.
 .ic v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
 .ic v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd}
 .ic v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0

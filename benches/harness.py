@@ -124,8 +124,35 @@ def run(deck_text, name, where, minutes=30):
 
 
 def transient(stop, saves, name):
-    return [".options klu", f".tran 20p {stop:.4e}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
+    return [".options klu", f".tran 0.1n {stop:.4e}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
             f"write {name}.raw", ".endc", ".end"]
+
+
+# Whole macro
+
+def macro_pins():
+    return (["vdd", "0", "clk", "re", "ra0", "ra1", "ra2", "ra3", "we", "wa0", "wa1", "wa2", "wa3"]
+            + [f"wd{bit}" for bit in range(BITS)] + ["trim0", "trim1", "trim2"]
+            + [f"q{bit}" for bit in range(BITS)] + ["rpass"])
+
+
+def stimulus(cycles, codes, vdd):
+    """Sources for every macro input, cycle n's values set up during cycle n-1."""
+    count = len(cycles) + 1
+    idle = [0]
+    read = [int(c.read) for c in cycles] + idle
+    write = [int(c.write) for c in cycles] + idle
+    lines = driven("clk", clock(count, vdd))
+    lines += driven("re", pwl(read, vdd)) + driven("we", pwl(write, vdd))
+    for bit in range(4):
+        lines += driven(f"ra{bit}", pwl([(c.read_row >> bit) & 1 for c in cycles] + [0], vdd))
+        lines += driven(f"wa{bit}", pwl([(c.write_row >> bit) & 1 for c in cycles] + [0], vdd))
+    words = [bits(c.write_word, BITS) for c in cycles]
+    for bit in range(BITS):
+        lines += driven(f"wd{bit}", pwl([word[bit] for word in words] + [0], vdd))
+    for bit, levels in enumerate(code_levels(trim_schedule(codes))):
+        lines += driven(f"trim{bit}", pwl(levels, vdd))
+    return lines, count
 
 
 # Trim search on the replica fixture

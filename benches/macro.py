@@ -3,38 +3,13 @@
 import sys
 
 from benches import harness
-from benches.harness import BITS, ROWS, SimulationError, bits, driven, edge_time, next_stage, pwl, report
+from benches.harness import BITS, ROWS, SimulationError, bits, edge_time, next_stage, report
 from meas import edges, trim
 from meas.pattern import sequence
 from meas.raw import RawError
 
 # The untrimmed reads follow the pattern and never enter the trimmed figures.
 PATTERN_CYCLES = 33
-
-
-def macro_pins():
-    return (["vdd", "0", "clk", "re", "ra0", "ra1", "ra2", "ra3", "we", "wa0", "wa1", "wa2", "wa3"]
-            + [f"wd{bit}" for bit in range(BITS)] + ["trim0", "trim1", "trim2"]
-            + [f"q{bit}" for bit in range(BITS)] + ["rpass"])
-
-
-def stimulus(cycles, codes, vdd):
-    """Sources for every macro input, cycle n's values set up during cycle n-1."""
-    count = len(cycles) + 1
-    idle = [0]
-    read = [int(c.read) for c in cycles] + idle
-    write = [int(c.write) for c in cycles] + idle
-    lines = driven("clk", harness.clock(count, vdd))
-    lines += driven("re", pwl(read, vdd)) + driven("we", pwl(write, vdd))
-    for bit in range(4):
-        lines += driven(f"ra{bit}", pwl([(c.read_row >> bit) & 1 for c in cycles] + [0], vdd))
-        lines += driven(f"wa{bit}", pwl([(c.write_row >> bit) & 1 for c in cycles] + [0], vdd))
-    words = [bits(c.write_word, BITS) for c in cycles]
-    for bit in range(BITS):
-        lines += driven(f"wd{bit}", pwl([word[bit] for word in words] + [0], vdd))
-    for bit, levels in enumerate(harness.code_levels(harness.trim_schedule(codes))):
-        lines += driven(f"trim{bit}", pwl(levels, vdd))
-    return lines, count
 
 
 def pattern_codes(cycles, code):
@@ -52,9 +27,9 @@ def pattern_codes(cycles, code):
 def pattern_deck(where, code):
     cycles = sequence()
     lines = harness.deck_head("pattern on the whole macro", where)
-    sources, count = stimulus(cycles, pattern_codes(cycles, code), where.vdd)
+    sources, count = harness.stimulus(cycles, pattern_codes(cycles, code), where.vdd)
     lines += sources
-    lines += harness.wrap_instance("XM", macro_pins(), "rw_macro")
+    lines += harness.wrap_instance("XM", harness.macro_pins(), "rw_macro")
     for bit in range(BITS):
         lines += next_stage(f"q{bit}")
     lines += next_stage("rpass")
@@ -79,18 +54,12 @@ def measure_read(raw, number, cycle, vdd, first):
     for bit in range(BITS):
         got = edges.logic_at(time, raw[f"v(q{bit})"], edge + harness.CYCLE_SAMPLE, vdd)
         errors += got != expected[bit]
-        direction = "rise" if expected[bit] else "fall"
-        before = edges.logic_at(time, raw[f"v(xm.rd{bit})"], clk, vdd)
-        if first and before == expected[bit]:
-            # Nothing was read before, so a column that already holds its datum has no edge.
+        # Nothing is read before the first read, so its columns need not move and it is not timed.
+        if first or got != expected[bit]:
             continue
-        try:
-            arrivals.append(edges.first_crossing(time, raw[f"v(xm.rd{bit})"], half, direction, clk, end))
-            outputs.append(edges.first_crossing(time, raw[f"v(q{bit})"], half, direction, clk, end))
-        except edges.MeasureError:
-            if got == expected[bit]:
-                raise
-            # A wrong bit counts as an error, and has no edge to time.
+        direction = "rise" if expected[bit] else "fall"
+        arrivals.append(edges.first_crossing(time, raw[f"v(xm.rd{bit})"], half, direction, clk, end))
+        outputs.append(edges.first_crossing(time, raw[f"v(q{bit})"], half, direction, clk, end))
     figures = {"errors": errors, "clk": clk, "rwlen": rwlen, "rwl": rwl, "strobe": strobe}
     if arrivals:
         latest = max(arrivals)

@@ -2,10 +2,11 @@
 .subckt rw_rx RBL RD VDD VSS
 
 * receiver, trip near VDD/2
-XMP1 RD RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the nfet puts the trip near VDD/2 at tt
+XMP1 RD RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4x the nfet puts the trip near VDD/2 at tt
 XMN1 RD RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the bitline sees only this gate pair
 
 * keeper, weak enough for every cell to overdrive
-XMP2 RBL RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: about a fifth of a cell's pull-up current
-XMN2 RBL RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: about a sixth of a cell's pull-down current
+XMP2 RBL RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a high RBL, loses to a cell's pull-down path
+* A rising RBL is passed by the cell's pfet path, which at ss and cold lost to an l=1 keeper nfet.
+XMN2 RBL RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a low RBL, loses to a cell's pull-up path at ss cold
 .ends rw_rx

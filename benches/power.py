@@ -1,0 +1,83 @@
+"""Power bench: own trim search, then seeded random writes and reads on the whole macro."""
+
+import sys
+
+import numpy as np
+
+from benches import harness
+from benches.harness import BITS, ROWS, SimulationError, bits, edge_time, next_stage, report
+from meas import edges
+from meas.pattern import Cycle
+from meas.raw import RawError
+
+SEED = 20261223
+CYCLES = 20
+LEAD_IN = 1
+
+
+def random_run(seed=SEED):
+    """Initial contents and 20 cycles of one write and one read, never of the same row."""
+    rng = np.random.default_rng(seed)
+    memory = {row: int(rng.integers(0, 1 << BITS)) for row in range(ROWS)}
+    initial = dict(memory)
+    cycles = [Cycle(False, 0, 0, False, 0, None)] * LEAD_IN
+    for _ in range(CYCLES):
+        write_row = int(rng.integers(0, ROWS))
+        read_row = int(rng.choice([row for row in range(ROWS) if row != write_row]))
+        word = int(rng.integers(0, 1 << BITS))
+        cycles.append(Cycle(True, write_row, word, True, read_row, memory[read_row]))
+        memory[write_row] = word
+    return initial, cycles
+
+
+def power_deck(where, code, initial, cycles):
+    lines = harness.deck_head("supply power with random data and concurrent access", where)
+    sources, count = harness.stimulus(cycles, [code] * len(cycles), where.vdd)
+    lines += sources
+    lines += harness.wrap_instance("XM", harness.macro_pins(), "rw_macro")
+    for bit in range(BITS):
+        lines += next_stage(f"q{bit}")
+    lines += next_stage("rpass")
+
+    # seeded random contents
+    for row, word in initial.items():
+        for bit, value in enumerate(bits(word, BITS)):
+            cell = f"xm.xcol{bit}.xc{row}"
+            lines.append(f".ic v({cell}.q)={value * where.vdd:g} v({cell}.qb)={(1 - value) * where.vdd:g}")
+
+    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
+    lines += harness.transient(edge_time(count), saves, "power")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    where = harness.conditions()
+    found, _ = harness.run_search(where)
+    print(f"search: {found.reason}", file=sys.stderr)
+    report("trim_code", found.code)
+
+    initial, cycles = random_run()
+    raw = harness.run(power_deck(where, found.code, initial, cycles), "power", where, minutes=30)
+    time = raw.scale
+    start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + CYCLES)
+    inside = (time >= start) & (time <= stop)
+    # The supply's own branch current is negative while it delivers power.
+    current = -np.trapezoid(raw["i(vdd)"][inside], time[inside]) / (stop - start)
+    report("power_mw", where.vdd * current * 1e3)
+
+    # The reads must return the data, or the figure is of a macro that does nothing.
+    errors = 0
+    for number, cycle in enumerate(cycles):
+        if cycle.read:
+            sample = edge_time(number) + harness.CYCLE_SAMPLE
+            got = [edges.logic_at(time, raw[f"v(q{bit})"], sample, where.vdd) for bit in range(BITS)]
+            errors += sum(g != e for g, e in zip(got, bits(cycle.expected, BITS)))
+    report("read_errors", errors)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, RawError, edges.MeasureError, ValueError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

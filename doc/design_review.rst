@@ -1,0 +1,93 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, and a second reading of the plan added one
+case on the pass flag. Each finding below was worked by hand from the kit's models; the last column
+names the test or run that now covers it. Severity is the review's: serious findings changed the
+architecture, moderate ones changed a bench or a sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A master-slave output latch clocked on every read spends 28 to 46 fJ whatever its datum, and the
+       wordlines add about 8 fJ, so a read that keeps its datum costs 23 to 50% of an alternating one.
+       Metering the wordline pins nets to zero over a pulse.
+     - serious
+     - rw_latch captures only when D differs from Q, so a read that keeps its datum charges one
+       minimal gate on STB. The energy deck meters the supplies of the RWL, RWLB and STB drivers and
+       of the column.
+     - ``energy`` deck at every landing, row ``read_energy_ratio`` at tt on the schematic
+   * - R2
+     - Binary-weighted starving devices give a delay that goes as 1/G, so the steps near the passing
+       code are 0.04 to 0.08 ns at ff and the guard code leaves 0.1 to 0.2 ns of margin. A lead of ARR
+       under d(0) lets code 0 pass and the search decides nothing.
+     - serious
+     - rw_delay switches groups of 1, 2 and 4 identical starved stage pairs into the path, each behind
+       an equal-delay selection, so the delay is linear in code. The replica bitline carries 41 idle
+       read gates against a data column's 15, so the replica lags the slowest column by design.
+     - ``delay`` deck at every corner (own rows ``delay_step_min`` and ``delay_step_max``); the macro
+       bench prints ``first_pass_code`` at every corner, held within 1 to 6 by the own row
+       ``first_pass_code``
+   * - R3
+     - The slowest of 256 cells lags a nominal replica by about 0.2 ns at ff and 0.3 to 0.45 ns at sf,
+       while the binding rows run without mismatch, so CI would pass a macro that latches early.
+     - serious
+     - The replica lag must include a 3-sigma allowance for the slowest column and the replica.
+     - Not covered yet: the column deck with fixed-seed mismatch at ff, sf and fs, and the macro pattern
+       with mismatch at ff and sf as a recorded make target, come with the corner and mismatch work
+   * - R4
+     - With TGL taken from RQ, a code at which rising reads pass and falling ones fail gives RPASS
+       1, 0, 1, 1, 0, 1, and a search that takes two passes in a row accepts it.
+     - serious
+     - TGL is the inverse of RDR, latched while LEN is high (rw_ctrl), and a code passes only when all
+       four of its reads, two in each direction, pass.
+     - ``tests/test_trim.py`` (a replica that fails one direction only is never accepted); the planted
+       fault that feeds TGL from RQ is still to be written and stands in ``signoff/pending``
+   * - R5
+     - With registers, an RWLEN behind them, the predecoders and a master-slave latch, clock to Q at
+       ss_1v71_m20C came to 4.9 to 5.2 ns against the 5.0 ns limit.
+     - serious
+     - Inputs pass through latches that are transparent while CLK is low, RWLEN is the buffered clock,
+       and the latches reopen only once both wordline enables have fallen.
+     - ``macro`` bench, which prints each segment of the clock-to-Q budget at every corner
+   * - R6
+     - The macro is about 23,000 equations, and eight ngspice starts a search at five corners with
+       circuit faults on macro rows needed two waves of 16 minutes on 8 cores.
+     - serious
+     - The search is one transient on the replica fixture, the untrimmed reads follow the pattern in
+       the same run, only needed nodes are saved and KLU is used.
+     - The README's table of CI jobs, from the CI log of the landing
+   * - R7
+     - In the first pattern cycles 15 and 16 both read row 14, the inverse of row 14 was never read and
+       three reads kept their datum.
+     - moderate
+     - Each read is of the row written one cycle before, every row is read in both states and every
+       column changes on every read.
+     - ``tests/test_pattern.py``
+   * - R8
+     - One trim code is 15 to 19% of the access time, so a model whose own search lands one code away
+       fails the 10% agreement row.
+     - moderate
+     - The model is compared with the transistors at the code that the transistor search found, and
+       its own code is printed apart.
+     - Not covered yet: the model bench comes with the model
+   * - P1
+     - After a replica read at a failing code, TGL takes the inverse of RDR when the latches reopen. In
+       the idle cycle that must precede a TRIM change, RQ then equals TGL at the falling edge, so a pass
+       flag sampled every cycle would turn a fail into a pass.
+     - serious
+     - The master latch of RPASS is transparent only while RWLEN is high, so RPASS changes only at the
+       end of a cycle whose latched RE was high and holds through idle cycles.
+     - ``macro`` bench: the search fixture has an idle cycle before each code's reads, and the own row
+       ``rpass_idle_flips`` (at most 0) counts RPASS changes there at every corner
+
+Minor points were folded into the plan: the power bench never reads the row that it writes, a first
+pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the
+ARR of a read is cleared when TGL changes, well before the next wordline.
