@@ -23,6 +23,9 @@ SEARCH_WARMUP = 3
 CYCLE_SAMPLE = 9.5e-9
 
 
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\n"
+
+
 class SimulationError(Exception):
     pass
 
@@ -109,6 +112,9 @@ def run(deck_text, name, where, minutes=30):
     raw = where.folder / f"{name}.raw"
     deck.write_text(deck_text)
     raw.unlink(missing_ok=True)
+    # ngspice's default netlist expansion takes minutes on 4,000 kit devices (271 s against 12 s
+    # for the macro), so the runs here use the kit's compatibility mode, read from the run folder.
+    (where.folder / ".spiceinit").write_text(SPICEINIT)
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=where.folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -153,6 +159,25 @@ def stimulus(cycles, codes, vdd):
     for bit, levels in enumerate(code_levels(trim_schedule(codes))):
         lines += driven(f"trim{bit}", pwl(levels, vdd))
     return lines, count
+
+
+def power_up(vdd, contents=None):
+    """A deliberate power-up state for every bistable node of the macro.
+
+    Without it the operating point starts from latches balanced at mid-supply and needs minutes of
+    gmin stepping. The contents default to zero in every cell; benches that read only what they have
+    written do not depend on them.
+    """
+    contents = contents or {}
+    lines = []
+    for row in range(ROWS):
+        for bit, value in enumerate(bits(contents.get(row, 0), BITS)):
+            cell = f"xm.xcol{bit}.xc{row}"
+            lines.append(f".ic v({cell}.q)={value * vdd:g} v({cell}.qb)={(1 - value) * vdd:g}")
+    for bit in range(BITS):
+        lines.append(f".ic v(xm.xcol{bit}.rbl)={vdd:g} v(xm.rd{bit})=0 v(xm.xcol{bit}.xlat.s)=0 v(xm.xcol{bit}.xlat.sb)={vdd:g}")
+    lines.append(f".ic v(xm.xrep.rblr)={vdd:g} v(xm.rdr)=0 v(xm.xrep.rble)={vdd:g} v(xm.xrep.rde)=0 v(xm.xrep.xlat.s)=0 v(xm.xrep.xlat.sb)={vdd:g}")
+    return lines
 
 
 # Trim search on the replica fixture

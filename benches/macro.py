@@ -33,6 +33,7 @@ def pattern_deck(where, code):
     for bit in range(BITS):
         lines += next_stage(f"q{bit}")
     lines += next_stage("rpass")
+    lines += harness.power_up(where.vdd)
     saves = (["v(clk)", "v(xm.rwlen)", "v(xm.stb)"] + [f"v(q{bit})" for bit in range(BITS)]
              + [f"v(xm.rd{bit})" for bit in range(BITS)] + [f"v(xm.rwl{row})" for row in range(ROWS)])
     lines += harness.transient(edge_time(count), saves, "pattern")

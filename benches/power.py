@@ -40,10 +40,7 @@ def power_deck(where, code, initial, cycles):
     lines += next_stage("rpass")
 
     # seeded random contents
-    for row, word in initial.items():
-        for bit, value in enumerate(bits(word, BITS)):
-            cell = f"xm.xcol{bit}.xc{row}"
-            lines.append(f".ic v({cell}.q)={value * where.vdd:g} v({cell}.qb)={(1 - value) * where.vdd:g}")
+    lines += harness.power_up(where.vdd, initial)
 
     saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
     lines += harness.transient(edge_time(count), saves, "power")

@@ -13,6 +13,7 @@ Q = "v(xcell.q)"
 QB = "v(xcell.qb)"
 MIN_POINTS = 10
 MIN_SPAN = 0.9
+MIN_OVERLAP = 0.5
 
 
 class CurveError(Exception):
@@ -101,7 +102,7 @@ def lobes(q_forced, qb_free, qb_forced, q_free, source="curves"):
 
     low = max(w_a[0], w_b[0])
     high = min(w_a[-1], w_b[-1])
-    if high - low < MIN_SPAN * span * math.sqrt(2):
+    if high - low < MIN_OVERLAP * span * math.sqrt(2):
         raise CurveError(f"{source}: the two curves overlap on {high - low:.3g} V of diagonal only")
     grid = np.unique(np.concatenate([w_a, w_b, [low, high]]))
     grid = grid[(grid >= low) & (grid <= high)]

@@ -115,26 +115,40 @@ def column():
     return subckt("rw_column", ports, body, "rw_column: 16 cells on one read bitline, receiver and output latch")
 
 
-REPLICA_LOADS = 41
+REPLICA_LOADS = 56
+REPLICA_WIRE_FF = 18
 
 
 def replica():
-    body = ["", "* driven cell, written with TGL on every clock phase"]
-    body += inverter("T1", "TGL", "WBLBR", 0.42, 0.84, "minimum, only the cell's access gate")
-    body += inverter("T2", "WBLBR", "WBLR", 0.42, 0.84, "minimum")
-    body += ["XCELL WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t"]
-    body += ["", f"* bitline load, {REPLICA_LOADS} idle read gates against 15 in a data column",
+    body = ["", "* driven cells, written with TGL on every clock phase"]
+    # The cells are written through access devices that are always on, so these drivers must
+    # overpower two cells' storage inverters; minimum ones lost.
+    body += inverter("T1", "TGL", "WBLBR", 0.84, 1.68, "writes two cells, as a data write driver does one")
+    body += inverter("T2", "WBLBR", "WBLR", 0.84, 1.68, "same as T1")
+    body += ["XCELL WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t",
+             "XEARLY WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t"]
+
+    body += ["", f"* replica bitline, {REPLICA_LOADS} idle read gates against 15 in a data column",
              "* The extra load makes the replica lag the slowest column at every corner."]
     for index in range(REPLICA_LOADS):
         body.append(device(f"MDN{index}", "RBLR", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (index == 0)))
         body.append(device(f"MDP{index}", "RBLR", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (index == 0)))
-    body += ["CRBLR RBLR VSS 14f $ wire as in a data column, plus the extra load's"]
+    body += [f"CRBLR RBLR VSS {REPLICA_WIRE_FF}f $ wire as in a data column, plus the extra load's"]
     body += ["", "* receiver, keeper and latch as in a data column", "XRX RBLR RDR VDD VSS rw_rx", "XLAT RDR STB RQ VDD VSS rw_latch"]
-    body += ["", "* early detector: a falling bitline trips HF, a rising one trips LF"]
-    body.append(device("MPF", "HF", "RBLR", "VDD", "pfet", 1.26, 0.15, "strong pfet, trips near 0.7 VDD"))
-    body.append(device("MNF", "HF", "RBLR", "VSS", "nfet", 0.42, 0.5, "weak nfet"))
-    body.append(device("MPL", "LF", "RBLR", "VDD", "pfet", 0.42, 0.5, "weak pfet, trips near 0.3 VDD"))
-    body.append(device("MNL", "LF", "RBLR", "VSS", "nfet", 1.26, 0.15, "strong nfet"))
+
+    body += ["", "* early bitline, loaded as a data column",
+             "* ARR is taken here, so its lead over RDR is set by the replica's extra load, not by the detector's",
+             "* trip points alone."]
+    for index in range(ROWS - 1):
+        body.append(device(f"MEN{index}", "RBLE", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (index == 0)))
+        body.append(device(f"MEP{index}", "RBLE", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (index == 0)))
+    body += ["CRBLE RBLE VSS 9f $ a data column's wire and its coupling to WBL and WBLB",
+             "XRXE RBLE RDE VDD VSS rw_rx"]
+    body += ["", "* early detector: a falling early bitline trips HF, a rising one trips LF"]
+    body.append(device("MPF", "HF", "RBLE", "VDD", "pfet", 1.26, 0.15, "strong pfet, trips near 0.7 VDD"))
+    body.append(device("MNF", "HF", "RBLE", "VSS", "nfet", 0.42, 0.5, "weak nfet"))
+    body.append(device("MPL", "LF", "RBLE", "VDD", "pfet", 0.42, 0.5, "weak pfet, trips near 0.3 VDD"))
+    body.append(device("MNL", "LF", "RBLE", "VSS", "nfet", 1.26, 0.15, "strong nfet"))
     body += inverter("R", "LF", "HR", 0.42, 0.84, "minimum")
     body += ["* ARR = TGL & HF | TGLB & HR"]
     body.append(device("MPA1", "A1", "TGL", "VDD", "pfet", 0.84, 0.15, "two in series"))
