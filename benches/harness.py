@@ -193,6 +193,18 @@ def search_schedule():
             read.append(1)
             codes.append(code)
             checks.append(("read", code, len(read) - 1))
+
+    # Two more reads at code 0, each followed by an idle cycle. Reads alternate in direction, so one
+    # of them fails whatever the power-up state, and RPASS must then hold its fail through the idle cycle.
+    # The first idle cycle is where TRIM returns to code 0.
+    read.append(0)
+    codes.append(trim.CODES[0])
+    checks.append(("idle", trim.CODES[0], len(read) - 1))
+    for _ in range(2):
+        for kind, level in (("probe", 1), ("idle", 0)):
+            read.append(level)
+            codes.append(trim.CODES[0])
+            checks.append((kind, trim.CODES[0], len(read) - 1))
     return read, codes, checks
 
 
@@ -218,19 +230,24 @@ def search_deck(where):
 
 
 def run_search(where):
-    """The trim search: RPASS after each of four reads at each code, and its flips in idle cycles."""
+    """The trim search from RPASS after each read, and RPASS's changes in idle cycles.
+
+    Returns the search result, the count of idle cycles in which RPASS changed, and the count of
+    idle cycles that followed a failed read, which is what exercises the hold.
+    """
     text, checks = search_deck(where)
     raw = run(text, "search", where)
     time, flag = raw.scale, raw["v(rpass)"]
-    passes, idle_flips, last = {code: [] for code in trim.CODES}, 0, None
+    passes, idle_flips, after_fail, last = {code: [] for code in trim.CODES}, 0, 0, None
     for kind, code, cycle in checks:
         value = edges.logic_at(time, flag, edge_time(cycle) + CYCLE_SAMPLE, where.vdd)
         if kind == "read":
             passes[code].append(value)
-        elif last is not None and value != last:
-            idle_flips += 1
+        if kind == "idle" and last is not None:
+            idle_flips += value != last
+            after_fail += last == 0
         last = value
-    return trim.search(passes), idle_flips
+    return trim.search(passes), idle_flips, after_fail
 
 
 def report(name, value, unit=""):

@@ -107,13 +107,18 @@ def report_pattern(trimmed, untrimmed):
 
 def main():
     where = harness.conditions()
-    found, idle_flips = harness.run_search(where)
+    found, idle_flips, after_fail = harness.run_search(where)
     for code, reads in found.passes.items():
         print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
     report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
-    report("rpass_idle_flips", idle_flips)
+    # With no idle cycle after a failed read the hold was not exercised, so no figure is printed
+    # and the row stays unmeasured.
+    if after_fail:
+        report("rpass_idle_flips", idle_flips)
+    else:
+        print("search: no idle cycle followed a failed replica read, rpass_idle_flips not measured", file=sys.stderr)
 
     # A failed search still runs the pattern, at code 7, so that the rows show the miss.
     text, cycles = pattern_deck(where, found.code)

@@ -49,7 +49,7 @@ def power_deck(where, code, initial, cycles):
 
 def main():
     where = harness.conditions()
-    found, _ = harness.run_search(where)
+    found, _, _ = harness.run_search(where)
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
 

@@ -30,7 +30,7 @@ architecture, moderate ones changed a bench or a sequence.
        under d(0) lets code 0 pass and the search decides nothing.
      - serious
      - rw_delay switches groups of 1, 2 and 4 identical starved stage pairs into the path, each behind
-       an equal-delay selection, so the delay is linear in code. The replica bitline carries 41 idle
+       an equal-delay selection, so the delay is linear in code. The replica bitline carries 56 idle
        read gates against a data column's 15, so the replica lags the slowest column by design.
      - ``delay`` deck at every corner (own rows ``delay_step_min`` and ``delay_step_max``); the macro
        bench prints ``first_pass_code`` at every corner, held within 1 to 6 by the own row
@@ -87,6 +87,15 @@ architecture, moderate ones changed a bench or a sequence.
        end of a cycle whose latched RE was high and holds through idle cycles.
      - ``macro`` bench: the search fixture has an idle cycle before each code's reads, and the own row
        ``rpass_idle_flips`` (at most 0) counts RPASS changes there at every corner
+
+   * - S1
+     - Found in simulation, not by the review. With ARR taken from the replica bitline itself, ARR
+       led RDR by 0.30 ns in the rising direction and lagged it in the falling one, less than d(0),
+       the pulse generator and the strobe pulse, so code 0 passed at tt.
+     - serious
+     - ARR comes from an early bitline in rw_replica, driven by a second replica cell and loaded as
+       a data column, while RDR and RQ stay on the heavy replica bitline.
+     - ``macro`` bench at every corner, own row ``first_pass_code`` (1 to 6)
 
 Minor points were folded into the plan: the power bench never reads the row that it writes, a first
 pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the
