@@ -56,6 +56,7 @@ let write_margin_q_mv = held_q * vecmax(v(wbl) * flipped_q) * 1000
 set write_margin_q_mv = "$&write_margin_q_mv"
 
 * write 0 into qb: q holds 0, WBL at VDD, WBLB swept down
+* reset drops every alter but keeps the mismatch draw, so the sweeps change only parameters.
 alterparam start_q=0
 reset
 dc Vwblb $top 0 -1m

@@ -56,7 +56,10 @@ def measure_read(raw, number, cycle, vdd, first):
         got = edges.logic_at(time, raw[f"v(q{bit})"], edge + harness.CYCLE_SAMPLE, vdd)
         errors += got != expected[bit]
         # Nothing is read before the first read, so its columns need not move and it is not timed.
+        # A bit already at its new value has no edge either, because its last read was wrong.
         if first or got != expected[bit]:
+            continue
+        if edges.logic_at(time, raw[f"v(q{bit})"], clk, vdd) == expected[bit]:
             continue
         direction = "rise" if expected[bit] else "fall"
         arrivals.append(edges.first_crossing(time, raw[f"v(xm.rd{bit})"], half, direction, clk, end))
