@@ -130,7 +130,7 @@ def run(deck_text, name, where, minutes=30):
 
 
 def transient(stop, saves, name):
-    return [".options klu", f".tran 0.1n {stop:.4e}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run",
+    return [".options klu", f".tran 0.1n {stop:.4e}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run", "rusage all",
             f"write {name}.raw", ".endc", ".end"]
 
 

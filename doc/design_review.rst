@@ -30,7 +30,7 @@ architecture, moderate ones changed a bench or a sequence.
        under d(0) lets code 0 pass and the search decides nothing.
      - serious
      - rw_delay switches groups of 1, 2 and 4 identical starved stage pairs into the path, each behind
-       an equal-delay selection, so the delay is linear in code. The replica bitline carries 56 idle
+       an equal-delay selection, so the delay is linear in code. The replica bitline carries 66 idle
        read gates against a data column's 15, so the replica lags the slowest column by design.
      - ``delay`` deck at every corner (own rows ``delay_step_min`` and ``delay_step_max``); the macro
        bench prints ``first_pass_code`` at every corner, held within 1 to 6 by the own row
@@ -86,7 +86,11 @@ architecture, moderate ones changed a bench or a sequence.
      - The master latch of RPASS is transparent only while RWLEN is high, so RPASS changes only at the
        end of a cycle whose latched RE was high and holds through idle cycles.
      - ``macro`` bench: the search fixture has an idle cycle before each code's reads, and the own row
-       ``rpass_idle_flips`` (at most 0) counts RPASS changes there at every corner
+       ``rpass_idle_flips`` (at most 0) counts RPASS changes there at every corner. Two more reads
+       at code 0, each followed by an idle cycle, make sure that one idle cycle follows a failed
+       read; without one the figure is not printed and the row fails. A scratch run of the fixture
+       at tt with the master latch opened by CK instead gave 10 changes. The same rule for the
+       model and the datasheet stands in ``signoff/pending`` until they are written
 
    * - S1
      - Found in simulation, not by the review. With ARR taken from the replica bitline itself, ARR

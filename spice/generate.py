@@ -115,8 +115,8 @@ def column():
     return subckt("rw_column", ports, body, "rw_column: 16 cells on one read bitline, receiver and output latch")
 
 
-REPLICA_LOADS = 56
-REPLICA_WIRE_FF = 18
+REPLICA_LOADS = 66
+REPLICA_WIRE_FF = 22
 
 
 def replica():

@@ -18,8 +18,8 @@ XMNC2 TB2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * group of 1
 XMPA0_0 HALF0_0 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA0_0 HALF0_0 IN FOOT0_0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF0_0 FOOT0_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH0_0 HEAD0_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF0_0 FOOT0_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH0_0 HEAD0_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB0_0 PAIR0_0 HALF0_0 HEAD0_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB0_0 PAIR0_0 HALF0_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -40,14 +40,14 @@ XMNS0B STAGE1S DELAYED0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 
 * group of 2
 XMPA1_0 HALF1_0 STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA1_0 HALF1_0 STAGE1 FOOT1_0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF1_0 FOOT1_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH1_0 HEAD1_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF1_0 FOOT1_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH1_0 HEAD1_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB1_0 PAIR1_0 HALF1_0 HEAD1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB1_0 PAIR1_0 HALF1_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPA1_1 HALF1_1 PAIR1_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA1_1 HALF1_1 PAIR1_0 FOOT1_1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF1_1 FOOT1_1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH1_1 HEAD1_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF1_1 FOOT1_1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH1_1 HEAD1_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB1_1 PAIR1_1 HALF1_1 HEAD1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB1_1 PAIR1_1 HALF1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -68,26 +68,26 @@ XMNS1B STAGE2S DELAYED1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 
 * group of 4
 XMPA2_0 HALF2_0 STAGE2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA2_0 HALF2_0 STAGE2 FOOT2_0 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF2_0 FOOT2_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH2_0 HEAD2_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF2_0 FOOT2_0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH2_0 HEAD2_0 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB2_0 PAIR2_0 HALF2_0 HEAD2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB2_0 PAIR2_0 HALF2_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPA2_1 HALF2_1 PAIR2_0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA2_1 HALF2_1 PAIR2_0 FOOT2_1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF2_1 FOOT2_1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH2_1 HEAD2_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF2_1 FOOT2_1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH2_1 HEAD2_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB2_1 PAIR2_1 HALF2_1 HEAD2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB2_1 PAIR2_1 HALF2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPA2_2 HALF2_2 PAIR2_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA2_2 HALF2_2 PAIR2_1 FOOT2_2 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF2_2 FOOT2_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH2_2 HEAD2_2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF2_2 FOOT2_2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH2_2 HEAD2_2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB2_2 PAIR2_2 HALF2_2 HEAD2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB2_2 PAIR2_2 HALF2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPA2_3 HALF2_3 PAIR2_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
 XMNA2_3 HALF2_3 PAIR2_2 FOOT2_3 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ sets the load on the stage before
-XMNF2_3 FOOT2_3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
-XMPH2_3 HEAD2_3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
+XMNF2_3 FOOT2_3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the fall
+XMPH2_3 HEAD2_3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, starves the rise; shorter for the weaker pfet
 XMPB2_3 PAIR2_3 HALF2_3 HEAD2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMNB2_3 PAIR2_3 HALF2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 

@@ -39,26 +39,41 @@ found by a search on the replica itself.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) at tt_1v80_27C, from `signoff sim` runs of
-the benches named, on the netlists of this commit. The other corners run in CI, and what they miss
-stands in `signoff/pending` with its figure.
+Every figure below is from the schematic: no block is drawn yet. The macro, column and energy
+figures come from `signoff sim` runs of this design on 2026-12-23 (macro at all five corners in one
+run, `signoff sim signoff/reuse_window.toml macro -j 5`; column and energy at tt and ss); the power
+and delay figures come from the CI run recorded below.
 
-| row | limit | figure | bench |
-|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.08 ns | macro |
-| pattern bit errors | 0 | 0 | macro |
-| capture margin after trim | at least 0.3 ns | 0.66 ns | macro |
-| capture margin at the untrimmed code 4 | printed | 0.84 ns | macro |
-| first passing trim code (code used) | 1 to 6 | 2 (3) | macro |
-| RPASS changes in idle cycles | 0 | 0 | macro |
-| read-bitline access, worse polarity | at most 2.5 ns | 0.63 ns | column |
-| read energy, same word over alternating | at most 20% | 16.3% (21.3 and 130.8 fJ a read) | energy |
-| power, random data | at most 1 mW | POWER_MW | power |
-| delay step, one trim code | 0.10 to 0.30 ns | DELAY_STEPS | delay |
+| row | limit | tt_1v80_27C | worst corner | bench |
+|---|---|---|---|---|
+| clock edge to latched output | at most 5.0 ns | 2.18 ns | 4.21 ns (ss_1v71_m20C) | macro |
+| pattern bit errors | 0 | 0 | 0 at all five | macro |
+| capture margin after trim | at least 0.3 ns | 0.82 ns | 0.52 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.99 ns | 0.85 ns (ff_1v89_85C) | macro |
+| first passing trim code | 1 to 6 | 2 | 1 (ff) to 5 (ss) | macro |
+| RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
+| read-bitline access, worse polarity | at most 2.5 ns | 0.64 ns | 1.32 ns (ss_1v71_m20C) | column |
+| read energy, same word over alternating | at most 20% | 16.5% | tt only | energy |
+| power, random data | at most 1 mW | POWER_MW | tt only | power |
 
-The clock-to-Q budget of the slowest read at tt (macro bench, schematic) is 0.26 ns from CLK to
-RWLEN, 0.16 ns to the selected RWL, 0.62 ns to the latest RD, 0.87 ns of margin to the strobe in that
-read, and 0.18 ns from STB to Q.
+At tt the energy bench gives 22.2 fJ for a read that keeps its datum (6.1 fJ RWL, 7.2 fJ RWLB,
+8.8 fJ STB, the column itself under 0.1 fJ) and 134.6 fJ for one that changes it. The drivers in
+that deck are minimum inverters for one column's share of a row, so their own drain charge is
+counted in full.
+
+The clock-to-Q budget of the slowest read (macro bench):
+
+| segment | tt_1v80_27C | ss_1v71_m20C |
+|---|---|---|
+| CLK pin to RWLEN | 0.26 ns | 0.32 ns |
+| RWLEN to the selected RWL | 0.16 ns | 0.21 ns |
+| RWL to the latest RD | 0.63 ns | 1.31 ns |
+| latest RD to STB (margin in that read) | 0.97 ns | 2.15 ns |
+| STB to Q | 0.16 ns | 0.22 ns |
+
+The margin is larger at ss than the plan's 1.2 ns because the replica's rising bitline slows 3.6
+times from ff to ss while a delay step only doubles, and code 0 must still fail at ff. The search
+then lands on code 6 at ss (first pass at 5).
 
 ## Building and testing
 
@@ -76,9 +91,11 @@ line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythin
 the pending list.
 
 The command benches (`benches/macro.py`, `benches/power.py`) write a `.spiceinit` into their run
-folder that sets ngspice's `hsa` compatibility mode and its SKY130 option. Without it the expansion of
-the macro's 4,000 kit devices took 271 s of a run; with it, 12 s. A short search fixture gave the
-same edges to 0.1 ps either way.
+folder that sets ngspice's `hsa` compatibility mode and its SKY130 option, as signoff does for its
+own decks. Without it the expansion of the macro's 4,000 kit devices took 271 s of a run; with it,
+12 s. A short search fixture gave the same edges to 0.1 ps either way. The macro transient uses KLU:
+on the pattern deck at tt it took 469 s of analysis against 795 s with the default sparse solver
+(one thread each, run side by side on this machine).
 
 ## CI jobs
 

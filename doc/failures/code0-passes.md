@@ -19,3 +19,12 @@ Attempts, each on the replica fixture at tt with `python3 -m benches.macro` run 
 
 The architecture changes inside rw_replica only; its ports are unchanged. The design review table
 carries this as finding S1.
+3. The five-corner macro run (`signoff sim signoff/reuse_window.toml macro -j 5`) then found code 0
+   passing at ff_1v89_85C, where ARR led RDR by 0.41 ns but the strobe pulse after a 0.5 ns chain
+   was 0.28 ns wide, and the latch still captured data arriving inside it. The lead grows 3.6 times
+   from ff to ss (the rising bitline fights the keeper at cold) while the delay line slows only
+   twice, so the heavy bitline could not simply be loaded more. The pulse chain is now 0.3 um long
+   with a stronger capture stack in rw_latch (1.26 um, strobe device 0.84 um), the replica bitline
+   carries 66 idle read gates and 22 fF, and the delay step is 0.19 ns at tt (starving devices of
+   0.7 um and 0.55 um). On the search fixture alone the first passing codes became 1 at ff, 2 at tt
+   and 5 at ss.
