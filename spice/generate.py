@@ -23,9 +23,9 @@ def inverter(name, input, output, n_width, p_width, reason="", length=0.15):
 
 
 def nand(name, inputs, output, n_width, p_width, reason=""):
-    lines = [device(f"MP{name}{i}", output, a, "VDD", "pfet", p_width, 0.15, reason * (i == 0)) for i, a in enumerate(inputs)]
+    lines = [device(f"MP{name}{i}", output, a, "VDD", "pfet", p_width, 0.15, reason) for i, a in enumerate(inputs)]
     nodes = [output] + [f"{name}_S{i}" for i in range(1, len(inputs))] + ["VSS"]
-    lines += [device(f"MN{name}{i}", nodes[i], a, nodes[i + 1], "nfet", n_width, 0.15, f"{len(inputs)} in series" * (i == 0))
+    lines += [device(f"MN{name}{i}", nodes[i], a, nodes[i + 1], "nfet", n_width, 0.15, f"{len(inputs)} in series")
               for i, a in enumerate(inputs)]
     return lines
 
@@ -52,14 +52,14 @@ def subckt(name, ports, body, title):
 def predecoder():
     body = ["", "* address complements"]
     for bit in range(4):
-        body += inverter(f"AB{bit}", f"A{bit}", f"AN{bit}", 0.42, 0.84, "minimum, two predecoder gates" * (bit == 0))
+        body += inverter(f"AB{bit}", f"A{bit}", f"AN{bit}", 0.42, 0.84, "minimum, two predecoder gates")
     body += ["", "* predecoders"]
     for group, (low, high) in (("P01", (0, 1)), ("P23", (2, 3))):
         for value in range(4):
             pick = [f"A{low}" if value & 1 else f"AN{low}", f"A{high}" if value & 2 else f"AN{high}"]
-            body += nand(f"{group}N{value}", pick, f"{group}N{value}", 0.84, 0.84, "drives one inverter" * (value == 0))
+            body += nand(f"{group}N{value}", pick, f"{group}N{value}", 0.84, 0.84, "drives one inverter")
             body += inverter(f"{group}_{value}", f"{group}N{value}", f"{group}_{value}", 0.84, 1.68,
-                             "four NAND3 gates and 40 um of wire" * (value == 0))
+                             "four NAND3 gates and 40 um of wire")
             body.append(f"C{group}_{value} {group}_{value} VSS 6f")
     body.append("CEN EN VSS 8f $ enable wire along 17 rows")
     return body
@@ -72,12 +72,11 @@ def row_select(row):
 def rdec():
     body = predecoder()
     for row in range(ROWS):
-        first = row == 0
         body += ["", f"* row {row}"]
-        body += nand(f"R{row}", row_select(row), f"NB{row}", 1.26, 0.84, "each input sees 2.1 um of gate" * first)
-        body += inverter(f"W{row}", f"NB{row}", f"RWL{row}", 1.0, 2.0, "16 nfet gates and 50 um of wire" * first)
-        body += inverter(f"X{row}", f"NB{row}", f"XB{row}", 0.42, 0.84, "minimum, feeds the RWLB driver" * first)
-        body += inverter(f"B{row}", f"XB{row}", f"RWLB{row}", 1.0, 2.0, "16 pfet gates and 50 um of wire" * first)
+        body += nand(f"R{row}", row_select(row), f"NB{row}", 1.26, 0.84, "each input sees 2.1 um of gate")
+        body += inverter(f"W{row}", f"NB{row}", f"RWL{row}", 1.0, 2.0, "16 nfet gates and 50 um of wire")
+        body += inverter(f"X{row}", f"NB{row}", f"XB{row}", 0.42, 0.84, "minimum, feeds the RWLB driver")
+        body += inverter(f"B{row}", f"XB{row}", f"RWLB{row}", 1.0, 2.0, "16 pfet gates and 50 um of wire")
         body += [f"CRWL{row} RWL{row} VSS 8f", f"CRWLB{row} RWLB{row} VSS 8f"]
     body += ["", "* dummy row for the replica, enabled by EN alone"]
     body += nand("RR", ["VDD", "VDD", "EN"], "NBR", 1.26, 0.84, "the same gate as a real row")
@@ -87,8 +86,8 @@ def rdec():
     body += ["CRWLR RWLR VSS 8f", "CRWLBR RWLBR VSS 8f"]
     body += ["* gate load of the 16 data columns, as in a real row"]
     for column in range(BITS):
-        body.append(device(f"MLN{column}", "VSS", "RWLR", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (column == 0)))
-        body.append(device(f"MLP{column}", "VDD", "RWLBR", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (column == 0)))
+        body.append(device(f"MLN{column}", "VSS", "RWLR", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet"))
+        body.append(device(f"MLP{column}", "VDD", "RWLBR", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet"))
     ports = ["A0", "A1", "A2", "A3", "EN", *bus("RWL"), *bus("RWLB"), "RWLR", "RWLBR", "VDD", "VSS"]
     return subckt("rw_rdec", ports, body, "rw_rdec: read row decoder with RWL and RWLB drivers and the replica's dummy row")
 
@@ -96,10 +95,9 @@ def rdec():
 def wdec():
     body = predecoder()
     for row in range(ROWS):
-        first = row == 0
         body += ["", f"* row {row}"]
-        body += nand(f"R{row}", row_select(row), f"NB{row}", 1.26, 0.84, "each input sees 2.1 um of gate" * first)
-        body += inverter(f"W{row}", f"NB{row}", f"WWL{row}", 1.0, 2.0, "32 access gates and 50 um of wire" * first)
+        body += nand(f"R{row}", row_select(row), f"NB{row}", 1.26, 0.84, "each input sees 2.1 um of gate")
+        body += inverter(f"W{row}", f"NB{row}", f"WWL{row}", 1.0, 2.0, "32 access gates and 50 um of wire")
         body.append(f"CWWL{row} WWL{row} VSS 8f")
     ports = ["A0", "A1", "A2", "A3", "EN", *bus("WWL"), "VDD", "VSS"]
     return subckt("rw_wdec", ports, body, "rw_wdec: write row decoder")
@@ -131,8 +129,8 @@ def replica():
     body += ["", f"* replica bitline, {REPLICA_LOADS} idle read gates against 15 in a data column",
              "* The extra load makes the replica lag the slowest column at every corner."]
     for index in range(REPLICA_LOADS):
-        body.append(device(f"MDN{index}", "RBLR", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (index == 0)))
-        body.append(device(f"MDP{index}", "RBLR", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (index == 0)))
+        body.append(device(f"MDN{index}", "RBLR", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet"))
+        body.append(device(f"MDP{index}", "RBLR", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet"))
     body += [f"CRBLR RBLR VSS {REPLICA_WIRE_FF}f $ wire as in a data column, plus the extra load's"]
     body += ["", "* receiver, keeper and latch as in a data column", "XRX RBLR RDR VDD VSS rw_rx", "XLAT RDR STB RQ VDD VSS rw_latch"]
 
@@ -140,8 +138,8 @@ def replica():
              "* ARR is taken here, so its lead over RDR is set by the replica's extra load, not by the detector's",
              "* trip points alone."]
     for index in range(ROWS - 1):
-        body.append(device(f"MEN{index}", "RBLE", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet" * (index == 0)))
-        body.append(device(f"MEP{index}", "RBLE", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet" * (index == 0)))
+        body.append(device(f"MEN{index}", "RBLE", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet"))
+        body.append(device(f"MEP{index}", "RBLE", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet"))
     body += ["CRBLE RBLE VSS 9f $ a data column's wire and its coupling to WBL and WBLB",
              "XRXE RBLE RDE VDD VSS rw_rx"]
     body += ["", "* early detector: a falling early bitline trips HF, a rising one trips LF"]
@@ -152,13 +150,13 @@ def replica():
     body += inverter("R", "LF", "HR", 0.42, 0.84, "minimum")
     body += ["* ARR = TGL & HF | TGLB & HR"]
     body.append(device("MPA1", "A1", "TGL", "VDD", "pfet", 0.84, 0.15, "two in series"))
-    body.append(device("MPA2", "A1", "HF", "VDD", "pfet", 0.84, 0.15))
-    body.append(device("MPA3", "ARRB", "WBLBR", "A1", "pfet", 0.84, 0.15))
-    body.append(device("MPA4", "ARRB", "HR", "A1", "pfet", 0.84, 0.15))
+    body.append(device("MPA2", "A1", "HF", "VDD", "pfet", 0.84, 0.15, "two in series"))
+    body.append(device("MPA3", "ARRB", "WBLBR", "A1", "pfet", 0.84, 0.15, "two in series"))
+    body.append(device("MPA4", "ARRB", "HR", "A1", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MNA1", "ARRB", "TGL", "A2", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
-    body.append(device("MNA2", "A2", "HF", "VSS", "nfet", 0.84, 0.15))
-    body.append(device("MNA3", "ARRB", "WBLBR", "A3", "nfet", 0.84, 0.15))
-    body.append(device("MNA4", "A3", "HR", "VSS", "nfet", 0.84, 0.15))
+    body.append(device("MNA2", "A2", "HF", "VSS", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
+    body.append(device("MNA3", "ARRB", "WBLBR", "A3", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
+    body.append(device("MNA4", "A3", "HR", "VSS", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
     body += inverter("A", "ARRB", "ARR", 0.64, 1.26, "drives the delay line input")
     ports = ["RWLR", "RWLBR", "TGL", "STB", "ARR", "RDR", "RQ", "VDD", "VSS"]
     return subckt("rw_replica", ports, body, "rw_replica: replica column, early detector and replica latch")
