@@ -63,7 +63,7 @@ architecture, moderate ones changed a bench or a sequence.
      - serious
      - The search is one transient on the replica fixture, the untrimmed reads follow the pattern in
        the same run, only needed nodes are saved and KLU is used.
-     - The README's table of CI jobs, from the CI log of the landing
+     - The README's table of CI jobs, from the CI run of a clean clone
    * - R7
      - In the first pattern cycles 15 and 16 both read row 14, the inverse of row 14 was never read and
        three reads kept their datum.

@@ -41,8 +41,9 @@ found by a search on the replica itself.
 
 Every figure below is from the schematic: no block is drawn yet. The macro, column and energy
 figures come from `signoff sim` runs of this design on 2026-12-23 (macro at all five corners in one
-run, `signoff sim signoff/reuse_window.toml macro -j 5`; column and energy at tt and ss); the power
-and delay figures come from the CI run recorded below.
+run, `signoff sim signoff/reuse_window.toml macro -j 5`; column and energy at tt and ss); the power,
+delay and cell figures come from the CI run recorded below, which gave the same macro, column and
+energy figures.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
@@ -54,7 +55,10 @@ and delay figures come from the CI run recorded below.
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | read-bitline access, worse polarity | at most 2.5 ns | 0.64 ns | 1.32 ns (ss_1v71_m20C) | column |
 | read energy, same word over alternating | at most 20% | 16.5% | tt only | energy |
-| power, random data | at most 1 mW | POWER_MW | tt only | power |
+| power, random data | at most 1 mW | 0.44 mW | tt only | power |
+| delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.281 ns (ss) | delay |
+| write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
+| hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 
 At tt the energy bench gives 22.2 fJ for a read that keeps its datum (6.1 fJ RWL, 7.2 fJ RWLB,
 8.8 fJ STB, the column itself under 0.1 fJ) and 134.6 fJ for one that changes it. The drivers in
@@ -99,9 +103,21 @@ on the pattern deck at tt it took 469 s of analysis against 795 s with the defau
 
 ## CI jobs
 
+CPU minutes are from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, 8 cores, 12.0
+minutes of wall time and 71 CPU minutes in all). The macro figures are ngspice's own elapsed times;
+the others are taken from the times of each run folder's files.
+
 | job | runs | CPU minutes |
 |---|---|---|
-| CI_TABLE | | |
+| Python tests and the netlist check | 1 | under 0.1 |
+| macro: search fixture (about 1.7 minutes) and pattern (8.1 to 10.1 minutes) | 5 corners | 52 |
+| power: own search and 20 random cycles | tt | 7 |
+| cell: write margin and hold SNM, 50 samples each | 300 | 10 |
+| column | 5 corners | 3 |
+| energy | tt | 1 |
+| delay | 5 corners | 0.5 |
+
+The longest single transient is the macro pattern at sf_1v71_m20C, 10.1 minutes on one thread.
 
 ## Repository
 
