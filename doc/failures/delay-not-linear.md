@@ -10,3 +10,6 @@ Fix: each stage pair starves the nfet of its first inverter and the pfet of its 
 input meets one starved device of each kind, and each group is bypassed by a non-inverting NAND-NAND
 selection whose inputs are fixed gates whatever the code. The steps are now 0.148 to 0.152 ns at tt
 and 0.109 to 0.220 ns over the five corners.
+
+The step was later lengthened to 0.19 ns at tt (0.138 to 0.281 ns over the five corners, CI run of
+2026-12-23) with longer starving devices, for the reason given in `code0-passes.md`.
