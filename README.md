@@ -103,21 +103,21 @@ on the pattern deck at tt it took 469 s of analysis against 795 s with the defau
 
 ## CI jobs
 
-CPU minutes are from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, 8 cores, 12.0
-minutes of wall time and 71 CPU minutes in all). The macro figures are ngspice's own elapsed times;
+CPU minutes are from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, 8 cores, 11.7
+minutes of wall time and 74 CPU minutes in all). The macro figures are ngspice's own elapsed times;
 the others are taken from the times of each run folder's files.
 
 | job | runs | CPU minutes |
 |---|---|---|
 | Python tests and the netlist check | 1 | under 0.1 |
-| macro: search fixture (about 1.7 minutes) and pattern (8.1 to 10.1 minutes) | 5 corners | 52 |
-| power: own search and 20 random cycles | tt | 7 |
+| macro: search fixture (1.9 to 2.1 minutes) and pattern (8.2 to 9.5 minutes) | 5 corners | 56 |
+| power: own search and 20 random cycles | tt | 8 |
 | cell: write margin and hold SNM, 50 samples each | 300 | 10 |
 | column | 5 corners | 3 |
 | energy | tt | 1 |
 | delay | 5 corners | 0.5 |
 
-The longest single transient is the macro pattern at sf_1v71_m20C, 10.1 minutes on one thread.
+The longest single transient is the macro pattern at sf_1v71_m20C, 9.5 minutes on one thread.
 
 ## Repository
 
