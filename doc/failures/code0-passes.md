@@ -26,5 +26,6 @@ carries this as finding S1.
    twice, so the heavy bitline could not simply be loaded more. The pulse chain is now 0.3 um long
    with a stronger capture stack in rw_latch (1.26 um, strobe device 0.84 um), the replica bitline
    carries 66 idle read gates and 22 fF, and the delay step is 0.19 ns at tt (starving devices of
-   0.7 um and 0.55 um). On the search fixture alone the first passing codes became 1 at ff, 2 at tt
-   and 5 at ss.
+   0.7 um and 0.55 um). On the search fixture alone (scratch runs with signoff's corner headers) the
+   first passing codes became 1 at ff, 2 at tt and 5 at ss, and the CI run of 2026-12-23 gave the
+   same codes with every macro row met at all five corners.
