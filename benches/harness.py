@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meas import edges, trim
-from meas.raw import read_raw
+from meas.raw import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
@@ -264,3 +264,12 @@ def wrap_instance(name, nodes, cell):
             line = "+"
         line += (" " if line else "") + word
     return lines + [line]
+
+
+def run_bench(main, name):
+    """Run a command bench, exiting non-zero with one line on any failed simulation or measurement."""
+    try:
+        main()
+    except (SimulationError, RawError, edges.MeasureError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

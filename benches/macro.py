@@ -3,10 +3,9 @@
 import sys
 
 from benches import harness
-from benches.harness import BITS, ROWS, SimulationError, bits, edge_time, next_stage, report
+from benches.harness import BITS, ROWS, bits, edge_time, next_stage, report
 from meas import edges, trim
 from meas.pattern import sequence
-from meas.raw import RawError
 
 # The untrimmed reads follow the pattern and never enter the trimmed figures.
 PATTERN_CYCLES = 33
@@ -130,8 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RawError, edges.MeasureError, ValueError) as error:
-        print(f"macro bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run_bench(main, "macro")

@@ -5,10 +5,9 @@ import sys
 import numpy as np
 
 from benches import harness
-from benches.harness import BITS, ROWS, SimulationError, bits, edge_time, next_stage, report
+from benches.harness import BITS, ROWS, bits, edge_time, next_stage, report
 from meas import edges
 from meas.pattern import Cycle
-from meas.raw import RawError
 
 SEED = 20261223
 CYCLES = 20
@@ -73,8 +72,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RawError, edges.MeasureError, ValueError) as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run_bench(main, "power")
