@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/.setup
 
-.PHONY: all setup test sim check netlists
+.PHONY: all setup test sim check netlists layout crossings temperature-code pattern-mismatch
 
 all: check
 
@@ -25,6 +25,23 @@ test: $(SETUP)
 sim: $(SETUP)
 	signoff sim signoff/reuse_window.toml macro --corner tt_1v80_27C
 
-check: test netlists
+layout:
+	$(PYTHON) layout/rw_column.py
+
+check: test netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Runs outside CI, recorded in the README. Each leaves its table in its folder under build/sweeps.
+SWEEPS := sweeps/crossings.toml
+CROSSINGS := ff_1v71_85C,ff_1v89_m20C,ss_1v71_85C,sf_1v89_85C,fs_1v89_85C
+JOBS ?= $(shell nproc)
+
+crossings: $(SETUP) layout
+	signoff sim $(SWEEPS) column delay readpath macro --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweeps/crossings
+
+temperature-code: $(SETUP) layout
+	signoff sim $(SWEEPS) macro --corner ff_1v89_m20C_code85,ss_1v71_m20C_code85 -j 2 --out build/sweeps/temperature-code
+
+pattern-mismatch: $(SETUP) layout
+	signoff sim $(SWEEPS) macro --corner ff_1v89_85C,sf_1v71_m20C --samples 3 -j 6 --out build/sweeps/pattern-mismatch

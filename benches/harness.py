@@ -1,5 +1,6 @@
 """Stimulus, decks and ngspice runs shared by the macro and power benches."""
 
+import functools
 import os
 import re
 import subprocess
@@ -105,12 +106,111 @@ def deck_head(title, where):
             f'.include "{ROOT / "spice" / "rw_macro.spice"}"', "Vdd vdd 0 {vdd}", "Vload vload 0 {vdd}"]
 
 
+# Kit model bins
+
+# The kit gives sizes in microns (.option scale=1u) and bin limits in metres.
+KIT_SCALE = 1e-6
+BIN_SLACK = 1e-5
+FET_MODELS = "models_fet.spice"
+
+
+def cards(text):
+    """Lines, each joined with its continuation lines."""
+    joined = []
+    for line in text.split("\n"):
+        if line.startswith("+") and joined:
+            joined[-1] += "\n" + line
+        else:
+            joined.append(line)
+    return joined
+
+
+def size_of(given):
+    try:
+        return float(given["w"]), float(given["l"]), float(given.get("nf", 1))
+    except (KeyError, ValueError):
+        return None
+
+
+def kit_sizes(texts):
+    """(w, l, nf) of the kit instances in netlist texts, by kit subcircuit; None for one sized by an expression."""
+    sizes = {}
+    for text in texts:
+        for card in cards(text):
+            words = re.sub(r"\s*=\s*", "=", card.replace("\n+", " ")).split()
+            if not words or words[0][0] not in "xX":
+                continue
+            cell = next(word for word in reversed(words) if "=" not in word).lower()
+            if cell.startswith("sky130_fd_pr__"):
+                given = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                sizes.setdefault(cell, set()).add(size_of(given))
+    return {cell: None if None in found else found for cell, found in sizes.items()}
+
+
+def holds(card, sizes):
+    """Whether a bin card takes one of the sizes; a size on an edge takes the bins on both sides, as ngspice may."""
+    limits = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-+.\de]+)", card.lower()))
+    if len(limits) < 4:
+        return True
+    lmin, lmax, wmin, wmax = (float(limits[key]) for key in ("lmin", "lmax", "wmin", "wmax"))
+    low, high = 1 - BIN_SLACK, 1 + BIN_SLACK
+    return any(lmin * low <= l * KIT_SCALE <= lmax * high and wmin * low <= w * KIT_SCALE / nf <= wmax * high
+               for w, l, nf in sizes)
+
+
+def slim_models(text, sizes):
+    """A kit model file with only the bins that a size falls in, in each subcircuit that sizes gives."""
+    kept, cell, dropping = [], None, False
+    for card in cards(text):
+        words = card.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        # Comments and blank lines after a dropped bin go with it, as may continuation lines behind them.
+        if head == ".model":
+            dropping = bool(sizes.get(cell)) and not holds(card, sizes[cell])
+        elif head and not head.startswith("*"):
+            dropping = False
+        if not dropping:
+            kept.append(card)
+    return "\n".join(kept)
+
+
+def slim_header(deck_text, name, where):
+    """The deck, reading a copy of the corner's header whose FET models keep only the bins that it uses.
+
+    Drop the unused bins: ngspice copies a kit subcircuit with all 48 bins, and three commented-out
+    copies of each, into every instance, which is 0.8 MB a transistor and 3.2 GB for the macro.
+    """
+    # sizes of this deck
+    header = str(where.header)
+    included = [Path(path) for path in re.findall(r'(?im)^\.include\s+"?([^"\n]+?)"?\s*$', deck_text) if path != header]
+    sizes = kit_sizes([deck_text] + [path.read_text() for path in included])
+
+    # header with the slim FET models
+    lines = where.header.read_text().split("\n")
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].strip("\"'").endswith("/" + FET_MODELS):
+            models = where.folder / f"{name}.{FET_MODELS}"
+            models.write_text(slim_models(Path(words[1].strip("\"'")).read_text(), sizes))
+            lines[number] = f'.include "{models}"'
+            break
+    else:
+        return deck_text
+    slim = where.folder / f"{name}.header.spice"
+    slim.write_text("\n".join(lines))
+    return deck_text.replace(f'.include "{header}"', f'.include "{slim}"')
+
+
 def run(deck_text, name, where, minutes=30):
     """Run one deck in the bench's folder and return its raw file."""
     deck = where.folder / f"{name}.sp"
     log = where.folder / f"{name}.log"
     raw = where.folder / f"{name}.raw"
-    deck.write_text(deck_text)
+    deck.write_text(slim_header(deck_text, name, where))
     raw.unlink(missing_ok=True)
     # ngspice's default netlist expansion takes minutes on 4,000 kit devices (271 s against 12 s
     # for the macro), so the runs here use the kit's compatibility mode, read from the run folder.
@@ -122,15 +222,16 @@ def run(deck_text, name, where, minutes=30):
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck.name} had not finished after {minutes} minutes") from None
     text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|singular matrix).*$", text)
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|ic on non-existent node).*$", text)
     if done.returncode or trouble:
         raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): "
                               f"{trouble[0].strip() if trouble else 'see the log'}; log in {log}")
     return read_raw(raw)
 
 
-def transient(stop, saves, name):
-    return [".options klu", f".tran 0.1n {stop:.4e}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run", "rusage all",
+def transient(stop, saves, name, max_step=None):
+    step = f" 0 {max_step:.4e}" if max_step else ""
+    return [".options klu", f".tran 0.1n {stop:.4e}{step}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run", "rusage all",
             f"write {name}.raw", ".endc", ".end"]
 
 
@@ -161,7 +262,29 @@ def stimulus(cycles, codes, vdd):
     return lines, count
 
 
-def power_up(vdd, contents=None):
+def replica_preset(prefix, rdr, vdd, heavy=1, early=1):
+    """Power-up levels of the heavy and the early replica bitlines (1 high, 0 low).
+
+    The two lines are separate keeper latches, so every pairing is a state that the macro must leave
+    on its own; the benches start from pairings other than both high.
+    """
+    return [f".ic v({prefix}.rblr)={heavy * vdd:g} v({rdr})={(1 - heavy) * vdd:g}"
+            f" v({prefix}.rble)={early * vdd:g} v({prefix}.rde)={(1 - early) * vdd:g}"
+            f" v({prefix}.xlat.s)=0 v({prefix}.xlat.sb)={vdd:g}"]
+
+
+@functools.cache
+def flat_column(netlist):
+    return re.search(r"(?is)\.subckt\s+rw_column\b.*?\bxc0_q\b.*?\.ends", Path(netlist).read_text()) is not None
+
+
+def column_net(where, column, path):
+    """A net inside a column instance, as the schematic or the flat extracted column names it."""
+    flat = flat_column(str(where.netlist))
+    return f"{column}.{path.replace('.', '_')}" if flat else f"{column}.{path}"
+
+
+def power_up(where, contents=None, heavy=1, early=1):
     """A deliberate power-up state for every bistable node of the macro.
 
     Without it the operating point starts from latches balanced at mid-supply and needs minutes of
@@ -169,15 +292,18 @@ def power_up(vdd, contents=None):
     written do not depend on them.
     """
     contents = contents or {}
+    vdd = where.vdd
     lines = []
     for row in range(ROWS):
         for bit, value in enumerate(bits(contents.get(row, 0), BITS)):
-            cell = f"xm.xcol{bit}.xc{row}"
-            lines.append(f".ic v({cell}.q)={value * vdd:g} v({cell}.qb)={(1 - value) * vdd:g}")
+            column = f"xm.xcol{bit}"
+            lines.append(f".ic v({column_net(where, column, f'xc{row}.q')})={value * vdd:g}"
+                         f" v({column_net(where, column, f'xc{row}.qb')})={(1 - value) * vdd:g}")
     for bit in range(BITS):
-        lines.append(f".ic v(xm.xcol{bit}.rbl)={vdd:g} v(xm.rd{bit})=0 v(xm.xcol{bit}.xlat.s)=0 v(xm.xcol{bit}.xlat.sb)={vdd:g}")
-    lines.append(f".ic v(xm.xrep.rblr)={vdd:g} v(xm.rdr)=0 v(xm.xrep.rble)={vdd:g} v(xm.xrep.rde)=0 v(xm.xrep.xlat.s)=0 v(xm.xrep.xlat.sb)={vdd:g}")
-    return lines
+        column = f"xm.xcol{bit}"
+        lines.append(f".ic v({column}.rbl)={vdd:g} v(xm.rd{bit})=0 v({column_net(where, column, 'xlat.s')})=0"
+                     f" v({column_net(where, column, 'xlat.sb')})={vdd:g}")
+    return lines + replica_preset("xm.xrep", "xm.rdr", vdd, heavy, early)
 
 
 # Trim search on the replica fixture
@@ -208,34 +334,117 @@ def search_schedule():
     return read, codes, checks
 
 
-def search_deck(where):
-    read, codes, checks = search_schedule()
+# Cells of the read-path columns that the search fixture reads in turn, and what they hold. The two
+# columns are in opposite phase, so each direction of a data column meets each direction of the
+# replica: a rising bitline and a fast replica read in the same cycle is the tight pairing.
+COLUMN_ROWS = (0, 1, 2, 3)
+COLUMN_DATA = ((1, 0, 1, 0), (0, 1, 0, 1))
+
+
+@dataclass
+class Search:
+    result: trim.TrimResult
+    idle_flips: int
+    after_fail: int
+    raw: object
+    read: list
+    codes: list
+    checks: list
+
+
+def read_rows(read):
+    """The column row read in each cycle: the four cells in turn, so every read changes the datum."""
+    rows, count = [], 0
+    for level in read:
+        rows.append(COLUMN_ROWS[count % len(COLUMN_ROWS)] if level else 0)
+        count += level
+    return rows
+
+
+def load_data(read):
+    """D of the strobe's load latches: flips on every read, as a column whose datum changes."""
+    levels, value = [], 0
+    for level in read:
+        value ^= level
+        levels.append(value)
+    return levels
+
+
+def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=None, max_step=None):
+    """The replica fixture through the given reads and codes, started with the replica lines as given.
+
+    With column, two data columns hang on the read decoder and are read on every read cycle, and 14
+    latches take the other columns' share of the strobe.
+    """
     cycles = len(read) + 1
-    lines = deck_head("trim search on the replica fixture", where)
-    lines += driven("clk", clock(cycles, where.vdd)) + driven("re", pwl(read + [0], where.vdd))
+    vdd = where.vdd
+    lines = deck_head(f"{name} on the replica fixture", where)
+    # The last .temp of a deck is the one that ngspice takes.
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += driven("clk", clock(cycles, vdd)) + driven("re", pwl(read + [0], vdd))
     for bit, levels in enumerate(code_levels(trim_schedule(codes))):
-        lines += driven(f"trim{bit}", pwl(levels, where.vdd))
-    lines += ["Vwe we 0 0", *[f"Vra{bit} ra{bit} 0 0" for bit in range(4)], *[f"Vwa{bit} wa{bit} 0 0" for bit in range(4)]]
+        lines += driven(f"trim{bit}", pwl(levels, vdd))
+    rows = read_rows(read)
+    for bit in range(4):
+        lines += driven(f"ra{bit}", pwl([(row >> bit) & 1 for row in rows] + [0], vdd)) if column else [f"Vra{bit} ra{bit} 0 0"]
+    lines += ["Vwe we 0 0", *[f"Vwa{bit} wa{bit} 0 0" for bit in range(4)]]
     lines += ["XCTRL clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 dly rdr rq rap0 rap1 rap2 rap3 wap0 wap1 wap2 wap3 rwlen wwlen len"
               " tgl stb rpass vdd 0 rw_ctrl"]
     lines += ["XRDEC rap0 rap1 rap2 rap3 rwlen " + " ".join(f"rwl{row}" for row in range(ROWS)) + " "
               + " ".join(f"rwlb{row}" for row in range(ROWS)) + " rwlr rwlbr vdd 0 rw_rdec"]
-    lines += ["XREP rwlr rwlbr tgl stb arr rdr rq vdd 0 rw_replica", "XDLY arr trim0 trim1 trim2 dly vdd 0 rw_delay"]
-    # The data columns' latches load STB, and the write drivers' latches load LEN, as in the macro.
-    lines += [f"XSL{bit} vdd stb sq{bit} vdd 0 rw_latch" for bit in range(BITS)]
+    lines += ["XREP rwlr rwlbr tgl len stb arr rdr rq vdd 0 rw_replica", "XDLY arr trim0 trim1 trim2 dly vdd 0 rw_delay"]
+    lines += replica_preset("xrep", "rdr", vdd, heavy, early)
+
+    # strobe load: latches whose data flips on every read, as in the macro
+    loads = BITS - len(COLUMN_DATA) if column else BITS
+    lines += driven("ld", pwl(load_data(read) + [0], vdd))
+    lines += [f"XSL{bit} ld stb sq{bit} vdd 0 rw_latch" for bit in range(loads)]
+    lines += [f".ic v(xsl{bit}.s)=0 v(xsl{bit}.sb)={vdd:g}" for bit in range(loads)]
+    # LEN load of the write drivers' latches
     lines += [f"XEL{bit} 0 len eq{bit} eqb{bit} vdd 0 rw_dlat" for bit in range(BITS)]
     lines += next_stage("rpass")
-    lines += transient(edge_time(cycles), ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)"], "search")
-    return "\n".join(lines) + "\n", checks
+    saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)"]
+
+    if column:
+        # write port idle, holding a one
+        lines += ["Rwwl wwl 0 200", f"Rwbl wbl vdd {SOURCE_OHMS}", f"Rwblb wblb 0 {SOURCE_OHMS}"]
+        for index, data in enumerate(COLUMN_DATA):
+            instance, first = f"xcol{index}", data[0]
+            lines += wrap_instance(instance.upper(), ["wbl", "wblb", *["wwl"] * ROWS, *[f"rwl{row}" for row in range(ROWS)],
+                                                  *[f"rwlb{row}" for row in range(ROWS)], "stb", f"rd{index}", f"q{index}",
+                                                  "vdd", "0"], "rw_column")
+            lines += next_stage(f"q{index}")
+            for row in range(ROWS):
+                value = data[COLUMN_ROWS.index(row)] if row in COLUMN_ROWS else 0
+                lines.append(f".ic v({column_net(where, instance, f'xc{row}.q')})={value * vdd:g}"
+                             f" v({column_net(where, instance, f'xc{row}.qb')})={(1 - value) * vdd:g}")
+            # RD and Q start at the opposite of the first datum read, so that read moves them too
+            lines.append(f".ic v({instance}.rbl)={first * vdd:g} v(rd{index})={(1 - first) * vdd:g}"
+                         f" v({column_net(where, instance, 'xlat.s')})={(1 - first) * vdd:g}"
+                         f" v({column_net(where, instance, 'xlat.sb')})={first * vdd:g}")
+            saves += [f"v(rd{index})", f"v(q{index})"]
+    lines += transient(edge_time(cycles), saves, name, max_step)
+    return "\n".join(lines) + "\n"
 
 
-def run_search(where):
+def search_deck(where, heavy=1, early=1):
+    """The replica fixture through a whole search."""
+    read, codes, checks = search_schedule()
+    # A corner may ask for the search at another temperature than the rest of the bench.
+    temp = next((float(value) for key, value in os.environ.items() if key.upper() == "SIGNOFF_SEARCH_TEMP"), None)
+    if temp is not None:
+        print(f"search: at {temp:g} C", file=sys.stderr)
+    return fixture_deck(where, read, codes, "search", heavy, early, temp=temp), (read, codes, checks)
+
+
+def run_search(where, heavy=1, early=1):
     """The trim search from RPASS after each read, and RPASS's changes in idle cycles.
 
-    Returns the search result, the count of idle cycles in which RPASS changed, and the count of
-    idle cycles that followed a failed read, which is what exercises the hold.
+    Besides the search result it counts the idle cycles in which RPASS changed, and the idle cycles
+    that followed a failed read, which is what exercises the hold.
     """
-    text, checks = search_deck(where)
+    text, (read, codes, checks) = search_deck(where, heavy, early)
     raw = run(text, "search", where)
     time, flag = raw.scale, raw["v(rpass)"]
     passes, idle_flips, after_fail, last = {code: [] for code in trim.CODES}, 0, 0, None
@@ -247,7 +456,17 @@ def run_search(where):
             idle_flips += value != last
             after_fail += last == 0
         last = value
-    return trim.search(passes), idle_flips, after_fail
+    return Search(trim.search(passes), idle_flips, after_fail, raw, read, codes, checks)
+
+
+def unstrobed_reads(search, vdd):
+    """Read cycles of the search in which STB never reached half supply."""
+    time, strobe = search.raw.scale, search.raw["v(stb)"]
+    missed = 0
+    for cycle, level in enumerate(search.read):
+        if level:
+            missed += edges.crossings(time, strobe, vdd / 2, "rise", edge_time(cycle), edge_time(cycle + 1)).size == 0
+    return missed
 
 
 def report(name, value, unit=""):

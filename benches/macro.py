@@ -32,9 +32,11 @@ def pattern_deck(where, code):
     for bit in range(BITS):
         lines += next_stage(f"q{bit}")
     lines += next_stage("rpass")
-    lines += harness.power_up(where.vdd)
-    saves = (["v(clk)", "v(xm.rwlen)", "v(xm.stb)"] + [f"v(q{bit})" for bit in range(BITS)]
-             + [f"v(xm.rd{bit})" for bit in range(BITS)] + [f"v(xm.rwl{row})" for row in range(ROWS)])
+    # The replica lines start out of step, the heavy one high and the early one low.
+    lines += harness.power_up(where, heavy=1, early=0)
+    saves = (["v(clk)", "v(xm.rwlen)", "v(xm.stb)", "v(xm.wbl0)"] + [f"v(q{bit})" for bit in range(BITS)]
+             + [f"v(xm.rd{bit})" for bit in range(BITS)] + [f"v(xm.rwl{row})" for row in range(ROWS)]
+             + [f"v(xm.wwl{row})" for row in range(ROWS)])
     lines += harness.transient(edge_time(count), saves, "pattern")
     return "\n".join(lines) + "\n", cycles
 
@@ -83,6 +85,26 @@ def measure_pattern(raw, cycles, vdd):
     return trimmed, untrimmed
 
 
+def write_gap(raw, cycles, vdd):
+    """Shortest time from a write wordline falling to WBL0 leaving its level for the next write."""
+    time, bitline = raw.scale, raw["v(xm.wbl0)"]
+    gaps = []
+    for number, cycle in enumerate(cycles[:-1]):
+        following = cycles[number + 1]
+        if not (cycle.write and following.write) or (cycle.write_word ^ following.write_word) & 1 == 0:
+            continue
+        fall = edges.first_crossing(time, raw[f"v(xm.wwl{cycle.write_row})"], vdd / 2, "fall", edge_time(number),
+                                    edge_time(number + 1))
+        # WBL0 leaves its old rail by a tenth of the supply
+        old = cycle.write_word & 1
+        level, direction = (0.9 * vdd, "fall") if old else (0.1 * vdd, "rise")
+        moved = edges.first_crossing(time, bitline, level, direction, edge_time(number), edge_time(number + 2))
+        gaps.append(moved - fall)
+    if not gaps:
+        raise edges.MeasureError("no pair of writes changed WBL0")
+    return min(gaps)
+
+
 def report_pattern(trimmed, untrimmed):
     timed = [read for read in trimmed if "clk_to_q" in read]
     if not timed:
@@ -109,12 +131,15 @@ def report_pattern(trimmed, untrimmed):
 
 def main():
     where = harness.conditions()
-    found, idle_flips, after_fail = harness.run_search(where)
+    # The search starts out of step the other way, the heavy replica line low and the early one high.
+    search = harness.run_search(where, heavy=0, early=1)
+    found, idle_flips, after_fail = search.result, search.idle_flips, search.after_fail
     for code, reads in found.passes.items():
         print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
     report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
+    report("unstrobed_reads", harness.unstrobed_reads(search, where.vdd))
     # With no idle cycle after a failed read the hold was not exercised, so no figure is printed
     # and the row stays unmeasured.
     if after_fail:
@@ -126,6 +151,7 @@ def main():
     text, cycles = pattern_deck(where, found.code)
     raw = harness.run(text, "pattern", where, minutes=30)
     report_pattern(*measure_pattern(raw, cycles, where.vdd))
+    report("write_gap_ns", write_gap(raw, cycles, where.vdd) * 1e9)
 
 
 if __name__ == "__main__":

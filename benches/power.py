@@ -39,7 +39,7 @@ def power_deck(where, code, initial, cycles):
     lines += next_stage("rpass")
 
     # seeded random contents
-    lines += harness.power_up(where.vdd, initial)
+    lines += harness.power_up(where, initial)
 
     saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
     lines += harness.transient(edge_time(count), saves, "power")
@@ -48,7 +48,7 @@ def power_deck(where, code, initial, cycles):
 
 def main():
     where = harness.conditions()
-    found, _, _ = harness.run_search(where)
+    found = harness.run_search(where).result
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
 

@@ -40,16 +40,17 @@ architecture, moderate ones changed a bench or a sequence.
        while the binding rows run without mismatch, so CI would pass a macro that latches early.
      - serious
      - The replica lag must include a 3-sigma allowance for the slowest column and the replica.
-     - Not covered yet: the column deck with fixed-seed mismatch at ff, sf and fs, and the macro pattern
-       with mismatch at ff and sf as a recorded make target, come with the corner and mismatch work
+     - ``readpath`` bench, ten fixed-seed mismatch samples at ff, sf and fs (rows ``readpath_margin``
+       and ``readpath_q_errors``), and ``make pattern-mismatch`` (macro pattern, three samples at ff
+       and sf), recorded in the README; see V2 for the receiver's share
    * - R4
      - With TGL taken from RQ, a code at which rising reads pass and falling ones fail gives RPASS
        1, 0, 1, 1, 0, 1, and a search that takes two passes in a row accepts it.
      - serious
      - TGL is the inverse of RDR, latched while LEN is high (rw_ctrl), and a code passes only when all
        four of its reads, two in each direction, pass.
-     - ``tests/test_trim.py`` (a replica that fails one direction only is never accepted); the planted
-       fault that feeds TGL from RQ is still to be written and stands in ``signoff/pending``
+     - ``tests/test_trim.py`` (a replica that fails one direction only is never accepted), and the
+       planted fault ``tests/faults/toggle_from_rq.patch``, which the row ``readpath_strobed`` catches
    * - R5
      - With registers, an RWLEN behind them, the predecoders and a master-slave latch, clock to Q at
        ss_1v71_m20C came to 4.9 to 5.2 ns against the 5.0 ns limit.
@@ -104,3 +105,95 @@ architecture, moderate ones changed a bench or a sequence.
 Minor points were folded into the plan: the power bench never reads the row that it writes, a first
 pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the
 ARR of a read is cleared when TGL changes, well before the next wordline.
+
+Review of the as-built macro
+----------------------------
+
+A second review read the landed netlists and benches, and runs outside CI covered the crossings and
+other workloads. Figures below are from the schematic with the extracted column (the ``readpath``
+bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, run with
+``signoff sim`` on 2026-12-24) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - RBLE and RBLR are separate keeper latches. Powered up with RBLR high and RBLE low, ARR stood high
+       before the first read and STB never fired (``readpath`` at tt before the fix:
+       ``unstrobed_reads = 1``, the first read).
+     - serious
+     - While LEN is high, a clocked inverter from a receiver of the heavy line drives RBLE to the level
+       of RBLR, so both lines start every read from one level. The first cut of it was too weak at ss
+       and cold (``doc/failures/replica-out-of-step.md``).
+     - ``readpath`` starts with RBLR high and RBLE low, own row ``readpath_strobed`` at tt; the macro
+       bench's search starts the other way (RBLR low, RBLE high), own row ``replica_out_of_step`` at
+       every corner, and its pattern deck starts as the read-path bench does, with the first read
+       counted in ``bit_errors``
+   * - V2
+     - One heavy replica cell on a 4.4 times heavier line made the first passing code spread from 3 to
+       7 at ss over ten samples. On the extracted column the heavy line was 0.9 ns slower than a data
+       column at ss, and RDR carried six keepers' gates.
+     - serious
+     - The heavy line is six cells, each with its own receiver and keeper and 1.2 times a drawn data
+       column's load, so it tracks a data column within 0.1 ns and averages its own mismatch. The
+       early line is two cells, and both of its directions trip one detector near 0.3 VDD, so STB
+       comes at about the same time whichever way the replica reads. Five starved inverters of the
+       delay line's devices hold RDR back from the replica latch by two to three steps at every
+       corner, which sets the code and the data columns' allowance in one quantity that scales as the
+       step. A delay step that tracks the bitline through keeper nfets in the delay stages stalled
+       the line and was dropped (``doc/failures/replica-mismatch.md``).
+     - ``readpath`` rows ``readpath_first_pass_code`` (1 to 6, ten samples at ff and ss: 2 to 5) and
+       ``readpath_margin`` (at least 0.3 ns, ten samples at ff, sf and fs, two data columns in
+       opposite phase: 0.313 ns lowest, at sf)
+   * - V3
+     - The strobe pulse ended three inverters after DLY whatever STB had reached, so it peaked at 0.83
+       of VDD at ff and sf.
+     - serious
+     - The pulse ends from STB's own level through a NOR latch that holds it closed until DLY falls,
+       and the driver is 4.2/2.1 um (``doc/failures/strobe-runt.md``).
+     - ``readpath`` row ``readpath_stb_peak`` (at least 0.95, ten samples at ff and sf, read at steps of
+       at most 40 ps: 0.997 lowest)
+   * - V4
+     - First passing codes rise from hot to cold at the same process and supply, so a code found hot
+       has less guard cold.
+     - moderate
+     - The rule of use in the README: search after power-up, again after any supply change, and
+       whenever RPASS reads 0 after a normal read, since the replica fails before a data column does.
+     - ``make temperature-code`` (macro pattern at -20 C with the code searched at 85 C, ff and ss),
+       recorded in the README
+   * - V5
+     - A whole-macro transient held 3.3 GB, because ngspice copies a kit subcircuit with all 48 model
+       bins, and three commented copies of each, into every one of 4,079 instances.
+     - moderate
+     - Each run reads a copy of the corner's FET models with only the bins that the deck's sizes can
+       select (``benches/harness.py``). The macro run holds about 0.63 GB and its waveforms are
+       unchanged to the bit at tt.
+     - The README's CI table, with the peak memory of each job
+   * - V6
+     - At the macro, reads cost 2.08 pJ a cycle for one word in every row against 3.94 pJ for
+       alternating rows (53%): the fixed part dilutes the column's saving.
+     - moderate
+     - Not done yet: the curve of macro read energy against bit activity comes with the datasheet.
+     - Not covered yet
+   * - V7
+     - Found in simulation, not by the review. At sf_1v71_m20C a data column's own receiver, under
+       mismatch, delays a rising RBL by up to 0.8 ns over the nominal column, so the margin over ten
+       samples spreads with a sigma of 0.2 to 0.37 ns from one draw to another. The row is met on the
+       draw of the design as it stands (0.313 ns lowest at sf), but other draws of earlier variants
+       gave 0.147 and 0.296 ns.
+     - serious
+     - Open. A wider receiver nfet in rw_rx would halve that mismatch and speed the slow RD fall, but
+       it changes the drawn foot row. Making the replica's own receiver slower instead moved the
+       first passing code at ss to 6 and still left a sample at 0.296 ns.
+     - ``readpath`` at sf (row ``readpath_margin``), and the open item ``receiver_mismatch_sf`` in
+       ``signoff/pending``
+
+The lesser points: the search fixture's STB load latches now take data that flips on every read, and
+the macro bench prints ``write_gap_ns``, the time from a write wordline falling to WBL0 moving for the
+next write, at every corner.

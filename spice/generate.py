@@ -107,58 +107,105 @@ def column():
     body = ["", "* cells"]
     body += [f"XC{row} WBL WBLB WWL{row} RWL{row} RWLB{row} RBL VDD VSS rw_cell10t" for row in range(ROWS)]
     body += ["", "* receiver, keeper and output latch", "XRX RBL RD VDD VSS rw_rx", "XLAT RD STB Q VDD VSS rw_latch"]
-    body += ["", "* wire estimates, 50 um of bitline with RBL between WBL and WBLB",
-             "CRBL RBL VSS 4f", "CRBLW RBL WBL 2.5f", "CRBLWB RBL WBLB 2.5f", "CWBL WBL VSS 6f", "CWBLB WBLB VSS 6f"]
     ports = ["WBL", "WBLB", *bus("WWL"), *bus("RWL"), *bus("RWLB"), "STB", "RD", "Q", "VDD", "VSS"]
     return subckt("rw_column", ports, body, "rw_column: 16 cells on one read bitline, receiver and output latch")
 
 
-REPLICA_LOADS = 66
-REPLICA_WIRE_FF = 22
+REPLICA_CELLS = 6
+# Load of each heavy replica cell over a data column's, so the replica lags the slowest column
+REPLICA_LOAD = 1.2
+COLUMN_WIRE_FF = 20
+# Each early cell carries a quarter of a data column's idle gates and wire, so ARR leads the columns
+EARLY_CELLS = 2
+# Starved inverters between RDR and the replica latch; with an odd count one restoring inverter follows
+REPLICA_HOLD = 5
+EARLY_LOADS = 4
+EARLY_WIRE_FF = 3
+
+
+def drains(name, net, count, reason):
+    """Idle read gates on a bitline as one wide nfet and one wide pfet with the junctions of count cells."""
+    lines = []
+    for kind, width, rail in (("nfet", 0.42, "VSS"), ("pfet", 0.64, "VDD")):
+        area, perimeter = count * width * 0.29, count * 2 * (width + 0.29)
+        lines.append(f"X{name}{kind[0].upper()} {net} {rail} {rail} {rail} sky130_fd_pr__{kind}_01v8 w={count * width:.4g} l=0.15 "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
+    return lines
 
 
 def replica():
     body = ["", "* driven cells, written with TGL on every clock phase"]
     # The cells are written through access devices that are always on, so these drivers must
-    # overpower two cells' storage inverters; minimum ones lost.
-    body += inverter("T1", "TGL", "WBLBR", 0.84, 1.68, "writes two cells, as a data write driver does one")
-    body += inverter("T2", "WBLBR", "WBLR", 0.84, 1.68, "same as T1")
-    body += ["XCELL WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t",
-             "XEARLY WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t"]
+    # overpower the storage inverters of every replica cell; minimum ones lost to two.
+    cells = REPLICA_CELLS + EARLY_CELLS
+    body += inverter("T1", "TGL", "WBLBR", 0.42 * cells, 0.84 * cells, f"writes {cells} cells")
+    body += inverter("T2", "WBLBR", "WBLR", 0.42 * cells, 0.84 * cells, "same as T1")
+    body += [f"XCELL{index} WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t" for index in range(REPLICA_CELLS)]
+    body += [f"XEARLY{index} WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t" for index in range(EARLY_CELLS)]
 
-    body += ["", f"* replica bitline, {REPLICA_LOADS} idle read gates against 15 in a data column",
-             "* The extra load makes the replica lag the slowest column at every corner."]
-    for index in range(REPLICA_LOADS):
-        body.append(device(f"MDN{index}", "RBLR", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet"))
-        body.append(device(f"MDP{index}", "RBLR", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet"))
-    body += [f"CRBLR RBLR VSS {REPLICA_WIRE_FF}f $ wire as in a data column, plus the extra load's"]
-    body += ["", "* receiver, keeper and latch as in a data column", "XRX RBLR RDR VDD VSS rw_rx", "XLAT RDR STB RQ VDD VSS rw_latch"]
+    # Six cells against six receivers and keepers move the heavy line as one data column would, with 0.4 of the
+    # spread of a single cell; the extra load per cell then sets the lag over the slowest column.
+    loads = round(REPLICA_CELLS * REPLICA_LOAD * (ROWS - 1))
+    body += ["", f"* heavy replica bitline, {REPLICA_CELLS} cells with {REPLICA_LOAD:g} times a data column's load each"]
+    body += drains("MD", "RBLR", loads, f"{loads} idle read gates")
+    body += [f"CRBLR RBLR VSS {REPLICA_CELLS * REPLICA_LOAD * COLUMN_WIRE_FF:g}f $ a data column's wire for each cell, scaled as the gates"]
+    # Each cell gets a receiver with its keeper, so RDR carries a data column's RD load and no more;
+    # with six keepers on one receiver RDR was the slow edge of the replica.
+    body += [f"XRX{index} RBLR {'RDR' if index == 0 else f'RDK{index}'} VDD VSS rw_rx" for index in range(REPLICA_CELLS)]
 
-    body += ["", "* early bitline, loaded as a data column",
-             "* ARR is taken here, so its lead over RDR is set by the replica's extra load, not by the detector's",
-             "* trip points alone."]
-    for index in range(ROWS - 1):
-        body.append(device(f"MEN{index}", "RBLE", "VSS", "VSS", "nfet", 0.42, 0.15, "a cell's read-gate nfet"))
-        body.append(device(f"MEP{index}", "RBLE", "VDD", "VDD", "pfet", 0.64, 0.15, "a cell's read-gate pfet"))
-    body += ["CRBLE RBLE VSS 9f $ a data column's wire and its coupling to WBL and WBLB",
-             "XRXE RBLE RDE VDD VSS rw_rx"]
-    body += ["", "* early detector: a falling early bitline trips HF, a rising one trips LF"]
-    body.append(device("MPF", "HF", "RBLE", "VDD", "pfet", 1.26, 0.15, "strong pfet, trips near 0.7 VDD"))
-    body.append(device("MNF", "HF", "RBLE", "VSS", "nfet", 0.42, 0.5, "weak nfet"))
+    # The heavy line tracks a data column within a few tens of ps, so a replica read by itself would
+    # pass at code 0. Starved stages, the delay line's own devices, hold RDR back from the replica
+    # latch by two to three delay steps at every corner, which puts the first pass near code 2 and
+    # leaves the data columns that much margin against mismatch.
+    body += ["", f"* replica latch behind {REPLICA_HOLD} starved inverters"]
+    stages = ["RDR"] + [f"RH{index}" for index in range(1, REPLICA_HOLD)] + ["RHS"]
+    for index in range(REPLICA_HOLD):
+        source, drain = stages[index], stages[index + 1]
+        body.append(device(f"MPH{index}", f"RHP{index}", "VSS", "VDD", "pfet", 0.42, 0.55, "head as in rw_delay"))
+        body.append(device(f"MPS{index}", drain, source, f"RHP{index}", "pfet", 0.42, 0.15, "minimum"))
+        body.append(device(f"MNS{index}", drain, source, f"RHN{index}", "nfet", 0.42, 0.15, "minimum"))
+        body.append(device(f"MNH{index}", f"RHN{index}", "VDD", "VSS", "nfet", 0.42, 0.7, "foot as in rw_delay"))
+    if REPLICA_HOLD % 2:
+        body += inverter("RHC", "RHS", "RDD", 0.42, 0.84, "restores the edge, drives the latch as a receiver would")
+    else:
+        body += inverter("RHA", "RHS", "RHB", 0.42, 0.84, "restores the edge")
+        body += inverter("RHC", "RHB", "RDD", 0.42, 0.84, "drives the latch as a receiver would")
+    body += ["XLAT RDD STB RQ VDD VSS rw_latch"]
+
+    body += ["", f"* early bitline, {EARLY_CELLS} cells each lighter than a data column"]
+    body += drains("MEL", "RBLE", EARLY_CELLS * EARLY_LOADS, f"{EARLY_CELLS * EARLY_LOADS} idle read gates")
+    body += [f"CRBLE RBLE VSS {EARLY_CELLS * EARLY_WIRE_FF}f $ {EARLY_WIRE_FF} fF of wire for each cell"]
+    body += [f"XRXE{index} RBLE {'RDE' if index == 0 else f'RDE{index}'} VDD VSS rw_rx" for index in range(EARLY_CELLS)]
+
+    # The two bitlines are separate keeper latches. Out of step, ARR would stand high before a read and
+    # STB would never fire, so while the latches are open RBLE is driven to the level of RBLR. A
+    # spare receiver of the heavy line drives the restore, to keep its gates off RDR.
+    body += ["", "* early bitline restore, on while LEN is high"]
+    body += inverter("LE", "LEN", "LENB", 0.42, 0.84, "minimum")
+    # A minimum stack only matched one keeper nfet at ss and -20 C (20 uA each, RBLE stuck at 0.56 V).
+    body.append(device("MPE1", "RE1", "RDK1", "VDD", "pfet", 2.52, 0.15, "four times the keepers' current at ss, cold"))
+    body.append(device("MPE2", "RBLE", "LENB", "RE1", "pfet", 2.52, 0.15, "as MPE1"))
+    body.append(device("MNE2", "RBLE", "LEN", "RE2", "nfet", 1.26, 0.15, "outpulls the keeper pfets"))
+    body.append(device("MNE1", "RE2", "RDK1", "VSS", "nfet", 1.26, 0.15, "as MNE2"))
+    # Both directions trip LF near 0.3 VDD, so a falling line travels further than a rising one and
+    # LF rises through a weak pfet. That covers the rising line's slower edge: with a separate trip at
+    # 0.7 VDD for a falling line, STB came 0.32 ns earlier in those reads at sf and cold, while the
+    # data columns read rising bitlines in the same cycle (capture margin 0.14 ns in the macro).
+    body += ["", "* early detector, one trip point near 0.3 VDD for both directions"]
     body.append(device("MPL", "LF", "RBLE", "VDD", "pfet", 0.42, 0.5, "weak pfet, trips near 0.3 VDD"))
     body.append(device("MNL", "LF", "RBLE", "VSS", "nfet", 1.26, 0.15, "strong nfet"))
     body += inverter("R", "LF", "HR", 0.42, 0.84, "minimum")
-    body += ["* ARR = TGL & HF | TGLB & HR"]
+    body += ["* ARR = TGL & LF | TGLB & HR"]
     body.append(device("MPA1", "A1", "TGL", "VDD", "pfet", 0.84, 0.15, "two in series"))
-    body.append(device("MPA2", "A1", "HF", "VDD", "pfet", 0.84, 0.15, "two in series"))
+    body.append(device("MPA2", "A1", "LF", "VDD", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MPA3", "ARRB", "WBLBR", "A1", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MPA4", "ARRB", "HR", "A1", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MNA1", "ARRB", "TGL", "A2", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
-    body.append(device("MNA2", "A2", "HF", "VSS", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
+    body.append(device("MNA2", "A2", "LF", "VSS", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
     body.append(device("MNA3", "ARRB", "WBLBR", "A3", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
     body.append(device("MNA4", "A3", "HR", "VSS", "nfet", 0.84, 0.15, "two in series, fast ARR rise"))
     body += inverter("A", "ARRB", "ARR", 0.64, 1.26, "drives the delay line input")
-    ports = ["RWLR", "RWLBR", "TGL", "STB", "ARR", "RDR", "RQ", "VDD", "VSS"]
+    ports = ["RWLR", "RWLBR", "TGL", "LEN", "STB", "ARR", "RDR", "RQ", "VDD", "VSS"]
     return subckt("rw_replica", ports, body, "rw_replica: replica column, early detector and replica latch")
 
 
@@ -171,7 +218,7 @@ def macro():
                   "RPASS", "VDD", "VSS", "rw_ctrl"])
     body += wrap(["XRDEC", "RAP0", "RAP1", "RAP2", "RAP3", "RWLEN", *bus("RWL"), *bus("RWLB"), "RWLR", "RWLBR", "VDD", "VSS", "rw_rdec"])
     body += wrap(["XWDEC", "WAP0", "WAP1", "WAP2", "WAP3", "WWLEN", *bus("WWL"), "VDD", "VSS", "rw_wdec"])
-    body += ["XREP RWLR RWLBR TGL STB ARR RDR RQ VDD VSS rw_replica", "XDLY ARR TRIM0 TRIM1 TRIM2 DLY VDD VSS rw_delay"]
+    body += ["XREP RWLR RWLBR TGL LEN STB ARR RDR RQ VDD VSS rw_replica", "XDLY ARR TRIM0 TRIM1 TRIM2 DLY VDD VSS rw_delay"]
     for bit in range(BITS):
         body += ["", f"* bit {bit}", f"XWD{bit} LEN WD{bit} WBL{bit} WBLB{bit} VDD VSS rw_wdrv"]
         body += wrap([f"XCOL{bit}", f"WBL{bit}", f"WBLB{bit}", *bus("WWL"), *bus("RWL"), *bus("RWLB"), "STB", f"RD{bit}", f"Q{bit}",

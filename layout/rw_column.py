@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+# Draws rw_column (16 rw_cell10t, rw_rx and rw_latch) as SKY130 shapes into build/gds/rw_column.gds.
+import os
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "rw_column.gds")
+
+ROWS = 16
+H = 3395          # cell pitch in nm, VSS rail to VDD rail
+LEFT = -200       # column edges
+RIGHT = 4760
+STRAPS = {"VSS": 1900, "VDD": 2700}
+WORD_LINES = {"WWL": 650, "RWL": 1280, "RWLB": 1950}
+BIT_LINES = {"WBL": (15, 275), "RBL": (3430, 3690), "WBLB": (4320, 4580)}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
+}
+CUTS = {"licon": 170, "mcon": 170, "via": 150, "via2": 200, "via3": 200}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cut(cell, name, x, y):
+    half = CUTS[name] // 2
+    box(cell, name, x - half, y - half, x + half, y + half)
+
+
+def label(cell, name, x, y, text):
+    cell.shapes(layer[name + ".label"]).insert(db.Text(text, db.Trans(x, y)))
+
+
+def gate_contact(cell, x, y):
+    cut(cell, "licon", x, y)
+    box(cell, "poly", x - 165, y - 135, x + 165, y + 135)
+    box(cell, "li", x - 85, y - 165, x + 85, y + 165)
+
+
+def via_stack(cell, x, y):
+    cut(cell, "mcon", x, y)
+    box(cell, "met1", x - 145, y - 160, x + 145, y + 160)
+    cut(cell, "via", x, y)
+
+
+def rails(cell, top, ntap=(200, 4000)):
+    box(cell, "tap", 0, -145, 4190, 145)
+    box(cell, "tap", ntap[0], top - 145, ntap[1], top + 145)
+    box(cell, "psdm", -125, -290, 4315, 290)
+    for k in range(9):
+        cut(cell, "licon", 205 + 470 * k, 0)
+        cut(cell, "mcon", 205 + 470 * k, 0)
+    first = ntap[0] + 205
+    count = (ntap[1] - 205 - first) // 470 + 1
+    for k in range(count):
+        cut(cell, "licon", first + 470 * k, top)
+        cut(cell, "mcon", first + 470 * k, top)
+    box(cell, "li", 40, -85, 4130, 85)
+    box(cell, "li", 40, top - 85, first + 470 * (count - 1) + 165, top + 85)
+    box(cell, "met1", LEFT, -170, RIGHT, 170)
+    box(cell, "met1", LEFT, top - 170, RIGHT, top + 170)
+
+    # rails up to the vertical straps in the fourth metal
+    for x, y in [(STRAPS["VSS"], 0), (STRAPS["VDD"], top)]:
+        cut(cell, "via", x, y)
+        box(cell, "met2", x - 250, y - 165, x + 250, y + 165)
+        cut(cell, "via2", x, y)
+        box(cell, "met3", x - 500, y - 165, x + 500, y + 165)
+        cut(cell, "via3", x, y)
+
+
+# bit cell
+
+def draw_cell():
+    cell = layout.create_cell("rw_cell10t")
+
+    # diffusion, 6T strips on the left and read strips on the right
+    # The read strips change width between their two gates. We put each step 0.26 um past the wider
+    # gate, so that gate keeps its 0.25 um overhang and the narrow gate's poly stays 0.09 um clear.
+    box(cell, "diff", 0, 635, 2690, 1055)
+    box(cell, "diff", 590, 2140, 2100, 2560)
+    box(cell, "diff", 2960, 415, 3660, 1055)
+    box(cell, "diff", 3660, 635, 4190, 1055)
+    box(cell, "diff", 2960, 2140, 3660, 2980)
+    box(cell, "diff", 3660, 2140, 4190, 2780)
+
+    # rails, taps, wells and implants
+    rails(cell, H, ntap=(600, 4100))
+    box(cell, "nwell", LEFT, 1800, RIGHT, H)
+    box(cell, "nsdm", -125, 290, 4315, 1180)
+    box(cell, "psdm", 465, 2015, 4315, 3105)
+    box(cell, "nsdm", 465, 3105, 4315, H)
+    box(cell, "npc", 0, 1145, 4190, 2005)
+
+    # gates: MN3, MN2/MP2, MN1/MP1, MN4 (l=0.3 on n, 0.15 on p), MN5/MP5, MN6, MP6
+    box(cell, "poly", 290, 505, 590, 1195)
+    box(cell, "poly", 880, 505, 1180, 1195)
+    box(cell, "poly", 955, 1195, 1105, 2690)
+    box(cell, "poly", 1510, 505, 1810, 1195)
+    box(cell, "poly", 1585, 1195, 1735, 2690)
+    box(cell, "poly", 2100, 505, 2400, 1195)
+    box(cell, "poly", 3250, 285, 3400, 3110)
+    box(cell, "poly", 3750, 505, 3900, 1330)
+    box(cell, "poly", 3750, 1820, 3900, 2910)
+
+    # gate contacts, lower row at y=1330 and upper row at y=1820
+    for x, y in [(385, 1330), (1085, 1330), (2300, 1330), (3965, 1330),
+                 (1505, 1820), (3205, 1820), (3965, 1820)]:
+        box(cell, "poly", x - 165, y - 135, x + 165, y + 135)
+        cut(cell, "licon", x, y)
+
+    # diffusion contacts
+    for x in [145, 735, 1340, 1955, 2545]:
+        cut(cell, "licon", x, 785)
+    for x in [735, 1340, 1955]:
+        cut(cell, "licon", x, 2350)
+    for x, y in [(3105, 735), (3545, 930), (4045, 880), (3105, 2785), (3545, 2290), (4045, 2460)]:
+        cut(cell, "licon", x, y)
+
+    # local interconnect
+    box(cell, "li", 1255, -85, 1425, 950)          # VSS of MN1, MN2
+    box(cell, "li", 3020, -85, 3190, 900)          # VSS of MN5
+    box(cell, "li", 1255, 2185, 1425, H)           # VDD of MP1, MP2
+    box(cell, "li", 3020, 2620, 3190, H)           # VDD of MP5
+    box(cell, "li", 650, 620, 820, 2515)           # q
+    box(cell, "li", 1870, 620, 2040, 2515)         # qb
+    box(cell, "li", 1000, 1160, 2040, 1500)        # qb to MN2/MP2 gate
+    box(cell, "li", 650, 1735, 1670, 1905)         # q to MN1/MP1 gate
+    box(cell, "li", 60, 415, 230, 950)             # WBL
+    box(cell, "li", 2460, 360, 2630, 950)          # WBLB
+    box(cell, "li", 300, 1160, 470, 1500)          # WWL at MN3
+    box(cell, "li", 2215, 1160, 2385, 1500)        # WWL at MN4
+    box(cell, "li", 3120, 1650, 3290, 1990)        # q to MN5/MP5 gate
+    box(cell, "li", 3460, 765, 3630, 2455)         # rd
+    box(cell, "li", 3800, 1240, 4130, 1420)        # RWL
+    box(cell, "li", 3800, 1730, 4130, 1910)        # RWLB
+    box(cell, "li", 3960, 715, 4130, 1045)         # RBL, n side
+    box(cell, "li", 3960, 2295, 4130, 2625)        # RBL, p side
+
+    for x, y in [(145, 500), (2545, 445), (4045, 880), (4045, 2460), (385, 1330), (2300, 1330),
+                 (735, 1820), (3205, 1820), (3965, 1330), (3965, 1820)]:
+        cut(cell, "mcon", x, y)
+
+    # first metal
+    box(cell, "met1", 0, 340, 290, 660)            # WBL
+    box(cell, "met1", 2400, 315, 4610, 575)        # WBLB over to its bitline
+    box(cell, "met1", 3400, 750, 4190, 1010)       # RBL, n side
+    box(cell, "met1", 3400, 2330, 4190, 2590)      # RBL, p side
+    box(cell, "met1", 240, 1200, 2445, 1460)       # WWL to both access gates
+    box(cell, "met1", 590, 1705, 3350, 1935)       # q to the read inverter
+    box(cell, "met1", 3820, 1170, 4110, 1490)      # RWL
+    box(cell, "met1", 3820, 1660, 4110, 1980)      # RWLB
+
+    for x, y in [(145, 500), (4450, 445), (3560, 880), (3560, 2460), (1340, 1330), (3965, 1330),
+                 (3965, 1820)]:
+        cut(cell, "via", x, y)
+
+    # bitlines run in the second metal, drawn by the column; word lines in the third
+    box(cell, "met2", 1190, 315, 1490, 1515)       # WWL
+    box(cell, "met2", 3830, 1015, 4130, 1490)      # RWL
+    box(cell, "met2", 3830, 1660, 4130, 2135)      # RWLB
+    for x, y in [(1340, 650), (3990, 1280), (3990, 1950)]:
+        cut(cell, "via2", x, y)
+    for y in WORD_LINES.values():
+        box(cell, "met3", LEFT, y - 165, RIGHT, y + 165)
+    return cell
+
+
+# foot, two rows drawn like the cell with VSS at y=0 and VDD on top
+
+FOOT_READ_H = 3345
+
+
+def draw_foot_read():
+    """Receiver, keeper and the latch's input inverter."""
+    cell = layout.create_cell("rw_foot_read")
+    top = FOOT_READ_H
+    rails(cell, top)
+    box(cell, "nwell", LEFT, 1500, RIGHT, top + 325)
+    box(cell, "nsdm", -125, 290, 4205, 960)
+    box(cell, "psdm", -125, 1805, 4205, 3055)
+    box(cell, "nsdm", -125, 3055, 4205, top)
+    box(cell, "npc", 0, 925, 4080, 1795)
+
+    # keeper MN2 (l=2), receiver MN1; latch MN1
+    box(cell, "diff", 0, 415, 3020, 835)
+    box(cell, "diff", 3290, 415, 4080, 835)
+    # keeper MP2 (l=1), receiver MP1 (w=1); latch MP1
+    box(cell, "diff", 0, 1930, 2310, 2350)
+    box(cell, "diff", 2310, 1930, 3020, 2930)
+    box(cell, "diff", 3290, 1930, 4080, 2350)
+
+    box(cell, "poly", 290, 285, 2290, 975)         # RD, keeper
+    box(cell, "poly", 290, 975, 1290, 2480)
+    box(cell, "poly", 2580, 285, 2730, 3060)       # RBL, receiver
+    box(cell, "poly", 3580, 285, 3730, 2480)       # D, latch input
+    gate_contact(cell, 1205, 1110)
+    gate_contact(cell, 2535, 1610)
+    gate_contact(cell, 3585, 1110)
+
+    for x, y in [(145, 665), (2435, 565), (2875, 665), (3435, 565), (3935, 665),
+                 (145, 2185), (2435, 2685), (2875, 2085), (3435, 2135), (3935, 2135)]:
+        cut(cell, "licon", x, y)
+    box(cell, "li", 60, 500, 230, 2350)            # RBL
+    box(cell, "li", 2790, 500, 2960, 2250)         # RD
+    box(cell, "li", 3850, 500, 4020, 2300)         # DB
+    box(cell, "li", 1120, 945, 3670, 1275)         # RD to both gates
+    box(cell, "li", 2350, -85, 2520, 730)
+    box(cell, "li", 3350, -85, 3520, 730)
+    box(cell, "li", 2350, 2520, 2520, top)
+    box(cell, "li", 3350, 1970, 3520, top)
+
+    # RBL from the column down to the receiver gate and the keeper drains
+    cut(cell, "mcon", 145, 1610)
+    cut(cell, "mcon", 2535, 1610)
+    box(cell, "met1", 0, 1480, 2960, 1740)
+    cut(cell, "via", 2800, 1610)
+    # RBL steps left at the rail to clear the RD line
+    box(cell, "met2", 3430, 0, 3690, 400)
+    box(cell, "met2", 2670, 140, 3690, 400)
+    box(cell, "met2", 2670, 140, 2930, 1770)
+
+    # RD and DB leave for the latch row
+    via_stack(cell, 3230, 1110)
+    via_stack(cell, 3935, 1610)
+    box(cell, "met2", 3100, 950, 3360, top)
+    box(cell, "met2", 3805, 1450, 4065, top)
+    return cell
+
+
+FOOT_LATCH_H = 4945
+
+
+def draw_foot_latch():
+    """Capture stacks, storage pair and output driver of rw_latch."""
+    cell = layout.create_cell("rw_foot_latch")
+    top = FOOT_LATCH_H
+    rails(cell, top)
+    box(cell, "nwell", LEFT, 2700, RIGHT, top + 325)
+    box(cell, "nsdm", -125, 290, 4135, 1800)
+    box(cell, "psdm", -125, 3145, 3135, 4665)
+    box(cell, "nsdm", -125, 4665, 4205, top)
+    box(cell, "npc", 0, 1765, 4010, 3135)
+
+    # MN5, MN2, MN3, MN6, MN7 in one strip, MN4 apart
+    box(cell, "diff", 0, 1255, 530, 1675)
+    box(cell, "diff", 530, 415, 1970, 1675)
+    box(cell, "diff", 1970, 1255, 2300, 1675)
+    box(cell, "diff", 2300, 1035, 3010, 1675)
+    box(cell, "diff", 3280, 835, 4010, 1675)
+    # MP5; MP6 and MP7
+    box(cell, "diff", 0, 3270, 730, 3870)
+    box(cell, "diff", 1700, 3270, 2300, 3690)
+    box(cell, "diff", 2300, 3270, 3010, 4530)
+
+    box(cell, "poly", 290, 1125, 440, 4000)        # S
+    box(cell, "poly", 800, 285, 950, 2085)         # D
+    box(cell, "poly", 1550, 285, 1700, 2085)       # DB
+    box(cell, "poly", 2060, 1125, 2210, 3820)      # SB, storage
+    box(cell, "poly", 2570, 905, 2720, 4660)       # SB, output
+    box(cell, "poly", 2060, 2315, 2720, 2585)
+    box(cell, "poly", 3570, 705, 3720, 2085)       # STB
+    gate_contact(cell, 235, 2950)
+    gate_contact(cell, 925, 1950)
+    gate_contact(cell, 1485, 1950)
+    gate_contact(cell, 2390, 2450)
+    gate_contact(cell, 3645, 1950)
+
+    for x, y in [(145, 1385), (585, 1485), (1250, 985), (1845, 1485), (2425, 1385), (2865, 1485),
+                 (3425, 985), (3865, 985),
+                 (145, 3585), (585, 3435), (1845, 3435), (2425, 4185), (2865, 3435)]:
+        cut(cell, "licon", x, y)
+    box(cell, "li", 60, -85, 230, 1550)
+    box(cell, "li", 2340, -85, 2510, 1550)
+    box(cell, "li", 3780, -85, 3950, 1150)
+    box(cell, "li", 60, 3420, 230, top)
+    box(cell, "li", 2340, 4020, 2510, top)
+    box(cell, "li", 500, 1320, 670, 3600)          # SB
+    box(cell, "li", 1760, 1320, 1930, 3600)        # S
+    box(cell, "li", 2780, 1320, 2950, 3600)        # Q
+    box(cell, "li", 1165, 820, 1335, 1150)         # TAIL
+    box(cell, "li", 3340, 820, 3510, 1150)
+
+    # TAIL between the stacks and MN4
+    cut(cell, "mcon", 1250, 985)
+    cut(cell, "mcon", 3425, 985)
+    box(cell, "met1", 1105, 870, 3570, 1100)
+
+    # cross coupling, SB on the lower track and S on the upper
+    cut(cell, "mcon", 585, 2450)
+    cut(cell, "mcon", 2390, 2450)
+    box(cell, "met1", 440, 2335, 2535, 2565)
+    cut(cell, "mcon", 1845, 2950)
+    cut(cell, "mcon", 235, 2950)
+    box(cell, "met1", 90, 2835, 1990, 3065)
+
+    # D and DB from the read row, STB and Q pins
+    via_stack(cell, 925, 1950)
+    via_stack(cell, 1485, 1950)
+    box(cell, "met2", 795, 1790, 1055, 4230)
+    box(cell, "met2", 795, 3970, 3360, 4230)
+    box(cell, "met2", 3100, 3970, 3360, top)
+    box(cell, "met2", 1355, 1790, 1615, 3730)
+    box(cell, "met2", 1355, 3470, 4065, 3730)
+    box(cell, "met2", 3805, 3470, 4065, top)
+    cut(cell, "mcon", 3645, 1950)
+    box(cell, "met1", 3500, 1790, 3790, 2110)
+    cut(cell, "mcon", 2865, 2950)
+    box(cell, "met1", 2720, 2790, 3010, 3110)
+    return cell
+
+
+def main():
+    top = layout.create_cell("rw_column")
+    bit = draw_cell()
+
+    # cells, odd rows mirrored so that neighbours share rails, taps and wells
+    for row in range(ROWS):
+        if row % 2:
+            trans = db.Trans(db.Trans.M0, 0, (row + 1) * H)
+        else:
+            trans = db.Trans(0, row * H)
+        top.insert(db.CellInstArray(bit.cell_index(), trans))
+        for name, y in WORD_LINES.items():
+            ymapped = trans.trans(db.Point(0, y)).y
+            label(top, "met3", LEFT + 100, ymapped, f"{name}{row}")
+
+    # receiver and latch under row 0, the read row mirrored onto the column's VSS rail
+    read_row = db.Trans(db.Trans.M0, 0, 0)
+    latch_row = db.Trans(0, -FOOT_READ_H - FOOT_LATCH_H)
+    top.insert(db.CellInstArray(draw_foot_read().cell_index(), read_row))
+    top.insert(db.CellInstArray(draw_foot_latch().cell_index(), latch_row))
+    bottom = -FOOT_READ_H - FOOT_LATCH_H
+    for name, row, (x, y) in [("RD", read_row, (3230, 1110)), ("STB", latch_row, (3645, 1950)),
+                              ("Q", latch_row, (2865, 2950))]:
+        point = row.trans(db.Point(x, y))
+        label(top, "met1", point.x, point.y, name)
+
+    # bitlines and supply straps
+    for name, (x1, x2) in BIT_LINES.items():
+        box(top, "met2", x1, 0, x2, ROWS * H)
+    box(top, "met4", STRAPS["VSS"] - 200, bottom - 170, STRAPS["VSS"] + 200, ROWS * H + 170)
+    box(top, "met4", STRAPS["VDD"] - 200, -FOOT_READ_H - 170, STRAPS["VDD"] + 200, (ROWS - 1) * H + 170)
+    label(top, "met2", 145, ROWS * H - 100, "WBL")
+    label(top, "met2", 4450, ROWS * H - 100, "WBLB")
+    label(top, "met4", STRAPS["VSS"], ROWS * H, "VSS")
+    label(top, "met4", STRAPS["VDD"], H, "VDD")
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+
+
+if __name__ == "__main__":
+    main()
