@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/.setup
 
-.PHONY: all setup test sim check netlists layout crossings temperature-code pattern-mismatch
+.PHONY: all setup test sim check netlists layout crossings temperature-code pattern-mismatch energy-activity input-timing
 
 all: check
 
@@ -41,7 +41,13 @@ crossings: $(SETUP) layout
 	signoff sim $(SWEEPS) column delay readpath macro --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweeps/crossings
 
 temperature-code: $(SETUP) layout
-	signoff sim $(SWEEPS) macro --corner ff_1v89_m20C_code85,ss_1v71_m20C_code85 -j 2 --out build/sweeps/temperature-code
+	signoff sim $(SWEEPS) macro --corner ff_1v89_m20C_code85,ss_1v71_m20C_code85 --samples 0 -j 2 --out build/sweeps/temperature-code
 
 pattern-mismatch: $(SETUP) layout
-	signoff sim $(SWEEPS) macro --corner ff_1v89_85C,sf_1v71_m20C --samples 3 -j 6 --out build/sweeps/pattern-mismatch
+	signoff sim $(SWEEPS) macro --corner ff_1v89_85C,sf_1v71_m20C --samples 3 -j 8 --out build/sweeps/pattern-mismatch
+
+energy-activity: $(SETUP) layout
+	signoff sim $(SWEEPS) activity --corner tt_1v80_27C --samples 0 --out build/sweeps/energy-activity
+
+input-timing: $(SETUP)
+	signoff sim $(SWEEPS) inputs --corner ss_1v71_m20C,ff_1v89_85C --samples 0 -j 2 --out build/sweeps/input-timing

@@ -229,10 +229,49 @@ def run(deck_text, name, where, minutes=30):
     return read_raw(raw)
 
 
-def transient(stop, saves, name, max_step=None):
+def transient(stop, saves, name, max_step=None, run_lines=("run",)):
     step = f" 0 {max_step:.4e}" if max_step else ""
-    return [".options klu", f".tran 0.1n {stop:.4e}{step}", ".control", "set num_threads=1", f"save {' '.join(saves)}", "run", "rusage all",
-            f"write {name}.raw", ".endc", ".end"]
+    return [".options klu", f".tran 0.1n {stop:.4e}{step}", ".control", "set num_threads=1", f"save {' '.join(saves)}", *run_lines,
+            "rusage all", f"write {name}.raw", ".endc", ".end"]
+
+
+def run_to_first_pass(times, vdd):
+    """ngspice control lines that run the search and end it after the first code whose reads all pass.
+
+    times are the sampling times of the replica reads, four a code in order. The transient halts at
+    each; RPASS at the halt counts as that read's result. Once a code has four passes the rest of the
+    search cannot change its result, so the run ends there; with no such code it runs to its end. The
+    bench decides again from the raw file, so this only saves time.
+    """
+    lines = ["compose checks values " + " ".join(f"{time:.6e}" for time in times),
+             f"let count = {len(times)}", "let k = 0", "let reads = 0", "let passes = 0", "let done = 0",
+             f"stop when time > {times[0]:.6e}", "run",
+             "while k < count",
+             "  delete all",
+             "  let last = length(time) - 1",
+             f"  if v(rpass)[last] > {vdd / 2:.4f}",
+             "    let passes = passes + 1",
+             "  end",
+             "  let reads = reads + 1",
+             "  let k = k + 1",
+             f"  if reads = {trim.READS_PER_CODE}",
+             f"    if passes = {trim.READS_PER_CODE}",
+             "      let done = 1",
+             "      break",
+             "    end",
+             "    let reads = 0",
+             "    let passes = 0",
+             "  end",
+             "  if k < count",
+             "    let next = checks[k]",
+             "    stop when time > $&next",
+             "    resume",
+             "  end",
+             "end",
+             "if done = 0",
+             "  resume",
+             "end"]
+    return lines
 
 
 # Whole macro
@@ -370,7 +409,8 @@ def load_data(read):
     return levels
 
 
-def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=None, max_step=None):
+def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=None, max_step=None, run_lines=("run",),
+                 extra_saves=()):
     """The replica fixture through the given reads and codes, started with the replica lines as given.
 
     With column, two data columns hang on the read decoder and are read on every read cycle, and 14
@@ -404,7 +444,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=
     # LEN load of the write drivers' latches
     lines += [f"XEL{bit} 0 len eq{bit} eqb{bit} vdd 0 rw_dlat" for bit in range(BITS)]
     lines += next_stage("rpass")
-    saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)"]
+    saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)", *extra_saves]
 
     if column:
         # write port idle, holding a one
@@ -424,29 +464,37 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=
                          f" v({column_net(where, instance, 'xlat.s')})={(1 - first) * vdd:g}"
                          f" v({column_net(where, instance, 'xlat.sb')})={first * vdd:g}")
             saves += [f"v(rd{index})", f"v(q{index})"]
-    lines += transient(edge_time(cycles), saves, name, max_step)
+    lines += transient(edge_time(cycles), saves, name, max_step, run_lines)
     return "\n".join(lines) + "\n"
 
 
-def search_deck(where, heavy=1, early=1):
-    """The replica fixture through a whole search."""
+def search_deck(where, heavy=1, early=1, stop=False, extra_saves=()):
+    """The replica fixture through a whole search, or with stop until its first passing code."""
     read, codes, checks = search_schedule()
     # A corner may ask for the search at another temperature than the rest of the bench.
     temp = next((float(value) for key, value in os.environ.items() if key.upper() == "SIGNOFF_SEARCH_TEMP"), None)
     if temp is not None:
         print(f"search: at {temp:g} C", file=sys.stderr)
-    return fixture_deck(where, read, codes, "search", heavy, early, temp=temp), (read, codes, checks)
+    run_lines = ("run",)
+    if stop:
+        run_lines = run_to_first_pass([edge_time(cycle) + CYCLE_SAMPLE for kind, code, cycle in checks if kind == "read"], where.vdd)
+    text = fixture_deck(where, read, codes, "search", heavy, early, temp=temp, run_lines=run_lines, extra_saves=extra_saves)
+    return text, (read, codes, checks)
 
 
-def run_search(where, heavy=1, early=1):
+def run_search(where, heavy=1, early=1, stop=False, extra_saves=()):
     """The trim search from RPASS after each read, and RPASS's changes in idle cycles.
 
     Besides the search result it counts the idle cycles in which RPASS changed, and the idle cycles
-    that followed a failed read, which is what exercises the hold.
+    that followed a failed read, which is what exercises the hold. With stop the run ends after the
+    first code whose four reads pass, and only the cycles that it reached are counted.
     """
-    text, (read, codes, checks) = search_deck(where, heavy, early)
+    text, (read, codes, checks) = search_deck(where, heavy, early, stop, extra_saves)
     raw = run(text, "search", where)
     time, flag = raw.scale, raw["v(rpass)"]
+    if stop:
+        checks = [check for check in checks if edge_time(check[2]) + CYCLE_SAMPLE <= time[-1]]
+        read = [level for cycle, level in enumerate(read) if edge_time(cycle) + CYCLE_SAMPLE <= time[-1]]
     passes, idle_flips, after_fail, last = {code: [] for code in trim.CODES}, 0, 0, None
     for kind, code, cycle in checks:
         value = edges.logic_at(time, flag, edge_time(cycle) + CYCLE_SAMPLE, where.vdd)
@@ -456,7 +504,9 @@ def run_search(where, heavy=1, early=1):
             idle_flips += value != last
             after_fail += last == 0
         last = value
-    return Search(trim.search(passes), idle_flips, after_fail, raw, read, codes, checks)
+    if stop:
+        passes = {code: reads for code, reads in passes.items() if reads}
+    return Search(trim.search(passes, stopped=stop), idle_flips, after_fail, raw, read, codes, checks)
 
 
 def unstrobed_reads(search, vdd):

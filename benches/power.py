@@ -48,7 +48,8 @@ def power_deck(where, code, initial, cycles):
 
 def main():
     where = harness.conditions()
-    found = harness.run_search(where).result
+    # Only the code is used here, so the search ends at its first passing code.
+    found = harness.run_search(where, stop=True).result
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
 

@@ -52,7 +52,8 @@ def measure_reads(raw, read, vdd):
 def main():
     where = harness.conditions()
     # The heavy replica line starts high and the early one low, the pairing that once kept STB from firing.
-    search = harness.run_search(where, heavy=1, early=0)
+    # The search ends at its first passing code, as the codes after it cannot change the result.
+    search = harness.run_search(where, heavy=1, early=0, stop=True)
     found = search.result
     for code, reads in found.passes.items():
         print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)

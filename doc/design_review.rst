@@ -78,7 +78,9 @@ architecture, moderate ones changed a bench or a sequence.
      - moderate
      - The model is compared with the transistors at the code that the transistor search found, and
        its own code is printed apart.
-     - Not covered yet: the model bench comes with the model
+     - ``model`` bench at every corner: row ``model_agreement`` compares the model's clock to Q with a
+       transistor read on the read-path fixture at the transistors' own searched code, and prints
+       ``model_code`` apart
    * - P1
      - After a replica read at a failing code, TGL takes the inverse of RDR when the latches reopen. In
        the idle cycle that must precede a TRIM change, RQ then equals TGL at the falling edge, so a pass
@@ -90,8 +92,9 @@ architecture, moderate ones changed a bench or a sequence.
        ``rpass_idle_flips`` (at most 0) counts RPASS changes there at every corner. Two more reads
        at code 0, each followed by an idle cycle, make sure that one idle cycle follows a failed
        read; without one the figure is not printed and the row fails. A scratch run of the fixture
-       at tt with the master latch opened by CK instead gave 10 changes. The same rule for the
-       model and the datasheet stands in ``signoff/pending`` until they are written
+       at tt with the master latch opened by CK instead gave 10 changes. The model
+       (``rtl/rw_macro_model.sv``) updates RPASS only after the falling edge of a read cycle, and the
+       ``logic`` bench fails any RPASS change in a cycle with RE low; the datasheet states the rule
 
    * - S1
      - Found in simulation, not by the review. With ARR taken from the replica bitline itself, ARR
@@ -101,6 +104,15 @@ architecture, moderate ones changed a bench or a sequence.
      - ARR comes from an early bitline in rw_replica, driven by a second replica cell and loaded as
        a data column, while RDR and RQ stay on the heavy replica bitline.
      - ``macro`` bench at every corner, own row ``first_pass_code`` (1 to 6)
+   * - T1
+     - Found while the trim engine was built, not by the review. The first engine registered RE in
+       every cycle, so outside a search the user's RE reached the macro one cycle after its RA, and
+       each user read would have happened a cycle late, at the next cycle's address.
+     - serious
+     - Outside a search re_in passes to RE through a multiplexer on busy; only the search's own RE is
+       registered.
+     - ``logic`` bench: RE must equal re_in at every falling edge outside a search. The registered
+       engine gave 84 failures on it.
 
 Minor points were folded into the plan: the power bench never reads the row that it writes, a first
 pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the
@@ -179,8 +191,11 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
      - At the macro, reads cost 2.08 pJ a cycle for one word in every row against 3.94 pJ for
        alternating rows (53%): the fixed part dilutes the column's saving.
      - moderate
-     - Not done yet: the curve of macro read energy against bit activity comes with the datasheet.
-     - Not covered yet
+     - Measured, not cut. The ``activity`` bench (``make energy-activity``, tt, extracted column)
+       gives 3.25 pJ a read cycle with no bit changing and 5.66 pJ with all sixteen, a fixed part of
+       3.23 pJ and 153 fJ a changed bit. The fixed part is the clock, the control, a whole row of RWL
+       and RWLB, both replica lines and the strobe; cutting it was not tried.
+     - ``make energy-activity``, recorded in the README and the datasheet
    * - V7
      - Found in simulation, not by the review. At sf_1v71_m20C a data column's own receiver, under
        mismatch, delays a rising RBL by up to 0.8 ns over the nominal column, so the margin over ten
@@ -188,11 +203,14 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        draw of the design as it stands (0.313 ns lowest at sf), but other draws of earlier variants
        gave 0.147 and 0.296 ns.
      - serious
-     - Open. A wider receiver nfet in rw_rx would halve that mismatch and speed the slow RD fall, but
-       it changes the drawn foot row. Making the replica's own receiver slower instead moved the
-       first passing code at ss to 6 and still left a sample at 0.296 ns.
-     - ``readpath`` at sf (row ``readpath_margin``), and the open item ``receiver_mismatch_sf`` in
-       ``signoff/pending``
+     - Open. The macro pattern under mismatch (``make pattern-mismatch``) missed the margin in all
+       three samples at sf (0.074 ns lowest) and read one bit wrong. Three attempts are recorded in
+       ``doc/failures/receiver-mismatch-sf.md``: a weaker receiver pfet and a receiver nfet of twice
+       the width (drawn, DRC and LVS clean) left the spread of a rising RBL at sf unchanged (sigma
+       0.18 to 0.20 ns over 21 draws), and more keeper gates on the replica moved the code at ss to 6.
+       The spread comes from the cell's read port, whose mending changes the drawn cell.
+     - ``readpath`` at sf (row ``readpath_margin``), ``make pattern-mismatch``, the column bench with
+       20 samples at sf, and the open item ``receiver_mismatch_sf`` in ``signoff/pending``
 
 The lesser points: the search fixture's STB load latches now take data that flips on every read, and
 the macro bench prints ``write_gap_ns``, the time from a write wordline falling to WBL0 moving for the

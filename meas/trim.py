@@ -37,14 +37,20 @@ def _flag(code, value):
     raise ValueError(f"code {code}: RPASS reading {value!r} is not 0, 1 or a bool")
 
 
-def search(passes):
-    """Pick the first code whose four replica reads all pass, plus one code of guard."""
+def search(passes, stopped=False):
+    """Pick the first code whose four replica reads all pass, plus one code of guard.
+
+    With stopped, the search was ended once a code passed, so the codes after the first pass may
+    have no reads; every code up to it must still have all four.
+    """
     unknown = sorted(set(passes) - set(CODES))
     if unknown:
         raise ValueError(f"codes {unknown} are outside {CODES.start} to {CODES.stop - 1}")
 
     reads = {}
     for code in CODES:
+        if stopped and any(all(values) for values in reads.values()) and not passes.get(code):
+            break
         if code not in passes:
             raise ValueError(f"no replica reads for code {code}")
         values = list(passes[code])
@@ -53,7 +59,7 @@ def search(passes):
                              f"expected {READS_PER_CODE}")
         reads[code] = [_flag(code, value) for value in values]
 
-    first_pass = next((code for code in CODES if all(reads[code])), None)
+    first_pass = next((code for code in reads if all(reads[code])), None)
     last = CODES[-1]
     if first_pass is None:
         return TrimResult(last, None, True, f"no code from 0 to {last} passed", reads)

@@ -83,3 +83,42 @@ def test_malformed_input(spoil):
     spoil(table)
     with pytest.raises(ValueError):
         search(table)
+
+
+def stopped_at(first_pass):
+    """The reads of a search that ended once a code passed: none for the codes after it."""
+    return {code: reads for code, reads in replica(first_pass=first_pass).items() if code <= first_pass}
+
+
+@pytest.mark.parametrize("first_pass", [0, 3, 6])
+def test_stopped_search_gives_the_full_result(first_pass):
+    stopped, full = search(stopped_at(first_pass), stopped=True), search(replica(first_pass=first_pass))
+    assert (stopped.code, stopped.first_pass, stopped.failed, stopped.reason) == (full.code, full.first_pass, full.failed, full.reason)
+    assert sorted(stopped.passes) == list(range(first_pass + 1))
+
+
+def test_stopped_search_that_never_passed_runs_every_code():
+    assert search(replica(first_pass=None), stopped=True).failed
+    table = replica(first_pass=None)
+    table.pop(6)
+    with pytest.raises(ValueError, match="code 6"):
+        search(table, stopped=True)
+
+
+def test_stopped_search_needs_every_code_before_the_pass():
+    table = stopped_at(4)
+    table.pop(2)
+    with pytest.raises(ValueError, match="code 2"):
+        search(table, stopped=True)
+
+
+def test_stopped_search_with_a_short_code_after_the_pass():
+    table = stopped_at(3)
+    table[4] = [True, True]
+    with pytest.raises(ValueError, match="code 4"):
+        search(table, stopped=True)
+
+
+def test_unstopped_search_needs_every_code():
+    with pytest.raises(ValueError, match="code 4"):
+        search(stopped_at(3))

@@ -9,7 +9,15 @@ weak keeper in each receiver holds the bitline between reads. Oversampled radio 
 change between neighbouring reads, which is where the energy is saved.
 
 The latch strobe comes from a replica column through a current-starved delay with a 3-bit trim code,
-found by a search on the replica itself.
+found by a search on the replica itself. The heavy replica bitline is six cells, each with its own
+receiver and keeper and 1.2 times a drawn data column's load, so it moves as a data column does and
+averages its own mismatch. ARR, which starts the delay, comes from a lighter early bitline of two
+cells, and five starved inverters of the delay line's own devices hold the heavy line's output back
+from the replica latch by two to three delay steps. That hold, which scales with the step at every
+corner, sets both the first passing code and the data columns' allowance against mismatch. While
+the input latches are open the early bitline is driven to the heavy one's level, so the two start
+every read in step whatever the power-up state. The strobe pulse ends from STB's own level, so it is
+full swing at every corner.
 
 ## Block diagram
 
@@ -39,45 +47,73 @@ found by a search on the replica itself.
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet. The macro, column and energy
-figures come from `signoff sim` runs of this design on 2026-12-23 (macro at all five corners in one
-run, `signoff sim signoff/reuse_window.toml macro -j 5`; column and energy at tt and ss); the power,
-delay and cell figures come from the CI run recorded below, which gave the same macro, column and
-energy figures.
+Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
+drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic.
+They come from the clean-clone CI run of commit 97b7ee0 recorded under CI jobs, and the read-path
+mismatch figures from its `readpath` bench, ten fixed-seed samples a corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.18 ns | 4.21 ns (ss_1v71_m20C) | macro |
-| pattern bit errors | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.82 ns | 0.52 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.99 ns | 0.85 ns (ff_1v89_85C) | macro |
-| first passing trim code | 1 to 6 | 2 | 1 (ff) to 5 (ss) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.56 ns | 4.01 ns (ss_1v71_m20C) | macro |
+| pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
+| capture margin after trim | at least 0.3 ns | 0.61 ns | 0.43 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.63 ns | 0.46 ns (fs_1v71_m20C) | macro |
+| first passing trim code | 1 to 6 | 3 | 2 (ff) to 5 (ss) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
-| read-bitline access, worse polarity | at most 2.5 ns | 0.64 ns | 1.32 ns (ss_1v71_m20C) | column |
-| read energy, same word over alternating | at most 20% | 16.5% | tt only | energy |
-| power, random data | at most 1 mW | 0.44 mW | tt only | power |
-| delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.281 ns (ss) | delay |
+| reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
+| read-path margin, two columns, 10 samples | at least 0.3 ns | | 0.313 ns (sf, sample 10); 0.41 at ff, 0.43 at fs | readpath |
+| read-path Q errors, 10 samples | 0 | | 0 at ff, sf and fs | readpath |
+| read-path first passing code, 10 samples | 1 to 6 | | 2 (ff) to 5 (ss); 2 to 4 at sf, 3 to 5 at fs | readpath |
+| strobe peak over VDD, 10 samples | at least 0.95 | | 0.997 (ff) | readpath |
+| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.88 ns | 1.84 ns (ss_1v71_m20C) | column |
+| read energy, same word over alternating, extracted | at most 20% | 19.0% | tt only | energy |
+| power, random data | at most 1 mW | 0.63 mW | tt only | power |
+| delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
+| drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
 
-At tt the energy bench gives 22.2 fJ for a read that keeps its datum (6.1 fJ RWL, 7.2 fJ RWLB,
-8.8 fJ STB, the column itself under 0.1 fJ) and 134.6 fJ for one that changes it. The drivers in
-that deck are minimum inverters for one column's share of a row, so their own drain charge is
-counted in full.
+The drawn column is 4.96 um wide and 63.19 um high (313.4 um2 from the LVS run of
+`signoff/rw_column.toml`). Its RBL carries 36 fF, of which 19.8 fF is wire, against the 9 fF of wire
+that the schematic had estimated, so the extracted read access is about twice the schematic's. The
+macro bench prints `write_gap_ns`, the time from a write wordline falling through half supply to
+WBL0 leaving its rail by a tenth of the supply for the next write: 0.09 ns at ff_1v89_85C, 0.13 at tt, 0.15 at sf, 0.18 at fs and 0.23 at ss. It is positive everywhere, so no write reaches into the next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | tt_1v80_27C | ss_1v71_m20C |
 |---|---|---|
 | CLK pin to RWLEN | 0.26 ns | 0.32 ns |
-| RWLEN to the selected RWL | 0.16 ns | 0.21 ns |
-| RWL to the latest RD | 0.63 ns | 1.31 ns |
-| latest RD to STB (margin in that read) | 0.97 ns | 2.15 ns |
-| STB to Q | 0.16 ns | 0.22 ns |
+| RWLEN to the selected RWL | 0.27 ns | 0.36 ns |
+| RWL to the latest RD | 0.95 ns | 1.93 ns |
+| latest RD to STB (margin in that read) | 0.86 ns | 1.12 ns |
+| STB to Q | 0.22 ns | 0.28 ns |
 
-The margin is larger at ss than the plan's 1.2 ns because the replica's rising bitline slows 3.6
-times from ff to ss while a delay step only doubles, and code 0 must still fail at ff. The search
-then lands on code 6 at ss (first pass at 5).
+The replica is slower than the slowest data column by the hold of five starved inverters, so the
+trimmed margin is three to four delay steps everywhere: 0.43 ns at ff, 0.61 ns at tt and 1.01 ns at ss, against 0.52, 0.82 and 1.58 ns before. The RWL-to-RD segment is longer than before because the drawn column carries its real wire.
+
+## Trim procedure
+
+The macro is trimmed by a search on the replica. TRIM changes only in a cycle with RE low. For each
+code from 0 to 7 the search sets the code in one idle cycle and then makes four reads, and a code
+passes when RPASS reads 1 after all four. The code used is the first passing code plus one. A first
+pass at code 7, or none, is a failed search, and the macro then runs at code 7. After power-up the
+replica bitlines may hold any levels, and the first read already strobes (row
+`replica_out_of_step`).
+
+The first passing code rises as the die cools: at ss and 1.71 V the search finds its first pass at
+code 3 at 85 C and at code 5 at -20 C (V4 in `doc/design_review.rst`, figures under Runs outside CI).
+The rule of use is:
+
+- Search after power-up and after any change of supply.
+- Watch RPASS after every read. The replica reads on every cycle with RE high, and it fails before
+  a data column does, because it carries the data columns' allowance. A 0 means that the code has
+  become too short for the replica, and the search must be run again.
+
+With a code found at 85 C and used at -20 C the macro pattern still read right at ff and ss, with
+0.33 and 0.47 ns of capture margin, so a code found anywhere in the temperature range serves the
+whole range. What it loses is the guard code: at ss the code found hot is one below the cold first
+pass, and RPASS then reads 0.
 
 ## Building and testing
 
@@ -86,46 +122,124 @@ The test command, which CI runs on a clean clone:
     make check
 
 It installs the Python packages (numpy, scipy, pytest), runs the Python tests, checks that the
-generated netlists match `spice/generate.py`, runs `signoff run` on each configuration in `signoff/`
-and prints `signoff/pending`. `make sim` runs the whole macro at typical, and `make test` only the
-Python tests. Each target installs what it needs on a fresh machine.
+generated netlists match `spice/generate.py`, draws the column (`make layout`), runs `signoff run` on
+each configuration in `signoff/` and prints `signoff/pending`. `make sim` runs the whole macro at
+typical, and `make test` only the Python tests. Each target installs what it needs on a fresh
+machine. `python3 layout/plot_column.py` draws `doc/rw_column.png` from the built layout.
 
 `signoff` is a required tool, installed on the machine and not part of this repository. Its last
 line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-The command benches (`benches/macro.py`, `benches/power.py`) write a `.spiceinit` into their run
-folder that sets ngspice's `hsa` compatibility mode and its SKY130 option, as signoff does for its
-own decks. Without it the expansion of the macro's 4,000 kit devices took 271 s of a run; with it,
-12 s. A short search fixture gave the same edges to 0.1 ps either way. The macro transient uses KLU:
-on the pattern deck at tt it took 469 s of analysis against 795 s with the default sparse solver
-(one thread each, run side by side on this machine).
+The command benches (`benches/macro.py`, `benches/power.py`, `benches/readpath.py`) write a
+`.spiceinit` into their run folder that sets ngspice's `hsa` compatibility mode and its SKY130 option,
+as signoff does for its own decks. Without it the expansion of the macro's 4,000 kit devices took
+271 s of a run; with it, 12 s. The macro transient uses KLU: on the pattern deck at tt it took 469 s
+of analysis against 795 s with the default sparse solver (one thread each, run side by side on this
+machine).
+
+Each command bench's deck also reads its own copy of the corner's FET models that keeps only the
+model bins which the deck's device sizes can select (`benches/harness.py`). ngspice copies a kit
+subcircuit with all 48 bins, and three commented copies of each, into every instance, which is about
+0.8 MB a transistor. With the copy a macro pattern run holds about 0.6 GB instead of 3.3 GB, and at
+tt_1v80_27C the pattern, search and power decks gave raw files identical to the bit with either
+header. That check was run at tt only.
+
+## Runs outside CI
+
+These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
+adds corners; each leaves its table under `build/sweeps/`. All three ran on this machine on
+2026-12-24 on the tree of commit 97b7ee0 with the README and Makefile changes of the next commit,
+schematic blocks with the drawn column extracted, as in CI. Their figures are not in CI's log.
+
+**Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
+at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
+carry was met at all five.
+
+| bench | figure | range over the five crossings |
+|---|---|---|
+| macro | clock to Q | 1.67 to 3.39 ns |
+| macro | capture margin after trim | 0.331 ns (ff_1v89_m20C) to 0.816 ns (ss_1v71_85C) |
+| macro | first passing code | 2 to 3 |
+| macro | pattern bit errors, reads without a strobe | 0 |
+| column | read-bitline access, extracted | 0.63 to 1.24 ns (ss_1v71_85C) |
+| column | Q errors | 0 |
+| delay | delay step | 0.129 ns (ff_1v89_m20C) to 0.276 ns (ss_1v71_85C) |
+| readpath | capture margin, nominal draw | 0.42 to 0.99 ns |
+| readpath | first passing code, strobe peak over VDD | 2 to 3; at least 1.00 |
+
+Nothing stopped working, so nothing was mended or listed for them. The cell rows were not run at the
+crossings: the specification fixes their conditions (1.71 V; 85 C for hold), and they run there in CI.
+The design has no kit resistor or capacitor, so there is no crossing of passives against transistors
+to run: the only resistances and capacitances are the transistors' own and the extracted column wire.
+
+**A code found hot, used cold** (`make temperature-code`): the macro bench at ff_1v89_m20C and
+ss_1v71_m20C with its search run at 85 C (`search_temp` in the corner's parameters) and the pattern
+at -20 C with the code that search found.
+
+| corner | search at 85 C | pattern at -20 C: clock to Q | capture margin | bit errors |
+|---|---|---|---|---|
+| ff_1v89_m20C | first pass 2, code 3 | 1.67 ns | 0.331 ns | 0 |
+| ss_1v71_m20C | first pass 3, code 4 | 3.42 ns | 0.472 ns | 0 |
+
+At ss the code found hot (4) is one below the first pass cold (5 in CI), so the replica fails at
+-20 C with that code and RPASS reads 0, while the data columns still read right: this is the
+allowance that the replica carries (V4 in the design review). At ff the pattern's capture margin,
+0.331 ns, is the one that the crossing run at ff_1v89_m20C gave with its own search at -20 C.
+
+**The macro pattern under mismatch** (`make pattern-mismatch`): the macro bench at ff_1v89_85C and
+sf_1v71_m20C with three fixed-seed samples each besides the nominal draw.
+
+| draw | first pass | clock to Q | capture margin | bit errors |
+|---|---|---|---|---|
+| ff_1v89_85C nominal | 2 | 1.76 ns | 0.425 ns | 0 |
+| ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.85, 1.79, 1.78 ns | 0.326, 0.332, 0.362 ns | 0 |
+| sf_1v71_m20C nominal | 3 | 2.93 ns | 0.652 ns | 0 |
+| sf_1v71_m20C samples 1 to 3 | 4, 2, 2 | 3.23, 2.70, 2.93 ns | 0.238, 0.142, 0.074 ns | 0, 1, 0 |
+
+This run failed at sf. Every sample there missed the 0.3 ns capture margin, and sample 2 read one
+bit wrong. The read-path bench, with two data columns, meets its rows on ten samples at sf, but the
+macro has sixteen columns, each with its own receiver under mismatch, and the slowest of sixteen is
+further out than the slowest of two. This is V7 of the design review (`receiver_mismatch_sf` in
+`signoff/pending`), and `doc/failures/receiver-mismatch-sf.md` records it.
 
 ## CI jobs
 
-CPU minutes are from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, 8 cores, 11.7
-minutes of wall time and 74 CPU minutes in all). The macro figures are ngspice's own elapsed times;
-the others are taken from the times of each run folder's files.
+The figures are from the clean-clone CI run of commit 97b7ee0 on 2026-12-24 (`bash .ci/run` with an
+empty HOME and CI set, on this 8-core machine): exit 0 in 49 minutes of wall time, SIGNOFF OPEN for
+the models configuration with only the listed pending rows failing, and SIGNOFF PASS for
+`signoff/rw_column.toml`. The crossing and temperature runs below shared the machine during it, so
+wall times are long and CPU times somewhat high. CPU minutes and peak memory are those of every
+ngspice process, read from `/proc` once a second while the run went on; the Python around them
+is not counted.
 
-| job | runs | CPU minutes |
-|---|---|---|
-| Python tests and the netlist check | 1 | under 0.1 |
-| macro: search fixture (1.9 to 2.1 minutes) and pattern (8.2 to 9.5 minutes) | 5 corners | 56 |
-| power: own search and 20 random cycles | tt | 8 |
-| cell: write margin and hold SNM, 50 samples each | 300 | 10 |
-| column | 5 corners | 3 |
-| energy | tt | 1 |
-| delay | 5 corners | 0.5 |
+| job | runs | CPU minutes | peak memory of one run |
+|---|---|---|---|
+| Python tests, netlist check, column drawing | 1 | under 0.5 | |
+| macro: search fixture and pattern | 5 corners | 12 and 51 | 217 and 733 MB |
+| power: own search and 20 random cycles | tt | 2 and 6 | 217 and 732 MB |
+| readpath: search and the read deck | 10 samples at ff, ss, sf and fs, and tt | 84 and 29 | 217 and 276 MB |
+| readpath under the planted toggle fault | tt | about 2 | |
+| cell: write margin and hold SNM, 50 samples each | 300 | 9 | 31 MB |
+| column (extracted), models and rw_column configurations | 5 corners each | 9 | 264 MB |
+| energy (extracted column) | tt | 1.4 | 212 MB |
+| delay | 5 corners | 0.6 | 599 MB |
+| rw_column: DRC, LVS, extraction and the planted layout fault | 1 | under 1 | |
 
-The longest single transient is the macro pattern at sf_1v71_m20C, 9.5 minutes on one thread.
+In all, about 205 CPU minutes of ngspice, above the 150 that CI is meant to stay within; the
+read-path mismatch runs are more than half of it. On a machine with 2 cores that is about 100
+minutes of the two-hour limit, with little to spare. The peak memory of a whole-macro run is now
+0.73 GB, so eight at once need about 6 GB.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` types out rw_rdec, rw_wdec, rw_column, rw_replica and the top rw_macro, which say so in their first line |
-| `benches/` | ngspice decks and the two command benches with their shared stimulus |
+| `layout/` | `rw_column.py`, the klayout.db script that draws the column into `build/gds/`, and `plot_column.py`, which renders `doc/rw_column.png` |
+| `benches/` | ngspice decks and the three command benches with their shared stimulus |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
-| `tests/` | tests of `meas/`, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the failure notes |
+| `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the models one and the drawn column's), the locked limits and the pending list |
+| `sweeps/` | the configuration of the runs outside CI |
+| `doc/` | the design review, the failure notes and the column plot |
