@@ -113,6 +113,15 @@ architecture, moderate ones changed a bench or a sequence.
        registered.
      - ``logic`` bench: RE must equal re_in at every falling edge outside a search. The registered
        engine gave 84 failures on it.
+   * - T2
+     - Found by the input timing run (``make input-timing``), not by the review. At ss_1v71_m20C an
+       input that changes 0.30 ns after the rising edge still upsets its latch: the latches close
+       only after the clock buffer and the latch enable, 0.35 ns after the edge. The plan's rule of
+       use asked for 0.3 ns of hold.
+     - moderate
+     - The rule of use is 0.4 ns of hold, in the datasheet, and the trim engine's flow constrains RE
+       and TRIM to it (``flow/constraint.sdc``). The latch enable was not made faster.
+     - ``make input-timing`` (outside CI, recorded in the datasheet) and the row ``flow_hold_slack``
 
 Minor points were folded into the plan: the power bench never reads the row that it writes, a first
 pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the

@@ -85,11 +85,11 @@ def read_energy(activity):
 
 
 def butterfly(spec):
-    # the hold run of the nominal cell at its own conditions
-    folders = sorted(path.parent for path in Path(spec, "cell").glob("*/" + snm.FORCE_Q) if "sample" not in path.parent.name)
+    # the mismatch sample with the least hold SNM, at the hold row's own conditions
+    folders = sorted(path.parent for path in Path(spec, "cell").glob("*temp_85*/" + snm.FORCE_Q))
     if not folders:
-        raise SystemExit(f"plot: no butterfly curves under {spec}/cell")
-    folder = folders[0]
+        raise SystemExit(f"plot: no butterfly curves at 85 C under {spec}/cell")
+    folder = min(folders, key=lambda path: min(snm.hold_snm(path)))
     q_forced, qb_free = snm.read_curve(folder / snm.FORCE_Q, snm.Q, snm.QB)
     qb_forced, q_free = snm.read_curve(folder / snm.FORCE_QB, snm.QB, snm.Q)
     fig, axis = plt.subplots(figsize=(3.6, 3.6))
@@ -98,7 +98,7 @@ def butterfly(spec):
     axis.set_xlabel("q (V)")
     axis.set_ylabel("qb (V)")
     axis.set_aspect("equal")
-    axis.set_title(f"Cell hold butterfly, {folder.name} (schematic)", fontsize=8)
+    axis.set_title(f"Hold butterfly, least SNM of {len(folders)} runs at 85 C:\n{folder.name} (schematic)", fontsize=8)
     axis.legend(fontsize=7)
     save(fig, "butterfly.png")
 

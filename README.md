@@ -19,6 +19,10 @@ the input latches are open the early bitline is driven to the heavy one's level,
 every read in step whatever the power-up state. The strobe pulse ends from STB's own level, so it is
 full swing at every corner.
 
+The trim engine `rtl/rw_trim.sv` runs the search in the user's logic and holds the code, and the
+real-number model `rtl/rw_macro_model.sv` takes its timing and energy from short block runs at each
+corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -48,9 +52,10 @@ full swing at every corner.
 ## Results
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
-drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic.
-They come from the clean-clone CI run of commit 97b7ee0 recorded under CI jobs, and the read-path
-mismatch figures from its `readpath` bench, ten fixed-seed samples a corner.
+drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
+and the model and logic rows. They come from the clean-clone CI run of commit 9a939ab recorded under
+CI jobs, and the read-path mismatch figures from its `readpath` bench, ten fixed-seed samples a
+corner. The datasheet, `doc/datasheet.md`, gives them per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
@@ -72,6 +77,12 @@ mismatch figures from its `readpath` bench, ten fixed-seed samples a corner.
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
+| model against transistors, clock to Q | at most 10% | 2.6% | 3.6% (ff_1v89_85C) | model |
+| model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
+| trim engine around the model, failures | 0 | 0 | no corners | logic |
+| trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
+| trim engine routed, setup and hold slack | at least 0 | | 0.962 and 0.135 ns | flow |
+| trim engine routed, violations | 0 | | 0 | flow |
 
 The drawn column is 4.96 um wide and 63.19 um high (313.4 um2 from the LVS run of
 `signoff/rw_column.toml`). Its RBL carries 36 fF, of which 19.8 fF is wire, against the 9 fF of wire
@@ -94,12 +105,12 @@ trimmed margin is three to four delay steps everywhere: 0.43 ns at ff, 0.61 ns a
 
 ## Trim procedure
 
-The macro is trimmed by a search on the replica. TRIM changes only in a cycle with RE low. For each
-code from 0 to 7 the search sets the code in one idle cycle and then makes four reads, and a code
-passes when RPASS reads 1 after all four. The code used is the first passing code plus one. A first
-pass at code 7, or none, is a failed search, and the macro then runs at code 7. After power-up the
-replica bitlines may hold any levels, and the first read already strobes (row
-`replica_out_of_step`).
+The trim engine `rtl/rw_trim.sv` sits between the user's RE and the macro and drives TRIM from
+RPASS. From a start pulse it sets each code from 0 up in an idle cycle, makes four replica reads and
+samples RPASS at the end of each, and applies the first code with four passes plus one. A first pass
+at code 7, or none, is a failed search, flagged, and the macro then runs at code 7. Outside a search
+the user's RE passes straight through. After power-up the replica bitlines may hold any levels, and
+the first read already strobes (row `replica_out_of_step`).
 
 The first passing code rises as the die cools: at ss and 1.71 V the search finds its first pass at
 code 3 at 85 C and at code 5 at -20 C (V4 in `doc/design_review.rst`, figures under Runs outside CI).
@@ -113,7 +124,8 @@ The rule of use is:
 With a code found at 85 C and used at -20 C the macro pattern still read right at ff and ss, with
 0.33 and 0.47 ns of capture margin, so a code found anywhere in the temperature range serves the
 whole range. What it loses is the guard code: at ss the code found hot is one below the cold first
-pass, and RPASS then reads 0.
+pass, and RPASS then reads 0. The engine's ports, the sequence and these rules are in the datasheet,
+`doc/datasheet.md`.
 
 ## Building and testing
 
@@ -125,13 +137,19 @@ It installs the Python packages (numpy, scipy, pytest), runs the Python tests, c
 generated netlists match `spice/generate.py`, draws the column (`make layout`), runs `signoff run` on
 each configuration in `signoff/` and prints `signoff/pending`. `make sim` runs the whole macro at
 typical, and `make test` only the Python tests. Each target installs what it needs on a fresh
-machine. `python3 layout/plot_column.py` draws `doc/rw_column.png` from the built layout.
+machine. `python3 layout/plot_column.py` draws `doc/rw_column.png` from the built layout, and
+`python3 doc/plot_datasheet.py SPEC ACTIVITY` draws the datasheet's other plots from the run folders
+of a `signoff run` and of `make energy-activity` (it needs matplotlib, which CI does not install).
+
+Besides ngspice the checks use Icarus Verilog (the `logic` and `model` benches), Yosys with
+`read_slang` and the stock OpenROAD flow scripts in `$FLOW_HOME` (`python3 flow/run.py`, the `flow`
+bench), all installed on the machine.
 
 `signoff` is a required tool, installed on the machine and not part of this repository. Its last
 line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-The command benches (`benches/macro.py`, `benches/power.py`, `benches/readpath.py`) write a
+The command benches that run ngspice (`benches/macro.py`, `power.py`, `readpath.py` and `model.py`) write a
 `.spiceinit` into their run folder that sets ngspice's `hsa` compatibility mode and its SKY130 option,
 as signoff does for its own decks. Without it the expansion of the macro's 4,000 kit devices took
 271 s of a run; with it, 12 s. The macro transient uses KLU: on the pattern deck at tt it took 469 s
@@ -145,12 +163,19 @@ subcircuit with all 48 bins, and three commented copies of each, into every inst
 tt_1v80_27C the pattern, search and power decks gave raw files identical to the bit with either
 header. That check was run at tt only.
 
+The read-path, power and model benches need only the code that the search finds, so their search
+ends once a code has passed four reads: ngspice halts at each read's sampling time, counts RPASS, and
+stops the transient after the first passing code (`run_to_first_pass` in `benches/harness.py`). The
+bench decides again from the raw file. The macro bench runs the whole search, whose idle cycles after
+failed reads are what its RPASS hold row counts.
+
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
-adds corners; each leaves its table under `build/sweeps/`. All three ran on this machine on
-2026-12-24 on the tree of commit 97b7ee0 with the README and Makefile changes of the next commit,
-schematic blocks with the drawn column extracted, as in CI. Their figures are not in CI's log.
+adds corners; each leaves its table under `build/sweeps/`. All ran on this machine on 2026-12-24,
+schematic blocks with the drawn column extracted, as in CI. The crossings, the code found hot and
+the pattern under mismatch ran the benches of commit 97b7ee0, the activity and input runs those of
+commit 9a939ab. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
 at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
@@ -203,33 +228,50 @@ macro has sixteen columns, each with its own receiver under mismatch, and the sl
 further out than the slowest of two. This is V7 of the design review (`receiver_mismatch_sf` in
 `signoff/pending`), and `doc/failures/receiver-mismatch-sf.md` records it.
 
+**Read energy against bit activity** (`make energy-activity`, the `activity` bench at tt_1v80_27C):
+its own search, then the whole macro reads rows in turn so that each read changes 0, 4, 8 or 16
+bits, three reads each, followed by idle cycles and writes. All reads returned their data.
+
+| bits changed | 0 | 4 | 8 | 16 | fixed part | per changed bit | idle cycle | write cycle |
+|---|---|---|---|---|---|---|---|---|
+| energy | 3.25 pJ | 3.75 pJ | 4.56 pJ | 5.66 pJ | 3.23 pJ | 153 fJ | 0.94 pJ | 2.24 pJ |
+
+**Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and
+ff_1v89_85C): the control block with both decoders and the 16 write drivers as load, with RE, WE,
+RA0, WA0 and WD0 moving together at offsets from -1.0 to +0.7 ns of the rising edge in 50 ps steps,
+in both directions. Setup was -0.25 ns at ss and -0.20 ns at ff (-0.15 ns for WD0), so an input may
+still move just after the edge, and hold was 0.35 ns at ss and 0.25 ns at ff. The hold at ss is
+above the 0.3 ns that the plan's rule of use gave, so the datasheet asks for 0.4 ns (T2 in the
+design review).
+
 ## CI jobs
 
-The figures are from the clean-clone CI run of commit 97b7ee0 on 2026-12-24 (`bash .ci/run` with an
-empty HOME and CI set, on this 8-core machine): exit 0 in 49 minutes of wall time, SIGNOFF OPEN for
-the models configuration with only the listed pending rows failing, and SIGNOFF PASS for
-`signoff/rw_column.toml`. The crossing and temperature runs below shared the machine during it, so
-wall times are long and CPU times somewhat high. CPU minutes and peak memory are those of every
-ngspice process, read from `/proc` once a second while the run went on; the Python around them
-is not counted.
+The figures are from the clean-clone CI run of commit 9a939ab on 2026-12-24 (`bash .ci/run` with an
+empty HOME and CI set, on this 8-core machine, with nothing else of ours running): exit 0 in 21.4
+minutes of wall time and 149 CPU minutes (`time`: 147.7 user and 1.7 system), SIGNOFF PASS for both
+configurations. CPU minutes and peak memory by job are those of every process whose working folder
+was in the clone, read from `/proc` once a second while the run went on (144 CPU minutes in all).
 
 | job | runs | CPU minutes | peak memory of one run |
 |---|---|---|---|
-| Python tests, netlist check, column drawing | 1 | under 0.5 | |
-| macro: search fixture and pattern | 5 corners | 12 and 51 | 217 and 733 MB |
-| power: own search and 20 random cycles | tt | 2 and 6 | 217 and 732 MB |
-| readpath: search and the read deck | 10 samples at ff, ss, sf and fs, and tt | 84 and 29 | 217 and 276 MB |
-| readpath under the planted toggle fault | tt | about 2 | |
-| cell: write margin and hold SNM, 50 samples each | 300 | 9 | 31 MB |
-| column (extracted), models and rw_column configurations | 5 corners each | 9 | 264 MB |
-| energy (extracted column) | tt | 1.4 | 212 MB |
-| delay | 5 corners | 0.6 | 599 MB |
-| rw_column: DRC, LVS, extraction and the planted layout fault | 1 | under 1 | |
+| Python tests, netlist check, column drawing, signoff's own Python | 1 | 1.0 | 0.9 GB |
+| macro: whole search and the pattern | 5 corners | 51.4 | 0.75 GB |
+| readpath: search to the first pass, and the read deck | 10 samples at ff, ss, sf and fs, and tt | 61.7 | 0.28 GB |
+| model: search to the first pass, delay, latch, column and read runs, Icarus | 5 corners | 9.3 | 0.28 GB |
+| power: own search to the first pass and 20 random cycles | tt | 5.6 | 0.75 GB |
+| cell: write margin and hold SNM, 50 samples each | 300 | 4.8 | 0.03 GB |
+| planted faults: toggle from RQ (readpath, tt), starved delay (model, ss), guard code dropped (logic) | 3 | 2.8 | 0.28 GB |
+| column (extracted), models and rw_column configurations | 5 corners each | 5.0 | 0.27 GB |
+| flow: stock OpenROAD flow on the trim engine | 1 | 1.0 | 0.63 GB |
+| energy (extracted column) | tt | 0.7 | 0.22 GB |
+| delay | 5 corners | 0.4 | 0.61 GB |
+| logic: Icarus bench and reset test | 1 | under 0.1 | |
+| rw_column: DRC, LVS, extraction and the planted layout fault | 1 | 0.1 | 0.41 GB |
 
-In all, about 205 CPU minutes of ngspice, above the 150 that CI is meant to stay within; the
-read-path mismatch runs are more than half of it. On a machine with 2 cores that is about 100
-minutes of the two-hour limit, with little to spare. The peak memory of a whole-macro run is now
-0.73 GB, so eight at once need about 6 GB.
+On a machine with 2 cores the 149 CPU minutes take about 75 minutes, inside the two-hour limit, and
+at most two whole-macro runs of 0.75 GB run at once. The search of the read-path, model and power
+benches now ends at the first passing code, which cut the read-path bench from 113 to 62 CPU minutes
+with the same worst figures (0.313 ns at sf, codes 2 to 5, strobe peak 0.997).
 
 ## Repository
 
@@ -237,9 +279,12 @@ minutes of the two-hour limit, with little to spare. The peak memory of a whole-
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` types out rw_rdec, rw_wdec, rw_column, rw_replica and the top rw_macro, which say so in their first line |
 | `layout/` | `rw_column.py`, the klayout.db script that draws the column into `build/gds/`, and `plot_column.py`, which renders `doc/rw_column.png` |
-| `benches/` | ngspice decks and the three command benches with their shared stimulus |
+| `benches/` | ngspice decks, the command benches (macro, power, readpath, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
 | `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the models one and the drawn column's), the locked limits and the pending list |
+| `rtl/` | the trim engine `rw_trim.sv` and the real-number model `rw_macro_model.sv` |
+| `tb/` | the logic bench around the model, the model's read bench and the engine's reset test, for Icarus |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim engine, and `run.py`, which runs it and reads the slack and violations |
 | `sweeps/` | the configuration of the runs outside CI |
-| `doc/` | the design review, the failure notes and the column plot |
+| `doc/` | the datasheet with its plots and their script, the design review and the failure notes |

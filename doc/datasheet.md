@@ -1,0 +1,262 @@
+# reuse-window datasheet
+
+reuse-window is a 16-word by 16-bit dual-port SRAM macro on SKY130 (nfet_01v8 and pfet_01v8). It
+does one write and one read in every cycle at 100 MHz, from 1.71 to 1.89 V and -20 to 85 C. It was
+built as the sample buffer of a low-IF radio receiver, where each sample is written once and read
+many times. The read bitline is never precharged, so a read spends bitline charge only in the
+columns whose datum differs from the one read before. The output latches are strobed by a replica
+column through a delay with a 3-bit trim code, which the trim engine `rw_trim` finds after power-up.
+
+Every figure below says where it comes from. "Schematic" means the transistor netlists of the
+control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
+CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
+command that made them; "CI" is the clean-clone CI run of commit 9a939ab on 2026-12-24.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| CLK | input | clock, 100 MHz; a cycle starts at the rising edge |
+| RE | input | read enable |
+| RA[3:0] | input | read address |
+| WE | input | write enable |
+| WA[3:0] | input | write address |
+| WD[15:0] | input | write data |
+| TRIM[2:0] | input | strobe delay code, from `rw_trim`; 4 untrimmed |
+| Q[15:0] | output | read data, held until the next read |
+| RPASS | output | 1 when the replica read of the last read cycle was captured |
+
+Each output is specified into one kit inverter (1.26/0.64 um) and each input is driven through 200
+ohms with 0.1 ns edges, as in every bench.
+
+## Operating conditions
+
+| quantity | min | max |
+|---|---|---|
+| VDD | 1.71 V | 1.89 V |
+| temperature | -20 C | 85 C |
+| clock frequency | | 100 MHz |
+
+Every bench runs the clock at 10 ns with a 50% duty cycle, and no other duty cycle was simulated.
+
+## Operation
+
+All inputs pass through latches that are transparent while CLK is low and close at the rising
+edge. A read and a write may go to different rows in the same cycle. Both take the whole 16-bit
+row. Q changes only in bits whose datum differs from the last read, and holds through cycles with
+RE low. Q is undefined until the first read.
+
+```
+             edge n                                  edge n+1
+CLK      ____/~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~
+inputs   ==X=====valid======X=======================X==valid==
+             |<-- hold      |                       |<-setup-|
+RWL            _/~~~~~~~~~~~~~~~~~~~\_
+STB                     _/~\_
+Q        ================X===== data of read n ==============
+             |<-- clock to Q -->|
+RPASS    ===========================X== pass of read n =======
+```
+
+The rules of use are:
+
+- Inputs must be stable from 1 ns before to 0.4 ns after the rising edge.
+- A read of the row that is written in the same cycle returns undefined data. The model returns X
+  on every bit of such a read, and no bench makes one.
+- TRIM may change only in a cycle with RE low. TRIM reaches the delay line without a latch.
+- Q is undefined until the first read, and RPASS until the first read cycle has ended.
+
+## Timing
+
+| figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
+|---|---|---|---|---|---|---|
+| clock to Q, searched code | 1.76 ns | 2.56 ns | 2.84 ns | 2.93 ns | 4.01 ns | schematic, CI (macro) |
+| code used (first passing code) | 3 (2) | 4 (3) | 4 (3) | 4 (3) | 6 (5) | schematic, CI (macro) |
+| capture margin after trim | 0.43 ns | 0.61 ns | 0.44 ns | 0.65 ns | 1.01 ns | schematic, CI (macro) |
+| capture margin at the untrimmed code 4 | 0.61 ns | 0.63 ns | 0.46 ns | 0.68 ns | 0.47 ns | schematic, CI (macro) |
+| RWL to RD, worse direction | 0.57 ns | 0.88 ns | 1.22 ns | 1.10 ns | 1.84 ns | extracted column, CI (column) |
+| delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
+| end of a write to the next write's bitlines | 0.09 ns | 0.13 ns | 0.18 ns | 0.15 ns | 0.23 ns | schematic, CI (macro) |
+| clock to Q on the read-path fixture | 1.73 ns | 2.41 ns | 2.87 ns | 2.82 ns | 3.85 ns | schematic, CI (model bench reference) |
+| clock to Q | 1.67 ns | 2.34 ns | 2.82 ns | 2.75 ns | 3.78 ns | model, CI (model bench) |
+
+The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
+two columns, which is what the model is compared with.
+
+Setup and hold of the inputs were measured on the control block with its decoders and write drivers
+as load (`make input-timing`, schematic, 50 ps steps). An input that changes after the edge by the
+setup figure below (negative) is still taken, and one that changes later than the hold figure after
+the edge no longer disturbs what was taken.
+
+| input | setup, ss_1v71_m20C | hold, ss_1v71_m20C | setup, ff_1v89_85C | hold, ff_1v89_85C |
+|---|---|---|---|---|
+| RE, WE, RA0, WA0 | -0.25 ns | 0.35 ns | -0.20 ns | 0.25 ns |
+| WD0 | -0.25 ns | 0.35 ns | -0.15 ns | 0.25 ns |
+
+The hold time is set by the input latches closing after the clock buffer and the latch enable, so
+the rule of use asks for 0.4 ns. The architecture had planned 0.3 ns; see T2 in the design review.
+
+## Trim procedure
+
+The strobe comes from a replica column, which is slower than a data column by a fixed allowance, and
+the delay line adds one step per code. The search finds the shortest code at which the replica is
+captured and uses one code more. It is run by `rtl/rw_trim.sv`, which sits between the user's RE
+and the macro.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | the macro's CLK |
+| rst_n | input | 1 | asynchronous reset, active low; TRIM returns to 4 |
+| start | input | 1 | high at a rising edge starts a search; ignored while busy |
+| re_in | input | 1 | the user's read enable |
+| rpass | input | 1 | the macro's RPASS |
+| re | output | 1 | the macro's RE: re_in outside a search, the search's own reads during it |
+| trim | output | 3 | the macro's TRIM; 4 after reset |
+| busy | output | 1 | a search is running; the user's reads are not served |
+| done | output | 1 | high for one cycle when a search ends |
+| failed | output | 1 | the last search found no code with a guard code above it; trim is then 7 |
+| first_pass | output | 3 | the first passing code of the last search |
+
+A search takes one idle cycle to set code 0, then for each code four replica reads and one idle
+cycle in which TRIM moves to the next code. RPASS is sampled at the rising edge that ends each read.
+The first code whose four reads all pass, plus one, is applied in the idle cycle that follows, so
+TRIM changes only while RE is low. A first pass at code 7, or none, sets failed and leaves TRIM at
+7; the macro still runs, with the capture margin of code 7. A search lasts 1 + 5 × (first pass + 1)
+cycles, at most 41 cycles (410 ns).
+
+RPASS changes only just after the falling edge of a cycle whose latched RE was high, and holds
+through cycles with RE low. It tells whether the replica read of that cycle was captured, so a user
+can watch it during normal reads: the replica reads on every read cycle and carries the data
+columns' allowance, so at the corners it fails before a data column does. Under mismatch at sf a
+data column can miss first (see Open items).
+
+The rules are:
+
+1. After power-up, hold rst_n low with RE low, then start a search. Reads before the search ends
+   run at the untrimmed code 4, which reads right at every corner on the schematic.
+2. Search again after any change of supply.
+3. Search again when RPASS reads 0 after a read. A code found at 85 C read the macro pattern right
+   at -20 C at ff and ss (README, Runs outside CI), but at ss it was one below the first pass cold,
+   and RPASS then reads 0 while the data is still right.
+4. Do not assert rst_n during a read: TRIM would change inside that read's strobe.
+
+The engine was synthesised and routed by the stock OpenROAD flow on sky130hd at 100 MHz (`python3
+flow/run.py`, slow ss_n40C_1v60 and fast ff_100C_1v95 libraries, 5% derate): setup slack 0.962
+ns, hold slack 0.135 ns against the 0.4 ns hold of the macro's inputs, and no routing violations
+(CI, `flow` bench).
+
+## Energy and power
+
+Only a rising read bitline draws charge, so a read costs a fixed part and a part for each bit that
+changes. The activity bench (`make energy-activity`, tt_1v80_27C, schematic with the extracted
+column) reads rows in turn so that 0, 25, 50 and 100% of the bits change:
+
+| bits changed | 0% | 25% | 50% | 100% |
+|---|---|---|---|---|
+| energy of a read cycle | 3.25 pJ | 3.75 pJ | 4.56 pJ | 5.66 pJ |
+
+A straight line through all twelve reads gives 3.23 pJ a read cycle plus 153 fJ a changed bit. An
+idle cycle costs 0.94 pJ and a write cycle with RE low 2.24 pJ. The fixed part is the clock, the
+control, a whole row of RWL and RWLB, both replica bitlines, the delay line and the strobe.
+
+![Read energy against bit activity](read_energy.png)
+
+| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.625 mW (CI, power bench) |
+|---|---|
+
+The column alone spends 19.0% as much on 16 reads of one word as on 16 reads of alternating
+words (CI, energy deck, extracted column), against the specification's 20%.
+
+## Area
+
+The drawn column, 16 cells with the receiver, keeper and output latch, is 4.96 um wide and 63.19 um
+high, 313.4 um2 (the LVS run of `signoff/rw_column.toml` in CI). The rest of the macro is not drawn.
+Its area below is an estimate from its transistor count at twice the drawn column's area per
+transistor (1.79 um2), because logic shares fewer contacts and wells than the array does.
+
+| block | transistors | area | basis |
+|---|---|---|---|
+| 16 columns | 2800 | 5015 um2 | drawn (16 × 313.4 um2) |
+| read decoder, 16 rows and the replica row | 292 | 1050 um2 | estimate |
+| write decoder | 184 | 660 um2 | estimate |
+| 16 write drivers with their data latches | 256 | 920 um2 | estimate |
+| control | 220 | 790 um2 | estimate |
+| replica | 173 | 620 um2 | estimate |
+| delay line | 84 | 300 um2 | estimate |
+| macro | 4009 | about 9350 um2 | 5015 um2 drawn, the rest estimated |
+
+The trim engine is placed in the digital flow: its routed core is 60 × 60 um on sky130hd.
+
+## Results
+
+Every row of the specification and every row of the project's own was met in CI at each of its
+corners (SIGNOFF PASS for `signoff/reuse_window.toml` and `signoff/rw_column.toml`).
+
+| row | limit | result | source |
+|---|---|---|---|
+| clock to latched output | at most 5.0 ns | 1.76 to 4.01 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
+| capture margin after trim | at least 0.3 ns | 0.43 ns (ff_1v89_85C) to 1.01 ns | schematic, CI (macro) |
+| read-bitline access | at most 2.5 ns | 0.57 to 1.84 ns (ss_1v71_m20C) | extracted column, CI (column) |
+| write margin, 50 samples, 1.71 V | at least 200 mV | 504.5 mV (ss, 85 C) | schematic, CI (cell) |
+| read energy, same word over alternating | at most 20% | 19.0% | extracted column, CI (energy) |
+| power, random data | at most 1 mW | 0.625 mW | schematic, CI (power) |
+| hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
+| model against transistors, clock to Q | at most 10% | 1.9 to 3.6% (ff_1v89_85C) | model, CI (model) |
+| trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
+| trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
+| read-path margin, 10 mismatch samples at ff, sf and fs | at least 0.3 ns | 0.313 ns (sf) | schematic, CI (readpath) |
+| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 2 to 5 | schematic, CI (readpath) |
+| strobe peak over VDD, 10 mismatch samples at ff and sf | at least 0.95 | 0.997 | schematic, CI (readpath) |
+
+The drawn column is clean in KLayout's and Magic's DRC and matches its schematic in netgen (CI,
+`signoff/rw_column.toml`).
+
+## Model
+
+`rtl/rw_macro_model.sv` has the macro's pins and reads its parameters from a text file named by the
+plusarg `+params`. Clock to Q is the sum of the measured segments: CLK to the wordline enable, the
+enable to RWL, then the later of the bitline arriving at RD and the strobe (ARR, plus the delay of
+the code, plus the pulse), then STB to Q. The replica passes when its datum reaches its latch before
+the strobe closes. The `model` bench measures every parameter at its corner from short runs of the
+replica fixture, the delay line, the output latch and one data column, and compares the model's
+clock to Q with a transistor read at the code that the transistor search found:
+
+| corner | transistors | model | difference | code, transistors | code, model |
+|---|---|---|---|---|---|
+| ff_1v89_85C | 1.729 ns | 1.667 ns | 3.6% | 3 | 3 |
+| tt_1v80_27C | 2.406 ns | 2.344 ns | 2.6% | 4 | 4 |
+| fs_1v71_m20C | 2.872 ns | 2.817 ns | 1.9% | 5 | 5 |
+| sf_1v71_m20C | 2.820 ns | 2.750 ns | 2.5% | 4 | 4 |
+| ss_1v71_m20C | 3.849 ns | 3.777 ns | 1.9% | 6 | 6 |
+
+(CI, `model` bench.) The model reads 55 to 72 ps early at every corner. The cause was not isolated;
+one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
+corner. Its energies at tt are 0.66 pJ an idle cycle, 2.39 pJ a read plus 149 fJ a changed bit, and
+1.69 pJ a write, against 0.94, 2.29 (3.23 less the idle part), 153 fJ and 1.30 pJ on the whole macro
+in the activity run. The model's runs leave out the write decoder and the data columns' share of the
+wordline load, so its energies are estimates, within 0.4 pJ of the whole macro at tt.
+
+## Open items
+
+- At sf_1v71_m20C under mismatch, the slowest of the 16 data columns can arrive less than 0.3 ns
+  before the strobe. The macro pattern with three fixed-seed mismatch samples at sf missed the
+  capture margin in all three (0.074 ns lowest) and read one bit wrong in one (README, Runs outside
+  CI). The nominal corners meet every row. The spread comes from the cell's read port (V7 in the
+  design review), and it stays open.
+- Only the column is drawn; the area of the rest of the macro is an estimate.
+
+## Plots
+
+![Clock to Q per corner](clock_to_q.png)
+
+![Delay against trim code per corner](delay_codes.png)
+
+![Cell hold butterfly](butterfly.png)
+
+![The drawn column](rw_column.png)
+
+The plots are made by `python3 doc/plot_datasheet.py SPEC ACTIVITY` from the run folders of the CI
+run (`build/signoff/reuse_window/spec`) and of `make energy-activity`; `doc/rw_column.png` by
+`layout/plot_column.py`.
