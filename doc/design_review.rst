@@ -217,7 +217,10 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        ``doc/failures/receiver-mismatch-sf.md``: a weaker receiver pfet and a receiver nfet of twice
        the width (drawn, DRC and LVS clean) left the spread of a rising RBL at sf unchanged (sigma
        0.18 to 0.20 ns over 21 draws), and more keeper gates on the replica moved the code at ss to 6.
-       The spread comes from the cell's read port, whose mending changes the drawn cell.
+       Shifting one threshold at a time by one sigma puts about 180 ps a sigma on the receiver nfet
+       and the cell's transmission-gate nfet: RBL crawls past the receiver's trip because the cell's
+       read port is weak against the keeper at sf cold. A stronger read port needs a taller cell
+       and a redrawn column, which is not done.
      - ``readpath`` at sf (row ``readpath_margin``), ``make pattern-mismatch``, the column bench with
        20 samples at sf, and the open item ``receiver_mismatch_sf`` in ``signoff/pending``
 

@@ -10,10 +10,10 @@ module rw_trim_reset;
   localparam int IDLE_CYCLES = 6;
   localparam int SEARCH_CYCLES = 50;
   localparam int PHASES = 2;
-  localparam int PLANNED = PHASES * (RESET_CYCLES - 1 + IDLE_CYCLES + SEARCH_CYCLES) * OUTPUT_BITS;
+  localparam int PLANNED = (PHASES * (RESET_CYCLES - 1 + IDLE_CYCLES + SEARCH_CYCLES) + 1) * OUTPUT_BITS;
 
   reg clk = 1'b0;
-  reg rst_n = 1'b0;
+  reg rst_n = 1'b1;
   reg start = 1'b0;
   reg re_in = 1'b0;
   reg rpass = 1'b0;
@@ -62,6 +62,12 @@ module rw_trim_reset;
     start = 1'b1;
     re_in = 1'b1;
     rpass = 1'b1;
+
+    // The reset must act before any clock edge, so an engine whose reset waits for the clock fails here.
+    #(DRIVE);
+    rst_n = 1'b0;
+    #(DRIVE);
+    check_outputs("reset asserted, before the first clock edge");
     @(posedge clk);
     check_cycles("in reset, inputs driven", RESET_CYCLES - 1);
     release_reset();

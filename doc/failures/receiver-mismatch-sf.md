@@ -30,9 +30,29 @@ Attempts, each run with that column bench, the same 21 draws:
 3. Earlier, before this run (in `replica-mismatch.md`): more keeper gates on the replica's own RDR
    moved the first passing code at ss to 6 and still left a read-path sample at sf at 0.296 ns.
 
-Neither receiver device sets the spread, so the rising RBL itself must: the cell's read inverter pfet
-and transmission gate (0.84, 0.42 and 0.64 um at l = 0.15) pulling against the keeper nfet at sf and
--20 C. The attempts were reverted. Mending it means a stronger or better matched read port in the
-cell, which changes the drawn cell, its write margin and its hold SNM, or a larger replica allowance
-at the cost of clock to Q at every corner. Neither is done, so V7 stays open as
+The attempts were reverted. To find what sets the spread, we shifted the threshold of one device at a
+time by one standard deviation of the kit's mismatch (a copy of the kit's FET models outside the
+repository with an added instance parameter on the threshold, the column deck at sf_1v71_m20C,
+extracted column, the read of row 1, whose RBL rises; nominal 1.101 ns):
+
+| device, read of row 1 | +1 sigma | -1 sigma |
+|---|---|---|
+| receiver nfet, 0.42/0.15 | +172 ps | -137 ps |
+| cell's transmission-gate nfet, 0.42/0.15 | +107 ps | -94 ps |
+| cell's transmission-gate pfet, cell's read inverter pfet | +18, +18 ps | -17, -16 ps |
+| keeper nfet, keeper pfet, receiver pfet, cell's read inverter nfet | 7 ps at most | 7 ps at most |
+
+The two minimum nfets carry nearly all of it, about 180 ps a sigma together, which matches the
+spread of 0.18 to 0.20 ns over the draws. The waveforms show why. RBL crawls from 0.6 to 1.0 V at
+about 0.5 V/ns, as the cell's read inverter pfet and its transmission gate pull against the keeper
+nfet, and the receiver nfet then switches RD with little overdrive, so its threshold and the gate's
+nfet threshold move the crossing. Widths changed one at a time on the nominal draw moved that read
+from 1.101 ns to 0.895 ns (cell's read inverter pfet 1.26 um), 0.783 ns (that and a 1.0 um
+transmission-gate pfet), 0.993 ns (receiver nfet 0.84 um), 0.943 ns (transmission-gate nfet
+0.84 um) and 1.035 ns (keeper nfet 4 um long); a weaker receiver pfet changed nothing (1.106 ns).
+
+So the mend is a stronger read port in the cell, which sets how fast RBL passes the receiver's
+trip. The cell's pfets already fill its height (the read inverter pfet is 0.84 um between the gate
+contacts and the n-tap), so a stronger port means a taller cell, a longer RBL and a redrawn column,
+and then new write margin, hold SNM and access figures. That is not done, so V7 stays open as
 `receiver_mismatch_sf` in `signoff/pending`.
