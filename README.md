@@ -55,7 +55,9 @@ Every figure below is from the schematic of the control, decoder, replica and de
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
 and the model and logic rows. They come from the clean-clone CI run of commit 9a939ab recorded under
 CI jobs, and the read-path mismatch figures from its `readpath` bench, ten fixed-seed samples a
-corner. The datasheet, `doc/datasheet.md`, gives them per corner.
+corner. The trim engine's routed slack is from the CI run of commit 39e3e26, after the hold that it
+must give the macro's inputs became 0.4 ns (0.235 ns of hold slack against 0.3 ns before). The
+datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
@@ -267,6 +269,10 @@ was in the clone, read from `/proc` once a second while the run went on (144 CPU
 | delay | 5 corners | 0.4 | 0.61 GB |
 | logic: Icarus bench and reset test | 1 | under 0.1 | |
 | rw_column: DRC, LVS, extraction and the planted layout fault | 1 | 0.1 | 0.41 GB |
+
+The clean-clone CI run of commit 39e3e26 passed too (exit 0, SIGNOFF PASS for both configurations,
+the same figures apart from the engine's hold slack), but it shared the machine with other
+simulations of ours, so its 221 CPU minutes and 40 minutes of wall time measure the load, not CI.
 
 On a machine with 2 cores the 149 CPU minutes take about 75 minutes, inside the two-hour limit, and
 at most two whole-macro runs of 0.75 GB run at once. The search of the read-path, model and power
