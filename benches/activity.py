@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import harness
-from benches.harness import BITS, bits, edge_time, next_stage, report
+from benches.harness import BITS, bits, edge_time, report
 from meas import edges
 from meas.pattern import Cycle
 
@@ -40,20 +40,6 @@ def schedule(memory):
     return cycles
 
 
-def activity_deck(where, code, memory, cycles):
-    lines = harness.deck_head("macro read energy against bit activity", where)
-    sources, count = harness.stimulus(cycles, [code] * len(cycles), where.vdd)
-    lines += sources
-    lines += harness.wrap_instance("XM", harness.macro_pins(), "rw_macro")
-    for bit in range(BITS):
-        lines += next_stage(f"q{bit}")
-    lines += next_stage("rpass")
-    lines += harness.power_up(where, memory)
-    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
-    lines += harness.transient(edge_time(count), saves, "activity")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     where = harness.conditions()
     vdd = where.vdd
@@ -63,7 +49,8 @@ def main():
 
     memory, masks = contents()
     cycles = schedule(memory)
-    raw = harness.run(activity_deck(where, found.code, memory, cycles), "activity", where, minutes=30)
+    text = harness.macro_deck(where, "macro read energy against bit activity", "activity", found.code, memory, cycles)
+    raw = harness.run(text, "activity", where, minutes=30)
     time = raw.scale
 
     def energy(number):

@@ -17,14 +17,12 @@ Rwwl wwl 0 200
 Rwbl wbl vload 200
 Rwblb wblb 0 200
 
-* the column's share of each row driver and wire
+* the column's share of each row driver; the column's share of the wire comes with its extraction
 .subckt row_share NB B RWL RWLB VRWL VRWLB VSS
 XMPW RWL NB VRWL VRWL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMNW RWL NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMPB RWLB B VRWLB VRWLB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMNB RWLB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-CRWL RWL VSS 0.5f
-CRWLB RWLB VSS 0.5f
 .ends row_share
 
 * one read a cycle, row N at cycle N

@@ -345,6 +345,21 @@ def power_up(where, contents=None, heavy=1, early=1):
     return lines + replica_preset("xm.xrep", "xm.rdr", vdd, heavy, early)
 
 
+def macro_deck(where, title, name, code, contents, cycles):
+    """The whole macro through the given cycles at one code, from the given contents, metering its supply."""
+    lines = deck_head(title, where)
+    sources, count = stimulus(cycles, [code] * len(cycles), where.vdd)
+    lines += sources
+    lines += wrap_instance("XM", macro_pins(), "rw_macro")
+    for bit in range(BITS):
+        lines += next_stage(f"q{bit}")
+    lines += next_stage("rpass")
+    lines += power_up(where, contents)
+    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
+    lines += transient(edge_time(count), saves, name)
+    return "\n".join(lines) + "\n"
+
+
 # Trim search on the replica fixture
 
 def search_schedule():
@@ -507,6 +522,18 @@ def run_search(where, heavy=1, early=1, stop=False, extra_saves=()):
     if stop:
         passes = {code: reads for code, reads in passes.items() if reads}
     return Search(trim.search(passes, stopped=stop), idle_flips, after_fail, raw, read, codes, checks)
+
+
+def report_search(search, vdd):
+    """The search's RPASS readings and reason on stderr, and its code, first pass and missed strobes as figures."""
+    found = search.result
+    for code, reads in found.passes.items():
+        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
+    print(f"search: {found.reason}", file=sys.stderr)
+    report("trim_code", found.code)
+    report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
+    report("unstrobed_reads", unstrobed_reads(search, vdd))
+    return found
 
 
 def unstrobed_reads(search, vdd):

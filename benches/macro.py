@@ -133,13 +133,7 @@ def main():
     where = harness.conditions()
     # The search starts out of step the other way, the heavy replica line low and the early one high.
     search = harness.run_search(where, heavy=0, early=1)
-    found, idle_flips, after_fail = search.result, search.idle_flips, search.after_fail
-    for code, reads in found.passes.items():
-        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
-    print(f"search: {found.reason}", file=sys.stderr)
-    report("trim_code", found.code)
-    report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
-    report("unstrobed_reads", harness.unstrobed_reads(search, where.vdd))
+    found, idle_flips, after_fail = harness.report_search(search, where.vdd), search.idle_flips, search.after_fail
     # With no idle cycle after a failed read the hold was not exercised, so no figure is printed
     # and the row stays unmeasured.
     if after_fail:

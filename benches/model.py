@@ -146,14 +146,19 @@ def capture_window(where, width):
     strobe = edges.first_crossing(time, raw["v(stb)"], half, "rise")
     latest = []
     for new, prefix in ((1, "r"), (0, "f")):
-        taken = None
+        taken, missed = None, False
         for index in range(len(CAPTURE_OFFSETS)):
             arrival = edges.first_crossing(time, raw[f"v(d{prefix}{index})"], half, "rise" if new else "fall")
             if edges.logic_at(time, raw[f"v(q{prefix}{index})"], time[-1], vdd) != new:
+                missed = True
                 break
             taken = arrival - strobe
+        direction = "rising" if new else "falling"
         if taken is None:
-            raise edges.MeasureError(f"no latch took a {'rising' if new else 'falling'} datum, even ahead of STB")
+            raise edges.MeasureError(f"no latch took a {direction} datum, even ahead of STB")
+        # A latch that takes even the latest datum gives no window, only a bound, so it is no figure.
+        if not missed:
+            raise edges.MeasureError(f"every latch took a {direction} datum, up to {CAPTURE_OFFSETS[-1] * 1e9:g} ns after STB")
         latest.append(taken)
     return min(latest)
 
@@ -166,7 +171,11 @@ def row_driver(name, gate, rwl, rwlb):
             f"XP{name}X {name}x {gate} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
             f"XN{name}X {name}x {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             f"XP{name}B {rwlb} {name}x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"XN{name}B {rwlb} {name}x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+            f"XN{name}B {rwlb} {name}x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            # the other 15 columns: their read gates, and their wire from the extracted column
+            f"XL{name}N 0 {rwl} 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18",
+            f"XL{name}P vdd {rwlb} vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78",
+            f"C{name}W {rwl} 0 28f", f"C{name}B {rwlb} 0 23f"]
 
 
 def pulses(cycles, open_at, close_at, vdd, active_low=True):

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from benches import harness
-from benches.harness import BITS, ROWS, bits, edge_time, next_stage, report
+from benches.harness import BITS, ROWS, bits, edge_time, report
 from meas import edges
 from meas.pattern import Cycle
 
@@ -29,23 +29,6 @@ def random_run(seed=SEED):
     return initial, cycles
 
 
-def power_deck(where, code, initial, cycles):
-    lines = harness.deck_head("supply power with random data and concurrent access", where)
-    sources, count = harness.stimulus(cycles, [code] * len(cycles), where.vdd)
-    lines += sources
-    lines += harness.wrap_instance("XM", harness.macro_pins(), "rw_macro")
-    for bit in range(BITS):
-        lines += next_stage(f"q{bit}")
-    lines += next_stage("rpass")
-
-    # seeded random contents
-    lines += harness.power_up(where, initial)
-
-    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
-    lines += harness.transient(edge_time(count), saves, "power")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     where = harness.conditions()
     # Only the code is used here, so the search ends at its first passing code.
@@ -54,7 +37,8 @@ def main():
     report("trim_code", found.code)
 
     initial, cycles = random_run()
-    raw = harness.run(power_deck(where, found.code, initial, cycles), "power", where, minutes=30)
+    text = harness.macro_deck(where, "supply power with random data and concurrent access", "power", found.code, initial, cycles)
+    raw = harness.run(text, "power", where, minutes=30)
     time = raw.scale
     start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + CYCLES)
     inside = (time >= start) & (time <= stop)

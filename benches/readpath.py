@@ -54,13 +54,7 @@ def main():
     # The heavy replica line starts high and the early one low, the pairing that once kept STB from firing.
     # The search ends at its first passing code, as the codes after it cannot change the result.
     search = harness.run_search(where, heavy=1, early=0, stop=True)
-    found = search.result
-    for code, reads in found.passes.items():
-        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
-    print(f"search: {found.reason}", file=sys.stderr)
-    report("trim_code", found.code)
-    report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
-    report("unstrobed_reads", harness.unstrobed_reads(search, where.vdd))
+    found = harness.report_search(search, where.vdd)
 
     # the data columns at the code found
     text = harness.fixture_deck(where, READS, [found.code] * len(READS), "reads", column=True, max_step=READ_MAX_STEP)

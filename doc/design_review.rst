@@ -193,8 +193,8 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        bins, and three commented copies of each, into every one of 4,079 instances.
      - moderate
      - Each run reads a copy of the corner's FET models with only the bins that the deck's sizes can
-       select (``benches/harness.py``). The macro run holds about 0.63 GB and its waveforms are
-       unchanged to the bit at tt.
+       select (``benches/harness.py``). A macro run peaked at 0.75 GB in the CI run of 9a939ab
+       (read from ``/proc``), and its waveforms at tt are unchanged to the bit.
      - The README's CI table, with the peak memory of each job
    * - V6
      - At the macro, reads cost 2.08 pJ a cycle for one word in every row against 3.94 pJ for

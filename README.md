@@ -161,7 +161,7 @@ machine).
 Each command bench's deck also reads its own copy of the corner's FET models that keeps only the
 model bins which the deck's device sizes can select (`benches/harness.py`). ngspice copies a kit
 subcircuit with all 48 bins, and three commented copies of each, into every instance, which is about
-0.8 MB a transistor. With the copy a macro pattern run holds about 0.6 GB instead of 3.3 GB, and at
+0.8 MB a transistor. With the copy a macro pattern run peaked at 0.75 GB instead of 3.3 GB, and at
 tt_1v80_27C the pattern, search and power decks gave raw files identical to the bit with either
 header. That check was run at tt only.
 
@@ -275,9 +275,11 @@ the same figures apart from the engine's hold slack), but it shared the machine 
 simulations of ours, so its 221 CPU minutes and 40 minutes of wall time measure the load, not CI.
 
 On a machine with 2 cores the 149 CPU minutes take about 75 minutes, inside the two-hour limit, and
-at most two whole-macro runs of 0.75 GB run at once. The search of the read-path, model and power
-benches now ends at the first passing code, which cut the read-path bench from 113 to 62 CPU minutes
-with the same worst figures (0.313 ns at sf, codes 2 to 5, strobe peak 0.997).
+at most two whole-macro runs of 0.75 GB run at once.
+
+The search of the read-path, model and power benches now ends at the first passing code. At
+tt_1v80_27C it stopped after 23 of the search's 48 cycles, and the read-path bench gave the same worst
+figures as before (0.313 ns at sf, codes 2 to 5, strobe peak 0.997).
 
 ## Repository
 
