@@ -112,7 +112,7 @@ architecture, moderate ones changed a bench or a sequence.
      - Outside a search re_in passes to RE through a multiplexer on busy; only the search's own RE is
        registered.
      - ``logic`` bench: RE must equal re_in at every falling edge outside a search. The registered
-       engine gave 84 failures on it.
+       engine gave 84 failures on it (``doc/failures/engine-re-registered.md``).
    * - T2
      - Found by the input timing run (``make input-timing``), not by the review. At ss_1v71_m20C an
        input that changes 0.30 ns after the rising edge still upsets its latch: the latches close
@@ -121,7 +121,18 @@ architecture, moderate ones changed a bench or a sequence.
      - moderate
      - The rule of use is 0.4 ns of hold, in the datasheet, and the trim engine's flow constrains RE
        and TRIM to it (``flow/constraint.sdc``). The latch enable was not made faster.
-     - ``make input-timing`` (outside CI, recorded in the datasheet) and the row ``flow_hold_slack``
+     - ``make input-timing`` (outside CI, recorded in the datasheet and in
+       ``doc/failures/input-hold.md``) and the row ``flow_hold_slack``
+   * - T3
+     - Found in the review of the drawn column's change. The decoders' 8 fF wordline estimates and
+       the energy deck's 0.5 fF shares doubled the wire that the extracted column already brings,
+       and the replica's dummy row kept 8 fF against about 30 fF on a real row, so RWLR rose 0.14 ns
+       ahead of a data row at ss_1v71_m20C.
+     - moderate
+     - Wordline wire is counted once: the extraction gives it to the data rows, and the dummy row
+       carries the same as an estimate (``doc/failures/wordline-wire-twice.md``).
+     - CI on commit f1fb0b9: the ``macro`` bench's RWLEN-to-RWL segment and the replica fixture's
+       RWLEN-to-RWLR time, printed by the ``model`` bench
 
 Minor points were folded into the plan: the power bench never reads the row that it writes, a first
 pass at code 7 or no pass at all is a failed search, RBL carries its coupling to WBL and WBLB, and the
@@ -200,9 +211,9 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
      - At the macro, reads cost 2.08 pJ a cycle for one word in every row against 3.94 pJ for
        alternating rows (53%): the fixed part dilutes the column's saving.
      - moderate
-     - Measured, not cut. The ``activity`` bench (``make energy-activity``, tt, extracted column)
-       gives 3.25 pJ a read cycle with no bit changing and 5.66 pJ with all sixteen, a fixed part of
-       3.23 pJ and 153 fJ a changed bit. The fixed part is the clock, the control, a whole row of RWL
+     - Measured, not cut. The ``activity`` bench (``make energy-activity`` on commit f1fb0b9, tt,
+       extracted column) gives 3.32 pJ a read cycle with no bit changing and 5.74 pJ with all
+       sixteen, a fixed part of 3.29 pJ and 154 fJ a changed bit. The fixed part is the clock, the control, a whole row of RWL
        and RWLB, both replica lines and the strobe; cutting it was not tried.
      - ``make energy-activity``, recorded in the README and the datasheet
    * - V7
@@ -213,7 +224,8 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        gave 0.147 and 0.296 ns.
      - serious
      - Open. The macro pattern under mismatch (``make pattern-mismatch``) missed the margin in all
-       three samples at sf (0.074 ns lowest) and read one bit wrong. Three attempts are recorded in
+       three samples at sf, on commit 97b7ee0 (0.074 ns lowest, one bit wrong) and on f1fb0b9
+       (0.059 ns lowest, no bit wrong). Three attempts are recorded in
        ``doc/failures/receiver-mismatch-sf.md``: a weaker receiver pfet and a receiver nfet of twice
        the width (drawn, DRC and LVS clean) left the spread of a rising RBL at sf unchanged (sigma
        0.18 to 0.20 ns over 21 draws), and more keeper gates on the replica moved the code at ss to 6.

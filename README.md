@@ -53,33 +53,31 @@ corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit 9a939ab recorded under
+and the model and logic rows. They come from the clean-clone CI run of commit f1fb0b9 recorded under
 CI jobs, and the read-path mismatch figures from its `readpath` bench, ten fixed-seed samples a
-corner. The trim engine's routed slack is from the CI run of commit 39e3e26, after the hold that it
-must give the macro's inputs became 0.4 ns (0.235 ns of hold slack against 0.3 ns before). The
-datasheet, `doc/datasheet.md`, gives the figures per corner.
+corner. The datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.56 ns | 4.01 ns (ss_1v71_m20C) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.68 ns | 4.14 ns (ss_1v71_m20C) | macro |
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.61 ns | 0.43 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.63 ns | 0.46 ns (fs_1v71_m20C) | macro |
+| capture margin after trim | at least 0.3 ns | 0.71 ns | 0.53 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.71 ns | 0.62 ns (fs_1v71_m20C) | macro |
 | first passing trim code | 1 to 6 | 3 | 2 (ff) to 5 (ss) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, two columns, 10 samples | at least 0.3 ns | | 0.313 ns (sf, sample 10); 0.41 at ff, 0.43 at fs | readpath |
+| read-path margin, two columns, 10 samples | at least 0.3 ns | | 0.389 ns (sf); 0.51 at ff, 0.65 at fs | readpath |
 | read-path Q errors, 10 samples | 0 | | 0 at ff, sf and fs | readpath |
-| read-path first passing code, 10 samples | 1 to 6 | | 2 (ff) to 5 (ss); 2 to 4 at sf, 3 to 5 at fs | readpath |
-| strobe peak over VDD, 10 samples | at least 0.95 | | 0.997 (ff) | readpath |
-| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.88 ns | 1.84 ns (ss_1v71_m20C) | column |
-| read energy, same word over alternating, extracted | at most 20% | 19.0% | tt only | energy |
+| read-path first passing code, 10 samples | 1 to 6 | | 2 (ff) to 5 (ss); 2 to 3 at sf, 3 to 4 at fs | readpath |
+| strobe peak over VDD, 10 samples | at least 0.95 | | 0.992 (ff) | readpath |
+| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.92 ns | 1.89 ns (ss_1v71_m20C) | column |
+| read energy, same word over alternating, extracted | at most 20% | 17.4% | tt only | energy |
 | power, random data | at most 1 mW | 0.63 mW | tt only | power |
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.6% | 3.6% (ff_1v89_85C) | model |
+| model against transistors, clock to Q | at most 10% | 2.1% | 3.2% (ff_1v89_85C) | model |
 | model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
@@ -90,20 +88,25 @@ The drawn column is 4.96 um wide and 63.19 um high (313.4 um2 from the LVS run o
 `signoff/rw_column.toml`). Its RBL carries 36 fF, of which 19.8 fF is wire, against the 9 fF of wire
 that the schematic had estimated, so the extracted read access is about twice the schematic's. The
 macro bench prints `write_gap_ns`, the time from a write wordline falling through half supply to
-WBL0 leaving its rail by a tenth of the supply for the next write: 0.09 ns at ff_1v89_85C, 0.13 at tt, 0.15 at sf, 0.18 at fs and 0.23 at ss. It is positive everywhere, so no write reaches into the next cycle's data, but at ff it is short.
+WBL0 leaving its rail by a tenth of the supply for the next write: 0.10 ns at ff_1v89_85C, 0.14 at
+tt, 0.17 at sf, 0.20 at fs and 0.24 at ss. It is positive everywhere, so no write reaches into the
+next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | tt_1v80_27C | ss_1v71_m20C |
 |---|---|---|
 | CLK pin to RWLEN | 0.26 ns | 0.32 ns |
-| RWLEN to the selected RWL | 0.27 ns | 0.36 ns |
-| RWL to the latest RD | 0.95 ns | 1.93 ns |
-| latest RD to STB (margin in that read) | 0.86 ns | 1.12 ns |
+| RWLEN to the selected RWL | 0.24 ns | 0.32 ns |
+| RWL to the latest RD | 0.94 ns | 1.91 ns |
+| latest RD to STB (margin in that read) | 1.02 ns | 1.31 ns |
 | STB to Q | 0.22 ns | 0.28 ns |
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
-trimmed margin is three to four delay steps everywhere: 0.43 ns at ff, 0.61 ns at tt and 1.01 ns at ss, against 0.52, 0.82 and 1.58 ns before. The RWL-to-RD segment is longer than before because the drawn column carries its real wire.
+trimmed margin is three to five delay steps: 0.53 ns at ff, 0.71 ns at tt and 1.22 ns at ss. The
+RWL-to-RD segment is longer than before the column was drawn because the drawn column carries its
+real wire. The replica's dummy row carries the same wordline wire as a data row (T3 in the design
+review); before that it led the data rows by 0.14 ns at ss, and clock to Q at ss was 4.01 ns.
 
 ## Trim procedure
 
@@ -115,17 +118,19 @@ the user's RE passes straight through. After power-up the replica bitlines may h
 the first read already strobes (row `replica_out_of_step`).
 
 The first passing code rises as the die cools: at ss and 1.71 V the search finds its first pass at
-code 3 at 85 C and at code 5 at -20 C (V4 in `doc/design_review.rst`, figures under Runs outside CI).
+code 3 at 85 C and at code 5 at -20 C (V4 in `doc/design_review.rst`; the runs of commit 97b7ee0
+under Runs outside CI).
 The rule of use is:
 
 - Search after power-up and after any change of supply.
-- Watch RPASS after every read. The replica reads on every cycle with RE high, and it fails before
-  a data column does, because it carries the data columns' allowance. A 0 means that the code has
-  become too short for the replica, and the search must be run again.
+- Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
+  it fails before a data column does, because it carries the data columns' allowance (under
+  mismatch at sf a data column can miss first, V7). A 0 means that the code has become too short
+  for the replica, and the search must be run again.
 
 With a code found at 85 C and used at -20 C the macro pattern still read right at ff and ss, with
-0.33 and 0.47 ns of capture margin, so a code found anywhere in the temperature range serves the
-whole range. What it loses is the guard code: at ss the code found hot is one below the cold first
+0.33 and 0.47 ns of capture margin, so a code found at 85 C served -20 C. The other way round was
+not run. What it loses is the guard code: at ss the code found hot is one below the cold first
 pass, and RPASS then reads 0. The engine's ports, the sequence and these rules are in the datasheet,
 `doc/datasheet.md`.
 
@@ -171,13 +176,40 @@ stops the transient after the first passing code (`run_to_first_pass` in `benche
 bench decides again from the raw file. The macro bench runs the whole search, whose idle cycles after
 failed reads are what its RPASS hold row counts.
 
+## Power-up states
+
+Each bench presets the bistable nodes that it starts from, so that the operating point has one
+solution. Every preset is a state that the macro must also leave from another start, and these are
+the starts that were run:
+
+| preset | where | other starts run |
+|---|---|---|
+| heavy and early replica bitlines (keeper latches) | high and high: power, activity, the read-path read deck | heavy low and early high: the macro bench's search; heavy high and early low: the macro pattern and the read-path and model searches, all in CI at every corner; both low, with the replica latch preset high, once outside CI (below) |
+| replica latch RQ | low | high, in the run with both lines low |
+| data column RBL, RD and output latch | RBL high, RD and Q low: macro, power, activity, column deck | RD and Q opposite to the first datum read: the read-path read deck (CI); RD already at the first datum with Q opposite, so that the latch must take it without an RD edge: the column deck, once outside CI (below) |
+| cell contents | written by the pattern before each read; seeded random for power | the pattern writes every row before reading it, so no read depends on them |
+| strobe-load latches of the fixture | low | none; they only load STB |
+
+The control block, the decoders and the delay line are not preset: ngspice finds their operating
+point. The strobe pulse latch in rw_ctrl (FIRED and ARMED) needs none, because DLY low forces FIRED
+low and ARMED high.
+
+The two runs outside CI were made on 2026-12-24 on a copy of commit 12de05e, before the wordline
+wire change of f1fb0b9, with the preset changed in the copy: the read-path bench at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C (no mismatch)
+with both replica lines low and RQ high gave no read without a strobe, codes 4, 6 and 3 as in CI, and
+no Q error; the column deck at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C with RD high
+and Q low before a first read of 1 gave no Q error (its access figure is not one there, as that read
+has no RD edge).
+
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
 adds corners; each leaves its table under `build/sweeps/`. All ran on this machine on 2026-12-24,
-schematic blocks with the drawn column extracted, as in CI. The crossings, the code found hot and
-the pattern under mismatch ran the benches of commit 97b7ee0, the activity and input runs those of
-commit 9a939ab. Their figures are not in CI's log.
+schematic blocks with the drawn column extracted, as in CI. The crossings and the code found hot ran
+on commit 97b7ee0 and the input timing on 9a939ab, before the wordline wire change of f1fb0b9 (T3 in
+the design review), and were not repeated: that change moved the replica's dummy row by 0.1 ns at ss
+and leaves the input latches alone. The pattern under mismatch ran on 97b7ee0 and again on f1fb0b9,
+and the activity run on f1fb0b9. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
 at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
@@ -215,20 +247,27 @@ allowance that the replica carries (V4 in the design review). At ff the pattern'
 0.331 ns, is the one that the crossing run at ff_1v89_m20C gave with its own search at -20 C.
 
 **The macro pattern under mismatch** (`make pattern-mismatch`): the macro bench at ff_1v89_85C and
-sf_1v71_m20C with three fixed-seed samples each besides the nominal draw.
+sf_1v71_m20C with three fixed-seed samples each besides the nominal draw, run on commit 97b7ee0 and
+again on f1fb0b9, whose replica dummy row carries a data row's wordline wire.
 
 | draw | first pass | clock to Q | capture margin | bit errors |
 |---|---|---|---|---|
-| ff_1v89_85C nominal | 2 | 1.76 ns | 0.425 ns | 0 |
-| ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.85, 1.79, 1.78 ns | 0.326, 0.332, 0.362 ns | 0 |
-| sf_1v71_m20C nominal | 3 | 2.93 ns | 0.652 ns | 0 |
-| sf_1v71_m20C samples 1 to 3 | 4, 2, 2 | 3.23, 2.70, 2.93 ns | 0.238, 0.142, 0.074 ns | 0, 1, 0 |
+| 97b7ee0, ff_1v89_85C nominal | 2 | 1.76 ns | 0.425 ns | 0 |
+| 97b7ee0, ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.85, 1.79, 1.78 ns | 0.326, 0.332, 0.362 ns | 0 |
+| 97b7ee0, sf_1v71_m20C nominal | 3 | 2.93 ns | 0.652 ns | 0 |
+| 97b7ee0, sf_1v71_m20C samples 1 to 3 | 4, 2, 2 | 3.23, 2.70, 2.93 ns | 0.238, 0.142, 0.074 ns | 0, 1, 0 |
+| f1fb0b9, ff_1v89_85C nominal | 2 | 1.84 ns | 0.529 ns | 0 |
+| f1fb0b9, ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.91, 1.83, 1.86 ns | 0.438, 0.412, 0.468 ns | 0 |
+| f1fb0b9, sf_1v71_m20C nominal | 3 | 3.03 ns | 0.902 ns | 0 |
+| f1fb0b9, sf_1v71_m20C samples 1 to 3 | 3, 2, 2 | 3.11, 2.99, 2.88 ns | 0.183, 0.059, 0.194 ns | 0 |
 
-This run failed at sf. Every sample there missed the 0.3 ns capture margin, and sample 2 read one
-bit wrong. The read-path bench, with two data columns, meets its rows on ten samples at sf, but the
-macro has sixteen columns, each with its own receiver under mismatch, and the slowest of sixteen is
-further out than the slowest of two. This is V7 of the design review (`receiver_mismatch_sf` in
-`signoff/pending`), and `doc/failures/receiver-mismatch-sf.md` records it.
+Both runs failed at sf. Every sample there missed the 0.3 ns capture margin, and in the first run
+sample 2 read one bit wrong; in the second no bit was wrong, but the margin was as short. The slowest
+read of a sample took 1.47 to 1.88 ns from RWL to RD against 1.16 ns for the nominal draw. The
+read-path bench, with two data columns, meets its rows on ten samples at sf, but the macro has
+sixteen columns, and the slowest of sixteen is further out than the slowest of two. This is V7 of the
+design review (`receiver_mismatch_sf` in `signoff/pending`), and
+`doc/failures/receiver-mismatch-sf.md` records it.
 
 **Read energy against bit activity** (`make energy-activity`, the `activity` bench at tt_1v80_27C):
 its own search, then the whole macro reads rows in turn so that each read changes 0, 4, 8 or 16
@@ -236,7 +275,7 @@ bits, three reads each, followed by idle cycles and writes. All reads returned t
 
 | bits changed | 0 | 4 | 8 | 16 | fixed part | per changed bit | idle cycle | write cycle |
 |---|---|---|---|---|---|---|---|---|
-| energy | 3.25 pJ | 3.75 pJ | 4.56 pJ | 5.66 pJ | 3.23 pJ | 153 fJ | 0.94 pJ | 2.24 pJ |
+| energy | 3.32 pJ | 3.82 pJ | 4.62 pJ | 5.74 pJ | 3.29 pJ | 154 fJ | 0.94 pJ | 2.18 pJ |
 
 **Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and
 ff_1v89_85C): the control block with both decoders and the 16 write drivers as load, with RE, WE,
@@ -248,33 +287,35 @@ design review).
 
 ## CI jobs
 
-The figures are from the clean-clone CI run of commit 9a939ab on 2026-12-24 (`bash .ci/run` with an
-empty HOME and CI set, on this 8-core machine, with nothing else of ours running): exit 0 in 21.4
-minutes of wall time and 149 CPU minutes (`time`: 147.7 user and 1.7 system), SIGNOFF PASS for both
-configurations. CPU minutes and peak memory by job are those of every process whose working folder
-was in the clone, read from `/proc` once a second while the run went on (144 CPU minutes in all).
+The figures are from the clean-clone CI run of commit f1fb0b9 on 2026-12-24 (`bash .ci/run` with an
+empty HOME and CI set, on this 8-core machine, with no other simulation of ours running): exit 0 in
+21.7 minutes of wall time and 155 CPU minutes (`time`: 152.7 user and 1.9 system), SIGNOFF PASS for
+both configurations. CPU minutes and peak memory by job are those of every process whose working
+folder was in the clone, read from `/proc` once a second while the run went on (149 CPU minutes in
+all).
 
 | job | runs | CPU minutes | peak memory of one run |
 |---|---|---|---|
-| Python tests, netlist check, column drawing, signoff's own Python | 1 | 1.0 | 0.9 GB |
-| macro: whole search and the pattern | 5 corners | 51.4 | 0.75 GB |
-| readpath: search to the first pass, and the read deck | 10 samples at ff, ss, sf and fs, and tt | 61.7 | 0.28 GB |
-| model: search to the first pass, delay, latch, column and read runs, Icarus | 5 corners | 9.3 | 0.28 GB |
-| power: own search to the first pass and 20 random cycles | tt | 5.6 | 0.75 GB |
-| cell: write margin and hold SNM, 50 samples each | 300 | 4.8 | 0.03 GB |
-| planted faults: toggle from RQ (readpath, tt), starved delay (model, ss), guard code dropped (logic) | 3 | 2.8 | 0.28 GB |
+| Python tests, netlist check, column drawing, signoff's own Python | 1 | 0.9 | 0.9 GB |
+| macro: whole search and the pattern | 5 corners | 53.0 | 0.75 GB |
+| readpath: search to the first pass, and the read deck | 10 samples at ff, ss, sf and fs, and tt | 64.5 | 0.28 GB |
+| model: search to the first pass, delay, latch, column and read runs, Icarus | 5 corners | 9.0 | 0.28 GB |
+| power: own search to the first pass and 20 random cycles | tt | 6.0 | 0.75 GB |
+| cell: write margin and hold SNM, 50 samples each | 300 | 5.1 | 0.03 GB |
+| planted faults: toggle from RQ (readpath, tt), starved delay (model, ss), guard code dropped (logic) | 3 | 2.6 | 0.28 GB |
 | column (extracted), models and rw_column configurations | 5 corners each | 5.0 | 0.27 GB |
-| flow: stock OpenROAD flow on the trim engine | 1 | 1.0 | 0.63 GB |
-| energy (extracted column) | tt | 0.7 | 0.22 GB |
-| delay | 5 corners | 0.4 | 0.61 GB |
+| flow: stock OpenROAD flow on the trim engine | 1 | 1.1 | 0.65 GB |
+| energy (extracted column) | tt | 0.8 | 0.22 GB |
+| delay | 5 corners | 0.5 | 0.61 GB |
 | logic: Icarus bench and reset test | 1 | under 0.1 | |
 | rw_column: DRC, LVS, extraction and the planted layout fault | 1 | 0.1 | 0.41 GB |
 
-The clean-clone CI run of commit 39e3e26 passed too (exit 0, SIGNOFF PASS for both configurations,
-the same figures apart from the engine's hold slack), but it shared the machine with other
-simulations of ours, so its 221 CPU minutes and 40 minutes of wall time measure the load, not CI.
+The earlier clean-clone CI runs of commits 9a939ab (149 CPU minutes, 21.4 minutes of wall time) and
+39e3e26 passed as well. The run of 39e3e26 shared the machine with other simulations of ours, so its
+221 CPU minutes and 40 minutes of wall time measure the load, not CI. The CI of f1fb0b9 is 5 CPU
+minutes above the 150 that CI is meant to stay within.
 
-On a machine with 2 cores the 149 CPU minutes take about 75 minutes, inside the two-hour limit, and
+On a machine with 2 cores the 155 CPU minutes take about 78 minutes, inside the two-hour limit, and
 at most two whole-macro runs of 0.75 GB run at once.
 
 The search of the read-path, model and power benches now ends at the first passing code. At

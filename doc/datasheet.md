@@ -10,7 +10,7 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit 9a939ab on 2026-12-24.
+command that made them; "CI" is the clean-clone CI run of commit f1fb0b9 on 2026-12-24.
 
 ## Pins
 
@@ -71,15 +71,15 @@ The rules of use are:
 
 | figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
 |---|---|---|---|---|---|---|
-| clock to Q, searched code | 1.76 ns | 2.56 ns | 2.84 ns | 2.93 ns | 4.01 ns | schematic, CI (macro) |
-| code used (first passing code) | 3 (2) | 4 (3) | 4 (3) | 4 (3) | 6 (5) | schematic, CI (macro) |
-| capture margin after trim | 0.43 ns | 0.61 ns | 0.44 ns | 0.65 ns | 1.01 ns | schematic, CI (macro) |
-| capture margin at the untrimmed code 4 | 0.61 ns | 0.63 ns | 0.46 ns | 0.68 ns | 0.47 ns | schematic, CI (macro) |
-| RWL to RD, worse direction | 0.57 ns | 0.88 ns | 1.22 ns | 1.10 ns | 1.84 ns | extracted column, CI (column) |
+| clock to Q, searched code | 1.84 ns | 2.68 ns | 3.11 ns | 3.03 ns | 4.14 ns | schematic, CI (macro) |
+| code used (first passing code) | 3 (2) | 4 (3) | 5 (4) | 4 (3) | 6 (5) | schematic, CI (macro) |
+| capture margin after trim | 0.53 ns | 0.71 ns | 0.90 ns | 0.90 ns | 1.22 ns | schematic, CI (macro) |
+| capture margin at the untrimmed code 4 | 0.69 ns | 0.71 ns | 0.62 ns | 0.91 ns | 0.65 ns | schematic, CI (macro) |
+| RWL to RD, worse direction | 0.59 ns | 0.92 ns | 1.25 ns | 1.15 ns | 1.89 ns | extracted column, CI (column) |
 | delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
-| end of a write to the next write's bitlines | 0.09 ns | 0.13 ns | 0.18 ns | 0.15 ns | 0.23 ns | schematic, CI (macro) |
-| clock to Q on the read-path fixture | 1.73 ns | 2.41 ns | 2.87 ns | 2.82 ns | 3.85 ns | schematic, CI (model bench reference) |
-| clock to Q | 1.67 ns | 2.34 ns | 2.82 ns | 2.75 ns | 3.78 ns | model, CI (model bench) |
+| end of a write to the next write's bitlines | 0.10 ns | 0.14 ns | 0.20 ns | 0.17 ns | 0.24 ns | schematic, CI (macro) |
+| clock to Q on the read-path fixture | 1.81 ns | 2.50 ns | 2.98 ns | 2.94 ns | 3.99 ns | schematic, CI (model bench reference) |
+| clock to Q | 1.75 ns | 2.45 ns | 2.93 ns | 2.87 ns | 3.89 ns | model, CI (model bench) |
 
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
 two columns, which is what the model is compared with.
@@ -149,23 +149,23 @@ ns, hold slack 0.135 ns against the 0.4 ns hold of the macro's inputs, and no ro
 ## Energy and power
 
 Only a rising read bitline draws charge, so a read costs a fixed part and a part for each bit that
-changes. The activity bench (`make energy-activity`, tt_1v80_27C, schematic with the extracted
-column) reads rows in turn so that 0, 25, 50 and 100% of the bits change:
+changes. The activity bench (`make energy-activity` on commit f1fb0b9, tt_1v80_27C, schematic with
+the extracted column) reads rows in turn so that 0, 25, 50 and 100% of the bits change:
 
 | bits changed | 0% | 25% | 50% | 100% |
 |---|---|---|---|---|
-| energy of a read cycle | 3.25 pJ | 3.75 pJ | 4.56 pJ | 5.66 pJ |
+| energy of a read cycle | 3.32 pJ | 3.82 pJ | 4.62 pJ | 5.74 pJ |
 
-A straight line through all twelve reads gives 3.23 pJ a read cycle plus 153 fJ a changed bit. An
-idle cycle costs 0.94 pJ and a write cycle with RE low 2.24 pJ. The fixed part is the clock, the
+A straight line through all twelve reads gives 3.29 pJ a read cycle plus 154 fJ a changed bit. An
+idle cycle costs 0.94 pJ and a write cycle with RE low 2.18 pJ. The fixed part is the clock, the
 control, a whole row of RWL and RWLB, both replica bitlines, the delay line and the strobe.
 
 ![Read energy against bit activity](read_energy.png)
 
-| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.625 mW (CI, power bench) |
+| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.628 mW (CI, power bench) |
 |---|---|
 
-The column alone spends 19.0% as much on 16 reads of one word as on 16 reads of alternating
+The column alone spends 17.4% as much on 16 reads of one word as on 16 reads of alternating
 words (CI, energy deck, extracted column), against the specification's 20%.
 
 ## Area
@@ -195,20 +195,20 @@ corners (SIGNOFF PASS for `signoff/reuse_window.toml` and `signoff/rw_column.tom
 
 | row | limit | result | source |
 |---|---|---|---|
-| clock to latched output | at most 5.0 ns | 1.76 to 4.01 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| clock to latched output | at most 5.0 ns | 1.84 to 4.14 ns (ss_1v71_m20C) | schematic, CI (macro) |
 | pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
-| capture margin after trim | at least 0.3 ns | 0.43 ns (ff_1v89_85C) to 1.01 ns | schematic, CI (macro) |
-| read-bitline access | at most 2.5 ns | 0.57 to 1.84 ns (ss_1v71_m20C) | extracted column, CI (column) |
+| capture margin after trim | at least 0.3 ns | 0.53 ns (ff_1v89_85C) to 1.22 ns | schematic, CI (macro) |
+| read-bitline access | at most 2.5 ns | 0.59 to 1.89 ns (ss_1v71_m20C) | extracted column, CI (column) |
 | write margin, 50 samples, 1.71 V | at least 200 mV | 504.5 mV (ss, 85 C) | schematic, CI (cell) |
-| read energy, same word over alternating | at most 20% | 19.0% | extracted column, CI (energy) |
-| power, random data | at most 1 mW | 0.625 mW | schematic, CI (power) |
+| read energy, same word over alternating | at most 20% | 17.4% | extracted column, CI (energy) |
+| power, random data | at most 1 mW | 0.628 mW | schematic, CI (power) |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
-| model against transistors, clock to Q | at most 10% | 1.9 to 3.6% (ff_1v89_85C) | model, CI (model) |
+| model against transistors, clock to Q | at most 10% | 1.8 to 3.2% (ff_1v89_85C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, 10 mismatch samples at ff, sf and fs | at least 0.3 ns | 0.313 ns (sf) | schematic, CI (readpath) |
+| read-path margin, 10 mismatch samples at ff, sf and fs | at least 0.3 ns | 0.389 ns (sf) | schematic, CI (readpath) |
 | first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 2 to 5 | schematic, CI (readpath) |
-| strobe peak over VDD, 10 mismatch samples at ff and sf | at least 0.95 | 0.997 | schematic, CI (readpath) |
+| strobe peak over VDD, 10 mismatch samples at ff and sf | at least 0.95 | 0.992 | schematic, CI (readpath) |
 
 The drawn column is clean in KLayout's and Magic's DRC and matches its schematic in netgen (CI,
 `signoff/rw_column.toml`).
@@ -225,26 +225,26 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v89_85C | 1.729 ns | 1.667 ns | 3.6% | 3 | 3 |
-| tt_1v80_27C | 2.406 ns | 2.344 ns | 2.6% | 4 | 4 |
-| fs_1v71_m20C | 2.872 ns | 2.817 ns | 1.9% | 5 | 5 |
-| sf_1v71_m20C | 2.820 ns | 2.750 ns | 2.5% | 4 | 4 |
-| ss_1v71_m20C | 3.849 ns | 3.777 ns | 1.9% | 6 | 6 |
+| ff_1v89_85C | 1.811 ns | 1.753 ns | 3.2% | 3 | 3 |
+| tt_1v80_27C | 2.498 ns | 2.446 ns | 2.1% | 4 | 4 |
+| fs_1v71_m20C | 2.985 ns | 2.931 ns | 1.8% | 5 | 5 |
+| sf_1v71_m20C | 2.940 ns | 2.869 ns | 2.4% | 4 | 4 |
+| ss_1v71_m20C | 3.991 ns | 3.886 ns | 2.6% | 6 | 6 |
 
-(CI, `model` bench.) The model reads 55 to 72 ps early at every corner. The cause was not isolated;
+(CI, `model` bench.) The model reads 52 to 105 ps early at every corner. The cause was not isolated;
 one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
-corner. Its energies at tt are 0.66 pJ an idle cycle, 2.39 pJ a read plus 149 fJ a changed bit, and
-1.69 pJ a write, against 0.94, 2.29 (3.23 less the idle part), 153 fJ and 1.30 pJ on the whole macro
+corner. Its energies at tt are 0.66 pJ an idle cycle, 2.47 pJ a read plus 149 fJ a changed bit, and
+1.69 pJ a write, against 0.94, 2.35 (3.29 less the idle part), 154 fJ and 1.24 pJ on the whole macro
 in the activity run. The model's runs leave out the write decoder and the data columns' share of the
-wordline load, so its energies are estimates, within 0.4 pJ of the whole macro at tt.
+wordline load, so its energies are estimates, within 0.5 pJ of the whole macro at tt.
 
 ## Open items
 
 - At sf_1v71_m20C under mismatch, the slowest of the 16 data columns can arrive less than 0.3 ns
-  before the strobe. The macro pattern with three fixed-seed mismatch samples at sf missed the
-  capture margin in all three (0.074 ns lowest) and read one bit wrong in one (README, Runs outside
-  CI). The nominal corners meet every row. The spread comes from the cell's read port (V7 in the
-  design review), and it stays open.
+  before the strobe. The macro pattern with three fixed-seed mismatch samples at sf (`make
+  pattern-mismatch` on commit f1fb0b9) read every bit right but missed the capture margin in all
+  three (0.059 ns lowest); on commit 97b7ee0 one sample read one bit wrong. The nominal corners meet
+  every row. The spread comes from the cell's read port (V7 in the design review), and it stays open.
 - Only the column is drawn; the area of the rest of the macro is an estimate.
 
 ## Plots

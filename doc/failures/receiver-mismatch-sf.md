@@ -4,7 +4,9 @@ The macro pattern with fixed-seed mismatch (`make pattern-mismatch`, three sampl
 nominal draw, extracted column) failed at sf_1v71_m20C. The capture margins were 0.238, 0.142 and
 0.074 ns against the specification's 0.3 ns, and sample 2 read one bit wrong. At ff_1v89_85C the
 same run met every row (0.326 ns lowest). The read-path bench meets its margin row at sf over ten
-samples, but it reads two data columns, and the macro has sixteen.
+samples, but it reads two data columns, and the macro has sixteen. The same run on commit f1fb0b9,
+after the replica's dummy row was given a data row's wordline wire (`wordline-wire-twice.md`), read
+every bit right, but its margins at sf were 0.183, 0.059 and 0.194 ns.
 
 The macro bench's segments show where the time goes. In sample 3 the slowest read took 1.78 ns from
 RWL to RD against 1.18 ns for the nominal draw, while the strobe came at the nominal time. In
