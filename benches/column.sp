@@ -78,18 +78,52 @@ Vrow15 nb15_src 0 PWL(0 {vdd} 152n {vdd} 152.1n 0 156.5n 0 156.6n {vdd})
 Rrow15 nb15_src nb15 200
 xrow15 nb15 rwl15 rwlb15 vdd 0 row_driver
 
-* strobe driver with the other 16 latches and the wire
-Vstb stbn_src 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 7.5n 0 7.6n {vdd} 15n {vdd} 15.1n 0 17.5n 0 17.6n {vdd} 25n {vdd}
-+ 25.1n 0 27.5n 0 27.6n {vdd} 35n {vdd} 35.1n 0 37.5n 0 37.6n {vdd} 45n {vdd} 45.1n 0 47.5n 0 47.6n {vdd}
-+ 55n {vdd} 55.1n 0 57.5n 0 57.6n {vdd} 65n {vdd} 65.1n 0 67.5n 0 67.6n {vdd} 75n {vdd} 75.1n 0 77.5n 0
-+ 77.6n {vdd} 85n {vdd} 85.1n 0 87.5n 0 87.6n {vdd} 95n {vdd} 95.1n 0 97.5n 0 97.6n {vdd} 105n {vdd} 105.1n 0
-+ 107.5n 0 107.6n {vdd} 115n {vdd} 115.1n 0 117.5n 0 117.6n {vdd} 125n {vdd} 125.1n 0 127.5n 0 127.6n {vdd}
-+ 135n {vdd} 135.1n 0 137.5n 0 137.6n {vdd} 145n {vdd} 145.1n 0 147.5n 0 147.6n {vdd} 155n {vdd} 155.1n 0
-+ 157.5n 0 157.6n {vdd})
-Rstb stbn_src stbn 200
-XMPS stb stbn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the strobe driver of 17 latches
-XMNS stb stbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
-XMLS 0 stb 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ strobe devices of the other 16 latches
+* strobe pulse as in rw_ctrl, on a DLY edge from the delay line
+* signoff/rw_column.toml supplies only the column's own cells, so the pulse part of rw_ctrl is copied
+* here rather than instantiated. Keep it in step with rw_ctrl.
+.subckt strobe_pulse DLY STB VDD VSS
+XMP15 SF1 STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum load on STB
+XMN15 SF1 STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMP16 SF2 SF1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMN16 SF2 SF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMP31 SF3 SF2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMN31 SF3 SF2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMP32 SF4 SF3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMN32 SF4 SF3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMP17 DLN DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMN17 DLN DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pfet
+XMP27 FD1 DLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMP28 FIRED ARMED FD1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN27 FIRED DLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMN28 FIRED ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP29 AR1 SF4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMP30 ARMED FIRED AR1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN29 ARMED SF4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the pulse, the fast edge
+XMN30 ARMED FIRED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP18 STBN DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the strobe driver
+XMP19 STBN ARMED VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same
+XMN18 STBN DLY SB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMN19 SB1 ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XMP20 STB STBN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 17 latch tails and 70 um of wire at full swing
+XMN20 STB STBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the pfet
+.ends strobe_pulse
+
+* one strobe a cycle
+* DLY rises 5.3 ns into the cycle, so STB reaches half supply 3.26 to 3.30 ns after RWL at every corner.
+* That is no earlier than the macro's own strobe at ss_1v71_m20C (3.22 ns), where RD comes latest,
+* and the pulse still ends well inside the wordline. DLY falls after the wordline to re-arm the pulse.
+Vdly dly_src 0 PWL(0 0 5.3n 0 5.4n {vdd} 8n {vdd} 8.1n 0 15.3n 0 15.4n {vdd} 18n {vdd} 18.1n 0 25.3n 0
++ 25.4n {vdd} 28n {vdd} 28.1n 0 35.3n 0 35.4n {vdd} 38n {vdd} 38.1n 0 45.3n 0 45.4n {vdd} 48n {vdd} 48.1n 0
++ 55.3n 0 55.4n {vdd} 58n {vdd} 58.1n 0 65.3n 0 65.4n {vdd} 68n {vdd} 68.1n 0 75.3n 0 75.4n {vdd} 78n {vdd}
++ 78.1n 0 85.3n 0 85.4n {vdd} 88n {vdd} 88.1n 0 95.3n 0 95.4n {vdd} 98n {vdd} 98.1n 0 105.3n 0 105.4n {vdd}
++ 108n {vdd} 108.1n 0 115.3n 0 115.4n {vdd} 118n {vdd} 118.1n 0 125.3n 0 125.4n {vdd} 128n {vdd} 128.1n 0
++ 135.3n 0 135.4n {vdd} 138n {vdd} 138.1n 0 145.3n 0 145.4n {vdd} 148n {vdd} 148.1n 0 155.3n 0 155.4n {vdd}
++ 158n {vdd} 158.1n 0)
+Rdly dly_src dly 200
+xstrobe dly stb vdd 0 strobe_pulse
+
+* the other 15 column latches, the replica latch and the wire
+XMLS 0 stb 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ strobe devices of 16 other latches
 Cstb stb 0 10f
 
 * next stage on Q
@@ -120,7 +154,7 @@ Cq_next q_next 0 2f
 
 .control
 set num_threads=1
-save v(vdd) v(rd) v(q) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+save v(vdd) v(stb) v(rd) v(q) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 tran 10p 163n
 * Quiet the measures, so that only the figures print.
 meas tran supply find v(vdd) at=1n > /dev/null
