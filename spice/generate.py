@@ -221,8 +221,10 @@ def macro():
                   "RAP0", "RAP1", "RAP2", "RAP3", "WAP0", "WAP1", "WAP2", "WAP3", "RWLEN", "WWLEN", "LEN", "TGL", "STB",
                   "RPASS", "VDD", "VSS", "rw_ctrl"])
     body += wrap(["XRDEC", "RAP0", "RAP1", "RAP2", "RAP3", "RWLEN", *bus("RWL"), *bus("RWLB"), "RWLR", "RWLBR", "VDD", "VSS", "rw_rdec"])
-    body += wrap(["XWDEC", "WAP0", "WAP1", "WAP2", "WAP3", "WWLEN", *bus("WWL"), "VDD", "VSS", "rw_wdec"])
+    # ngspice draws each device's mismatch as it expands the netlist, so these four come first and
+    # in the search fixture's order: the die that the search trims is then the die that reads.
     body += ["XREP RWLR RWLBR TGL LEN STB ARR RDR RQ VDD VSS rw_replica", "XDLY ARR TRIM0 TRIM1 TRIM2 DLY VDD VSS rw_delay"]
+    body += wrap(["XWDEC", "WAP0", "WAP1", "WAP2", "WAP3", "WWLEN", *bus("WWL"), "VDD", "VSS", "rw_wdec"])
     for bit in range(BITS):
         body += ["", f"* bit {bit}", f"XWD{bit} LEN WD{bit} WBL{bit} WBLB{bit} VDD VSS rw_wdrv"]
         body += wrap([f"XCOL{bit}", f"WBL{bit}", f"WBLB{bit}", *bus("WWL"), *bus("RWL"), *bus("RWLB"), "STB", f"RD{bit}", f"Q{bit}",
