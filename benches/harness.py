@@ -388,11 +388,16 @@ def search_schedule():
     return read, codes, checks
 
 
-# Cells of the read-path columns that the search fixture reads in turn, and what they hold. The two
-# columns are in opposite phase, so each direction of a data column meets each direction of the
-# replica: a rising bitline and a fast replica read in the same cycle is the tight pairing.
+# Cells of the read-path columns that the search fixture reads in turn, and what they hold. Columns
+# alternate between two opposite phases, so each direction of a data column meets each direction of
+# the replica: a rising bitline and a fast replica read in the same cycle is the tight pairing.
 COLUMN_ROWS = (0, 1, 2, 3)
-COLUMN_DATA = ((1, 0, 1, 0), (0, 1, 0, 1))
+COLUMN_PHASES = ((1, 0, 1, 0), (0, 1, 0, 1))
+
+
+def column_data(count):
+    """What each of count data columns holds in COLUMN_ROWS, even columns in one phase, odd in the other."""
+    return tuple(COLUMN_PHASES[index % 2] for index in range(count))
 
 
 @dataclass
@@ -424,12 +429,13 @@ def load_data(read):
     return levels
 
 
-def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=None, max_step=None, run_lines=("run",),
+def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=None, max_step=None, run_lines=("run",),
                  extra_saves=()):
     """The replica fixture through the given reads and codes, started with the replica lines as given.
 
-    With column, two data columns hang on the read decoder and are read on every read cycle, and 14
-    latches take the other columns' share of the strobe.
+    With columns, that many data columns hang on the read decoder and are read on every read cycle, and
+    latches take the other columns' share of the strobe. Each column is its own instance, so each draws
+    its own mismatch.
     """
     cycles = len(read) + 1
     vdd = where.vdd
@@ -442,7 +448,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=
         lines += driven(f"trim{bit}", pwl(levels, vdd))
     rows = read_rows(read)
     for bit in range(4):
-        lines += driven(f"ra{bit}", pwl([(row >> bit) & 1 for row in rows] + [0], vdd)) if column else [f"Vra{bit} ra{bit} 0 0"]
+        lines += driven(f"ra{bit}", pwl([(row >> bit) & 1 for row in rows] + [0], vdd)) if columns else [f"Vra{bit} ra{bit} 0 0"]
     lines += ["Vwe we 0 0", *[f"Vwa{bit} wa{bit} 0 0" for bit in range(4)]]
     lines += ["XCTRL clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 dly rdr rq rap0 rap1 rap2 rap3 wap0 wap1 wap2 wap3 rwlen wwlen len"
               " tgl stb rpass vdd 0 rw_ctrl"]
@@ -452,7 +458,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=
     lines += replica_preset("xrep", "rdr", vdd, heavy, early)
 
     # strobe load: latches whose data flips on every read, as in the macro
-    loads = BITS - len(COLUMN_DATA) if column else BITS
+    loads = BITS - columns
     lines += driven("ld", pwl(load_data(read) + [0], vdd))
     lines += [f"XSL{bit} ld stb sq{bit} vdd 0 rw_latch" for bit in range(loads)]
     lines += [f".ic v(xsl{bit}.s)=0 v(xsl{bit}.sb)={vdd:g}" for bit in range(loads)]
@@ -461,10 +467,10 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, column=False, temp=
     lines += next_stage("rpass")
     saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)", *extra_saves]
 
-    if column:
+    if columns:
         # write port idle, holding a one
         lines += ["Rwwl wwl 0 200", f"Rwbl wbl vdd {SOURCE_OHMS}", f"Rwblb wblb 0 {SOURCE_OHMS}"]
-        for index, data in enumerate(COLUMN_DATA):
+        for index, data in enumerate(column_data(columns)):
             instance, first = f"xcol{index}", data[0]
             lines += wrap_instance(instance.upper(), ["wbl", "wblb", *["wwl"] * ROWS, *[f"rwl{row}" for row in range(ROWS)],
                                                   *[f"rwlb{row}" for row in range(ROWS)], "stb", f"rd{index}", f"q{index}",

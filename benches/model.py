@@ -276,9 +276,10 @@ def column_parameters(where):
 
 
 # transistor reference: the read-path fixture with two data columns at the searched code
+REFERENCE_COLUMNS = 2
 
 def reference_clk_to_q(where, code):
-    text = harness.fixture_deck(where, READS, [code] * len(READS), "reads", column=True, max_step=READ_MAX_STEP)
+    text = harness.fixture_deck(where, READS, [code] * len(READS), "reads", columns=REFERENCE_COLUMNS, max_step=READ_MAX_STEP)
     raw, half = harness.run(text, "reads", where), where.vdd / 2
     time, worst = raw.scale, []
     reads = [cycle for cycle, level in enumerate(READS) if level]
@@ -287,7 +288,7 @@ def reference_clk_to_q(where, code):
         start, stop = edge_time(cycle), edge_time(cycle + 1)
         clk = edges.first_crossing(time, raw["v(clk)"], half, "rise", start - 0.5e-9, stop)
         worst.append(max(edges.first_crossing(time, raw[f"v(q{column})"], half, "either", clk, stop) - clk
-                         for column in range(len(harness.COLUMN_DATA))))
+                         for column in range(REFERENCE_COLUMNS)))
     return max(worst)
 
 

@@ -1,22 +1,25 @@
-"""Read-path bench: the trim search, then two data columns read on the strobe at the code found."""
+"""Read-path bench: the trim search, then the macro's sixteen data columns read on the strobe at the code found."""
 
 import sys
 
 import numpy as np
 
-from benches import harness
-from benches.harness import COLUMN_DATA, COLUMN_ROWS, edge_time, report
+from benches import harness, replica
+from benches.harness import BITS, COLUMN_ROWS, column_data, edge_time, report
 from meas import edges
 
 
 # The read deck: one idle cycle for the code, then the four cells
 READS = [0] + [1] * 4
+# As many data columns as the macro has, each its own mismatch draw: the margin that counts is the
+# slowest column's, and the slowest of two is well inside the slowest of sixteen.
+COLUMNS = BITS
 # The search's steps of up to 0.1 ns sample a 0.2 ns strobe pulse at four points, too few for its peak
 READ_MAX_STEP = 40e-12
 
 
-def measure_reads(raw, read, vdd):
-    """Margin, Q errors and strobe peak of both columns in every read."""
+def measure_reads(raw, read, vdd, columns=COLUMNS):
+    """Margin, Q errors and strobe peak of every column in every read."""
     time = raw.scale
     half = vdd / 2
     margins, errors, peaks = [], 0, []
@@ -28,7 +31,7 @@ def measure_reads(raw, read, vdd):
         inside = (time >= clk) & (time <= end)
         peaks.append(float(np.max(raw["v(stb)"][inside])) / vdd)
         strobes = edges.crossings(time, raw["v(stb)"], half, "rise", clk, end)
-        for column, data in enumerate(COLUMN_DATA):
+        for column, data in enumerate(column_data(columns)):
             expected = data[COLUMN_ROWS.index(rows[cycle])]
             wrong = edges.logic_at(time, raw[f"v(q{column})"], start + harness.CYCLE_SAMPLE, vdd) != expected
             # A read with no strobe captured nothing, whatever Q holds.
@@ -51,13 +54,10 @@ def measure_reads(raw, read, vdd):
 
 def main():
     where = harness.conditions()
-    # The heavy replica line starts high and the early one low, the pairing that once kept STB from firing.
-    # The search ends at its first passing code, as the codes after it cannot change the result.
-    search = harness.run_search(where, heavy=1, early=0, stop=True)
-    found = harness.report_search(search, where.vdd)
+    found = replica.search(where)
 
     # the data columns at the code found
-    text = harness.fixture_deck(where, READS, [found.code] * len(READS), "reads", column=True, max_step=READ_MAX_STEP)
+    text = harness.fixture_deck(where, READS, [found.code] * len(READS), "reads", columns=COLUMNS, max_step=READ_MAX_STEP)
     margin, errors, peak = measure_reads(harness.run(text, "reads", where), READS, where.vdd)
     if margin is None:
         print("readpath: no strobed read moved RD, capture_margin_ns not measured", file=sys.stderr)

@@ -26,18 +26,19 @@ def pulse(start, width, peak=VDD, edge=50e-12):
     return [(start, 0), (start + edge, peak), (start + edge + width, peak), (start + 2 * edge + width, 0)]
 
 
-@pytest.mark.parametrize("column", range(len(harness.COLUMN_DATA)))
+@pytest.mark.parametrize("column", range(readpath.COLUMNS))
 def test_column_reads_change_the_datum_in_both_directions(column):
     read, _, _ = harness.search_schedule()
     rows = [row for row, level in zip(harness.read_rows(read), read) if level]
-    data = [harness.COLUMN_DATA[column][harness.COLUMN_ROWS.index(row)] for row in rows]
+    data = [harness.column_data(readpath.COLUMNS)[column][harness.COLUMN_ROWS.index(row)] for row in rows]
     assert all(a != b for a, b in zip(data, data[1:]))
     assert data.count(0) and data.count(1)
 
 
-def test_the_columns_read_opposite_data():
-    first, second = harness.COLUMN_DATA
-    assert all(a != b for a, b in zip(first, second))
+def test_neighbouring_columns_read_opposite_data():
+    data = harness.column_data(readpath.COLUMNS)
+    assert len(data) == harness.BITS
+    assert all(a != b for first, second in zip(data, data[1:]) for a, b in zip(first, second))
 
 
 def test_load_latches_flip_on_every_read_only():
@@ -109,14 +110,15 @@ def test_write_gap_without_writes_fails():
         macro.write_gap(raw, idle, VDD)
 
 
-def read_waves(margins, peak=VDD):
-    """The read deck's two columns, the strobe the given margins after column 0's RD in each read."""
+def read_waves(margins, peak=VDD, late=0):
+    """The read deck's columns, the strobe the given margins after column late's RD in each read."""
     read = readpath.READS
     rows = harness.read_rows(read)
     stop = harness.edge_time(len(read) + 1)
     clk, strobe = [(0, 0)], [(0, 0)]
-    rd = [[(0, VDD * (1 - data[0]))] for data in harness.COLUMN_DATA]
-    q = [[(0, VDD * (1 - data[0]))] for data in harness.COLUMN_DATA]
+    data_of = harness.column_data(readpath.COLUMNS)
+    rd = [[(0, VDD * (1 - data[0]))] for data in data_of]
+    q = [[(0, VDD * (1 - data[0]))] for data in data_of]
     count = 0
     for cycle, level in enumerate(read):
         start = harness.edge_time(cycle)
@@ -124,10 +126,10 @@ def read_waves(margins, peak=VDD):
         if not level:
             continue
         arrival = start + 1.2e-9
-        for column, data in enumerate(harness.COLUMN_DATA):
+        for column, data in enumerate(data_of):
             value = data[harness.COLUMN_ROWS.index(rows[cycle])]
-            # column 1 arrives 0.1 ns before column 0
-            at = arrival - 0.1e-9 * column
+            # every other column arrives 30 to 450 ps before column late
+            at = arrival - 0.03e-9 * (1 + (column - late) % len(data_of)) if column != late else arrival
             rd[column] += [(at - 0.05e-9, rd[column][-1][1]), (at + 0.05e-9, VDD * value)]
             q[column] += [(at + 0.4e-9, q[column][-1][1]), (at + 0.5e-9, VDD * value)]
         strobe += pulse(arrival + margins[count] - 0.025e-9, 0.25e-9, peak)
@@ -135,7 +137,7 @@ def read_waves(margins, peak=VDD):
     for wave in (clk, strobe, *rd, *q):
         wave.append((stop, wave[-1][1]))
     waves = {"v(clk)": clk, "v(stb)": strobe}
-    for column in range(len(harness.COLUMN_DATA)):
+    for column in range(len(data_of)):
         waves[f"v(rd{column})"], waves[f"v(q{column})"] = rd[column], q[column]
     return Waves(stop, **waves)
 
@@ -145,8 +147,9 @@ def read_cycles():
 
 
 @pytest.mark.parametrize("margins", [[0.5e-9, 0.3e-9, 0.7e-9, 0.6e-9], [0.9e-9, 0.8e-9, 0.7e-9, 0.2e-9]])
-def test_readpath_margin_is_the_smallest(margins):
-    margin, errors, peak = readpath.measure_reads(read_waves(margins), readpath.READS, VDD)
+@pytest.mark.parametrize("late", [0, 11])
+def test_readpath_margin_is_the_smallest(margins, late):
+    margin, errors, peak = readpath.measure_reads(read_waves(margins, late=late), readpath.READS, VDD)
     assert margin == pytest.approx(min(margins), abs=2e-12)
     assert errors == 0
     assert peak == pytest.approx(1.0, abs=1e-3)
@@ -172,7 +175,7 @@ def test_readpath_counts_a_read_without_strobe():
     inside = (raw.scale > harness.edge_time(cycle)) & (raw.scale < harness.edge_time(cycle + 1))
     raw.vectors["v(stb)"][inside] = 0
     margin, errors, peak = readpath.measure_reads(raw, readpath.READS, VDD)
-    assert errors == 2
+    assert errors == readpath.COLUMNS
     assert margin == pytest.approx(0.5e-9, abs=2e-12)
 
 
@@ -180,4 +183,4 @@ def test_readpath_without_any_strobe_has_no_margin():
     raw = read_waves([0.5e-9] * 4)
     raw.vectors["v(stb)"][:] = 0
     margin, errors, peak = readpath.measure_reads(raw, readpath.READS, VDD)
-    assert margin is None and errors == 8 and peak == 0
+    assert margin is None and errors == 4 * readpath.COLUMNS and peak == 0
