@@ -25,7 +25,7 @@ XMNB RWLB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 CRWL RWL VSS 28f
 CRWLB RWLB VSS 23f
 XMLN VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ read-gate nfets of the other 15 columns
-XMLP VDD RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ read-gate pfets of the other 15 columns
+XMLP VDD RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ read-gate pfets of the other 15 columns
 .ends row_driver
 
 * one read a cycle, row N at cycle N

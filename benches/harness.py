@@ -430,12 +430,12 @@ def load_data(read):
 
 
 def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=None, max_step=None, run_lines=("run",),
-                 extra_saves=()):
+                 extra_saves=(), stop=None):
     """The replica fixture through the given reads and codes, started with the replica lines as given.
 
     With columns, that many data columns hang on the read decoder and are read on every read cycle, and
     latches take the other columns' share of the strobe. Each column is its own instance, so each draws
-    its own mismatch.
+    its own mismatch. The run ends at stop, or one cycle after the last read.
     """
     cycles = len(read) + 1
     vdd = where.vdd
@@ -485,7 +485,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
                          f" v({column_net(where, instance, 'xlat.s')})={(1 - first) * vdd:g}"
                          f" v({column_net(where, instance, 'xlat.sb')})={first * vdd:g}")
             saves += [f"v(rd{index})", f"v(q{index})"]
-    lines += transient(edge_time(cycles), saves, name, max_step, run_lines)
+    lines += transient(stop or edge_time(cycles), saves, name, max_step, run_lines)
     return "\n".join(lines) + "\n"
 
 
@@ -539,7 +539,29 @@ def report_search(search, vdd):
     report("trim_code", found.code)
     report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
     report("unstrobed_reads", unstrobed_reads(search, vdd))
+    report("replica_read_ns", replica_read(search, vdd) * 1e9)
     return found
+
+
+def replica_read(search, vdd):
+    """Mean time from the clock edge to RDR at half supply over the search's reads that moved RDR.
+
+    A count such as the code can be equal in every mismatch sample; this time is the analog figure
+    that shows each sample's draw.
+    """
+    time, clk, rdr = search.raw.scale, search.raw["v(clk)"], search.raw["v(rdr)"]
+    times = []
+    for cycle, level in enumerate(search.read):
+        start, end = edge_time(cycle), edge_time(cycle + 1)
+        if not level or end > time[-1]:
+            continue
+        edge = edges.first_crossing(time, clk, vdd / 2, "rise", start - 0.5e-9, end)
+        moved = edges.crossings(time, rdr, vdd / 2, "either", edge, end)
+        if moved.size:
+            times.append(float(moved[0]) - edge)
+    if not times:
+        raise edges.MeasureError("RDR moved in no read of the search")
+    return sum(times) / len(times)
 
 
 def unstrobed_reads(search, vdd):

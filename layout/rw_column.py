@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "rw_column.gds")
 
 ROWS = 16
-H = 3395          # cell pitch in nm, VSS rail to VDD rail
+H = 3815          # cell pitch in nm, VSS rail to VDD rail
 LEFT = -200       # column edges
 RIGHT = 4760
 STRAPS = {"VSS": 1900, "VDD": 2700}
@@ -92,15 +92,15 @@ def draw_cell():
     box(cell, "diff", 590, 2140, 2100, 2560)
     box(cell, "diff", 2960, 415, 3660, 1055)
     box(cell, "diff", 3660, 635, 4190, 1055)
-    box(cell, "diff", 2960, 2140, 3660, 2980)
-    box(cell, "diff", 3660, 2140, 4190, 2780)
+    box(cell, "diff", 2960, 2140, 3660, 3400)
+    box(cell, "diff", 3660, 2140, 4190, 3140)
 
     # rails, taps, wells and implants
     rails(cell, H, ntap=(600, 4100))
     box(cell, "nwell", LEFT, 1800, RIGHT, H)
     box(cell, "nsdm", -125, 290, 4315, 1180)
-    box(cell, "psdm", 465, 2015, 4315, 3105)
-    box(cell, "nsdm", 465, 3105, 4315, H)
+    box(cell, "psdm", 465, 2015, 4315, 3525)
+    box(cell, "nsdm", 465, 3525, 4315, H)
     box(cell, "npc", 0, 1145, 4190, 2005)
 
     # gates: MN3, MN2/MP2, MN1/MP1, MN4 (l=0.3 on n, 0.15 on p), MN5/MP5, MN6, MP6
@@ -110,9 +110,9 @@ def draw_cell():
     box(cell, "poly", 1510, 505, 1810, 1195)
     box(cell, "poly", 1585, 1195, 1735, 2690)
     box(cell, "poly", 2100, 505, 2400, 1195)
-    box(cell, "poly", 3250, 285, 3400, 3110)
+    box(cell, "poly", 3250, 285, 3400, 3530)
     box(cell, "poly", 3750, 505, 3900, 1330)
-    box(cell, "poly", 3750, 1820, 3900, 2910)
+    box(cell, "poly", 3750, 1820, 3900, 3270)
 
     # gate contacts, lower row at y=1330 and upper row at y=1820
     for x, y in [(385, 1330), (1085, 1330), (2300, 1330), (3965, 1330),
@@ -125,7 +125,8 @@ def draw_cell():
         cut(cell, "licon", x, 785)
     for x in [735, 1340, 1955]:
         cut(cell, "licon", x, 2350)
-    for x, y in [(3105, 735), (3545, 930), (4045, 880), (3105, 2785), (3545, 2290), (4045, 2460)]:
+    for x, y in [(3105, 735), (3545, 930), (4045, 880), (3105, 2785), (3105, 3205), (3545, 2290), (3545, 2710),
+                 (4045, 2460), (4045, 2880)]:
         cut(cell, "licon", x, y)
 
     # local interconnect
@@ -142,11 +143,11 @@ def draw_cell():
     box(cell, "li", 300, 1160, 470, 1500)          # WWL at MN3
     box(cell, "li", 2215, 1160, 2385, 1500)        # WWL at MN4
     box(cell, "li", 3120, 1650, 3290, 1990)        # q to MN5/MP5 gate
-    box(cell, "li", 3460, 765, 3630, 2455)         # rd
+    box(cell, "li", 3460, 765, 3630, 2875)         # rd
     box(cell, "li", 3800, 1240, 4130, 1420)        # RWL
     box(cell, "li", 3800, 1730, 4130, 1910)        # RWLB
     box(cell, "li", 3960, 715, 4130, 1045)         # RBL, n side
-    box(cell, "li", 3960, 2295, 4130, 2625)        # RBL, p side
+    box(cell, "li", 3960, 2295, 4130, 3045)        # RBL, p side
 
     for x, y in [(145, 500), (2545, 445), (4045, 880), (4045, 2460), (385, 1330), (2300, 1330),
                  (735, 1820), (3205, 1820), (3965, 1330), (3965, 1820)]:
@@ -179,7 +180,7 @@ def draw_cell():
 
 # foot, two rows drawn like the cell with VSS at y=0 and VDD on top
 
-FOOT_READ_H = 3345
+FOOT_READ_H = 3495
 
 
 def draw_foot_read():
@@ -187,55 +188,60 @@ def draw_foot_read():
     cell = layout.create_cell("rw_foot_read")
     top = FOOT_READ_H
     rails(cell, top)
-    box(cell, "nwell", LEFT, 1500, RIGHT, top + 325)
-    box(cell, "nsdm", -125, 290, 4205, 960)
-    box(cell, "psdm", -125, 1805, 4205, 3055)
-    box(cell, "nsdm", -125, 3055, 4205, top)
-    box(cell, "npc", 0, 925, 4080, 1795)
+    box(cell, "nwell", LEFT, 1650, RIGHT, top + 325)
+    box(cell, "nsdm", -125, 290, 4235, 1380)
+    box(cell, "psdm", -125, 1955, 4235, 3205)
+    box(cell, "nsdm", -125, 3205, 4205, top)
+    # npc stays 90 nm clear of the receiver's wide diffusion
+    box(cell, "npc", 0, 925, 2280, 1945)
+    box(cell, "npc", 2280, 1345, 3135, 1945)
+    box(cell, "npc", 3135, 925, 4110, 1945)
 
-    # keeper MN2 (l=2), receiver MN1; latch MN1
-    box(cell, "diff", 0, 415, 3020, 835)
-    box(cell, "diff", 3290, 415, 4080, 835)
+    # keeper MN2 (l=2), receiver MN1 (w=0.84); latch MN1
+    # The receiver's diffusion widens 80 nm past the keeper's gate and 250 nm ahead of its own.
+    box(cell, "diff", 0, 415, 2370, 835)
+    box(cell, "diff", 2370, 415, 3045, 1255)
+    box(cell, "diff", 3320, 415, 4110, 835)
     # keeper MP2 (l=1), receiver MP1 (w=1); latch MP1
-    box(cell, "diff", 0, 1930, 2310, 2350)
-    box(cell, "diff", 2310, 1930, 3020, 2930)
-    box(cell, "diff", 3290, 1930, 4080, 2350)
+    box(cell, "diff", 0, 2080, 2310, 2500)
+    box(cell, "diff", 2310, 2080, 3045, 3080)
+    box(cell, "diff", 3320, 2080, 4110, 2500)
 
     box(cell, "poly", 290, 285, 2290, 975)         # RD, keeper
-    box(cell, "poly", 290, 975, 1290, 2480)
-    box(cell, "poly", 2580, 285, 2730, 3060)       # RBL, receiver
-    box(cell, "poly", 3580, 285, 3730, 2480)       # D, latch input
+    box(cell, "poly", 290, 975, 1290, 2630)
+    box(cell, "poly", 2620, 285, 2770, 3210)       # RBL, receiver
+    box(cell, "poly", 3610, 285, 3760, 2630)       # D, latch input
     gate_contact(cell, 1205, 1110)
-    gate_contact(cell, 2535, 1610)
-    gate_contact(cell, 3585, 1110)
+    gate_contact(cell, 2575, 1760)
+    gate_contact(cell, 3615, 1110)
 
-    for x, y in [(145, 665), (2435, 565), (2875, 665), (3435, 565), (3935, 665),
-                 (145, 2185), (2435, 2685), (2875, 2085), (3435, 2135), (3935, 2135)]:
+    for x, y in [(145, 665), (2455, 565), (2915, 665), (2915, 1085), (3465, 565), (3965, 665),
+                 (145, 2335), (2455, 2835), (2915, 2235), (3465, 2285), (3965, 2285)]:
         cut(cell, "licon", x, y)
-    box(cell, "li", 60, 500, 230, 2350)            # RBL
-    box(cell, "li", 2790, 500, 2960, 2250)         # RD
-    box(cell, "li", 3850, 500, 4020, 2300)         # DB
-    box(cell, "li", 1120, 945, 3670, 1275)         # RD to both gates
-    box(cell, "li", 2350, -85, 2520, 730)
-    box(cell, "li", 3350, -85, 3520, 730)
-    box(cell, "li", 2350, 2520, 2520, top)
-    box(cell, "li", 3350, 1970, 3520, top)
+    box(cell, "li", 60, 500, 230, 2500)            # RBL
+    box(cell, "li", 2830, 500, 3000, 2400)         # RD
+    box(cell, "li", 3880, 500, 4050, 2450)         # DB
+    box(cell, "li", 1120, 945, 3700, 1275)         # RD to both gates
+    box(cell, "li", 2370, -85, 2540, 730)
+    box(cell, "li", 3380, -85, 3550, 730)
+    box(cell, "li", 2370, 2670, 2540, top)
+    box(cell, "li", 3380, 2120, 3550, top)
 
     # RBL from the column down to the receiver gate and the keeper drains
-    cut(cell, "mcon", 145, 1610)
-    cut(cell, "mcon", 2535, 1610)
-    box(cell, "met1", 0, 1480, 2960, 1740)
-    cut(cell, "via", 2800, 1610)
+    cut(cell, "mcon", 145, 1760)
+    cut(cell, "mcon", 2575, 1760)
+    box(cell, "met1", 0, 1630, 2960, 1890)
+    cut(cell, "via", 2800, 1760)
     # RBL steps left at the rail to clear the RD line
     box(cell, "met2", 3430, 0, 3690, 400)
     box(cell, "met2", 2670, 140, 3690, 400)
-    box(cell, "met2", 2670, 140, 2930, 1770)
+    box(cell, "met2", 2670, 140, 2930, 1920)
 
     # RD and DB leave for the latch row
     via_stack(cell, 3230, 1110)
-    via_stack(cell, 3935, 1610)
+    via_stack(cell, 3965, 1760)
     box(cell, "met2", 3100, 950, 3360, top)
-    box(cell, "met2", 3805, 1450, 4065, top)
+    box(cell, "met2", 3835, 1600, 4095, top)
     return cell
 
 

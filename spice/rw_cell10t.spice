@@ -17,9 +17,11 @@ XMN4 WBLB WWL qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd
 
 * read buffer, rd = not q
 XMN5 rd q VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ overdrives the keeper's pfet on a falling RBL
-XMP5 rd q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overdrives the keeper's nfet on a rising RBL
+* The pfet path carries a rising RBL past the receiver's trip. At 0.84 and 0.64 um it crawled there
+* against the keeper at sf and cold, and the receiver's threshold spread set the read.
+XMP5 rd q VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ rising RBL fast through the receiver's trip
 
 * read transmission gate
 XMN6 RBL RWL rd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of 16 drain loads on RBL
-XMP6 RBL RWLB rd VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes the rising edge, sets the rise and fall balance
+XMP6 RBL RWLB rd VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMP5, one of 16 drain loads on RBL
 .ends rw_cell10t

@@ -184,3 +184,34 @@ def test_readpath_without_any_strobe_has_no_margin():
     raw.vectors["v(stb)"][:] = 0
     margin, errors, peak = readpath.measure_reads(raw, readpath.READS, VDD)
     assert margin is None and errors == 4 * readpath.COLUMNS and peak == 0
+
+
+def replica_waves(delays):
+    """Clock and RDR of the search's read cycles, RDR toggling delays[n] after the edge of read n."""
+    read, _, _ = harness.search_schedule()
+    stop = harness.edge_time(len(read) + 1)
+    clk, rdr, count = [(0, 0)], [(0, 0)], 0
+    for cycle, level in enumerate(read):
+        start = harness.edge_time(cycle)
+        clk += pulse(start - 0.05e-9, 5e-9)
+        if level and count < len(delays):
+            at = start + delays[count]
+            rdr += [(at - 0.05e-9, rdr[-1][1]), (at + 0.05e-9, VDD - rdr[-1][1])]
+            count += 1
+    clk.append((stop, 0))
+    rdr.append((stop, rdr[-1][1]))
+    return read, Waves(stop, **{"v(clk)": clk, "v(rdr)": rdr})
+
+
+@pytest.mark.parametrize("delays", [[1.0e-9, 2.0e-9], [2.0e-9, 1.0e-9, 1.5e-9]])
+def test_replica_read_is_the_mean_of_the_reads_that_moved(delays):
+    read, raw = replica_waves(delays)
+    search = harness.Search(None, 0, 0, raw, read, [], [])
+    # the clock crosses half supply 25 ps before the nominal edge, RDR at the middle of its own
+    assert harness.replica_read(search, VDD) == pytest.approx(sum(delays) / len(delays) + 25e-12, abs=2e-12)
+
+
+def test_replica_read_without_an_rdr_edge_fails():
+    read, raw = replica_waves([])
+    with pytest.raises(edges.MeasureError):
+        harness.replica_read(harness.Search(None, 0, 0, raw, read, [], []), VDD)
