@@ -50,7 +50,7 @@ architecture, moderate ones changed a bench or a sequence.
      - TGL is the inverse of RDR, latched while LEN is high (rw_ctrl), and a code passes only when all
        four of its reads, two in each direction, pass.
      - ``tests/test_trim.py`` (a replica that fails one direction only is never accepted), and the
-       planted fault ``tests/faults/toggle_from_rq.patch``, which the row ``readpath_strobed`` catches
+       planted fault ``tests/faults/toggle_from_rq.patch``, which the row ``replica_strobed`` catches
    * - R5
      - With registers, an RWLEN behind them, the predecoders and a master-slave latch, clock to Q at
        ss_1v71_m20C came to 4.9 to 5.2 ns against the 5.0 ns limit.
@@ -163,7 +163,7 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
      - While LEN is high, a clocked inverter from a receiver of the heavy line drives RBLE to the level
        of RBLR, so both lines start every read from one level. The first cut of it was too weak at ss
        and cold (``doc/failures/replica-out-of-step.md``).
-     - ``readpath`` starts with RBLR high and RBLE low, own row ``readpath_strobed`` at tt; the macro
+     - ``replica`` starts with RBLR high and RBLE low, own row ``replica_strobed`` at tt; the macro
        bench's search starts the other way (RBLR low, RBLE high), own row ``replica_out_of_step`` at
        every corner, and its pattern deck starts as the read-path bench does, with the first read
        counted in ``bit_errors``
@@ -180,7 +180,7 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        corner, which sets the code and the data columns' allowance in one quantity that scales as the
        step. A delay step that tracks the bitline through keeper nfets in the delay stages stalled
        the line and was dropped (``doc/failures/replica-mismatch.md``).
-     - ``readpath`` rows ``readpath_first_pass_code`` (1 to 6, ten samples at ff and ss: 2 to 5) and
+     - ``replica`` row ``replica_first_pass_code`` (1 to 6, ten samples at ff and ss: 2 to 5, CI of f1fb0b9) and the ``readpath`` row
        ``readpath_margin`` (at least 0.3 ns, ten samples at ff, sf and fs, two data columns in
        opposite phase: 0.313 ns lowest, at sf)
    * - V3
@@ -239,3 +239,90 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
 The lesser points: the search fixture's STB load latches now take data that flips on every read, and
 the macro bench prints ``write_gap_ns``, the time from a write wordline falling to WBL0 moving for the
 next write, at every corner.
+
+Review of the drawn column and the model
+----------------------------------------
+
+A third review read the drawn column, the model, the trim engine and the CI run of commit 6ca777b,
+and worked cases through the netlists. Figures below are from the schematic blocks with the drawn
+column extracted, from runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X2
+     - Under mismatch the macro bench searched one die and read another. ngspice draws each device's
+       mismatch as it expands the netlist, and rw_macro expanded the write decoder between the read
+       decoder and the replica. In sample 1 at sf_1v71_m20C the replica's receiver nfet had a
+       threshold of 0.810 V in the search fixture and 0.718 V in the pattern deck.
+     - serious
+     - rw_macro expands XCTRL, XRDEC, XREP and XDLY first, in the fixture's order (generator). Both
+       decks now draw 0.810 V for that device, and the replica cell's gate nfet 0.630 V in both. The
+       read-path bench's two decks already drew the same. ``make pattern-mismatch`` rerun on the one-die
+       order before the read port was mended still missed at sf (0.080 ns lowest, no bit wrong).
+     - The thresholds printed from the decks of one sample (``doc/failures/receiver-mismatch-sf.md``),
+       and ``make pattern-mismatch``
+   * - W1
+     - The read-path rows passed in CI while the macro under mismatch failed, because the bench drew
+       two data columns a sample and the macro has sixteen.
+     - serious
+     - The read deck reads sixteen data columns, each its own instance and draw, in two opposite
+       phases, with the real latches on STB. Run on the design before the mend it failed at sf: 0.061
+       to 0.652 ns over ten samples, three below 0.3 ns. The search alone became the ``replica``
+       bench, so the samples that judge only the code do not pay for sixteen columns.
+     - ``readpath`` rows ``readpath_margin`` and ``readpath_q_errors`` (sf, ten samples) and
+       ``readpath_margin_fast`` and ``readpath_q_errors_fast`` (ff and fs, three samples)
+   * - X1
+     - The replica decided on one receiver. RDR came from XRX0 alone, while the receiver nfet was the
+       largest term of the spread, so six averaged cells left the replica's spread near one column's.
+     - serious
+     - The six receivers of the heavy line drive RDR together and act as one receiver of six times
+       the gate area, each still driving its own keeper. A C-element was not used because it adds a
+       storage node and a late bias that would push the code at ss towards 6. The first passing
+       code at ff then spread over one code instead of two, and the margin's sigma there halved.
+     - ``replica`` row ``replica_first_pass_code`` (ff and ss, ten samples) and the ``readpath`` rows
+   * - X4
+     - The column deck strobed with a 2.4 ns pulse, so ``column_q_errors`` could not fail on capture.
+     - moderate
+     - The deck strobes with a copy of rw_ctrl's pulse part and its 4.2/2.1 um driver, loaded by the
+       other sixteen latch tails, 3.26 to 3.30 ns after RWL (the macro's strobe at ss comes 3.22 ns
+       after RWL). The pulse is 0.26 ns wide at ff and 0.36 ns at sf at half supply; the macro's own
+       pulse in the sixteen-column read deck is 0.38 to 0.40 ns at sf, so the review's 0.13 to 0.2 ns
+       predates the full-swing strobe of V3. In a scratch copy a strobe 0.58 ns after RWL at ss gave
+       six wrong reads in the new deck and none in the old one. A latch strobe device narrowed to
+       0.42 um still read right in both, so the deck does not catch that slip.
+     - ``column`` row ``column_q_errors`` at every corner, both configurations
+   * - X5
+     - The replica's dummy row carried sixteen load gates besides the replica's eight cells, about 6
+       and 9 fF more than a data row, so the replica read started 20 to 40 ps late at ss.
+     - moderate
+     - The dummy row carries eight load gates, so with the replica's cells it has a data row's
+       sixteen. The replica's idle read gates and the dummy row's load gates are sized in the
+       generator from the cell's own transmission gate, so the stronger read port reached them.
+     - ``replica`` and ``readpath`` rows; ``spice/generate.py`` reads the gate sizes from the cell
+   * - W2
+     - The clean-clone CI of 6ca777b took 57 minutes and 405 CPU minutes on eight cores, against the
+       README's 22.8 and 157, because eight runs at once slow each other; held to two cores it took
+       70 minutes, and a machine of the same kind can be half again slower.
+     - moderate
+     - The two-core run is the measure, kept under 100 minutes. The sixteen-column read deck runs
+       only where the margin rows bind, the search alone where only the code is judged, and the read
+       deck ends after its last sample.
+     - The README's CI table: one clean-clone run held to two cores and one on the other six
+   * - W3
+     - At the macro the fixed part of a read swamps the column's saving. The activity run (f1fb0b9,
+       tt) gives 3.29 pJ a read cycle plus 154 fJ a changed bit. A review sweep of 6ca777b with each
+       block group on its own supply put 1.16 pJ a read in the replica, 1.00 pJ in the control with
+       clock and strobe, 0.83 pJ in the read decoder, 0.18 pJ in the delay line and 0.08 pJ in the
+       write drivers with WE low, and 2.58 pJ in the data columns for alternating words against
+       0.0003 pJ for the same word: the same word costs 56% of alternating words.
+     - moderate
+     - Not mended here. The breakdown becomes a bench and the fixed part is cut, the replica first,
+       in the next piece of work.
+     - ``make energy-activity`` (outside CI), recorded in the README and the datasheet

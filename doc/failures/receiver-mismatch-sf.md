@@ -58,3 +58,80 @@ trip. The cell's pfets already fill its height (the read inverter pfet is 0.84 u
 contacts and the n-tap), so a stronger port means a taller cell, a longer RBL and a redrawn column,
 and then new write margin, hold SNM and access figures. That is not done, so V7 stays open as
 `receiver_mismatch_sf` in `signoff/pending`.
+
+## On the finished macro
+
+Two faults in the evidence were found first. The macro bench searched one die and read another
+(X2 in the design review): ngspice draws each device's mismatch as it expands the netlist, and
+rw_macro expanded the write decoder between the read decoder and the replica, so the replica and
+the delay line of the pattern were other draws than those of the search fixture. Printed from the
+decks of sample 1 at sf_1v71_m20C, the replica's receiver nfet had a threshold of 0.810 V in the
+search and 0.718 V in the pattern, and the replica cell's gate nfet 0.630 V against 0.707 V. With
+rw_macro expanding the control, the read decoder, the replica and the delay line first, in the
+fixture's order, both decks draw 0.810 and 0.630 V. The read-path bench's search and read decks
+already drew the same (0.810 V in both). The earlier `make pattern-mismatch` figures above are
+therefore from dice whose code was searched on another draw.
+
+The read-path bench also drew two data columns a sample while the macro has sixteen (W1). It now
+reads sixteen, each its own draw, in two opposite phases. Run once on the design as it stood
+(commit 5160b2d, `signoff sim signoff/reuse_window.toml readpath --corner sf_1v71_m20C --samples 10`,
+schematic blocks with the extracted column), it failed as the macro had:
+
+| draw | first pass | capture margin, slowest of 16 columns | Q errors |
+|---|---|---|---|
+| nominal | 3 | 0.856 ns | 0 |
+| samples 1 to 10 | 2 or 3 | 0.371, 0.371, 0.151, 0.461, 0.431, 0.314, 0.117, 0.652, 0.061, 0.548 ns | 0 |
+
+Three of ten samples missed 0.3 ns, and the margin spread with a sigma of 0.19 ns.
+
+`make pattern-mismatch` on the one-die order (commit a5f4c8d, three samples besides the nominal
+draw) still missed at sf, so X2 had not caused V7:
+
+| corner | first pass | capture margin | slowest RWL to RD | bit errors |
+|---|---|---|---|---|
+| ff_1v89_85C, nominal and samples 1 to 3 | 2 | 0.529; 0.395, 0.442, 0.448 ns | 0.60 to 0.70 ns | 0 |
+| sf_1v71_m20C, nominal and samples 1 to 3 | 3; 3, 2, 2 | 0.902; 0.229, 0.080, 0.188 ns | 1.16; 1.52, 1.88, 1.76 ns | 0 |
+
+### The read port, sized by figures
+
+Threshold spread under the kit's mismatch at sf_1v71_m20C (120 devices a size, an operating point
+at Vds 0.05 V, signoff's start-up file, BSIM4 vth):
+
+| nfet | 0.42/0.15 | 0.64/0.15 | 0.84/0.15 | 1.26/0.15 | 0.42/0.3 | 0.84/0.3 |
+|---|---|---|---|---|---|---|
+| mean, sigma | 0.704 V, 61 mV | 0.718 V, 33 mV | 0.732 V, 25 mV | 0.733 V, 16 mV | 0.603 V, 28 mV | 0.663 V, 11 mV |
+
+The pfets spread less: 20 mV at 0.64 um, 14 to 15 mV at 1.0 and 1.26 um. The column bench at
+sf_1v71_m20C was then rerun for each variant on the extracted column with the devices resized in
+the extracted netlist (wire kept), on one set of 21 draws (nominal and seeds 1 to 20). These reruns
+used ngspice's plain start-up, which draws other values than signoff's for the same seed, so the
+table compares variants with each other and not with signoff's figures above.
+
+| variant | rising access, least / median / most | sigma | nominal | energy ratio at tt |
+|---|---|---|---|---|
+| as built | 1.096 / 1.290 / 1.853 ns | 0.202 ns | 1.152 ns | 17.4% |
+| a: receiver nfet 0.42/0.3 | 1.306 / 1.448 / 1.640 ns | 0.092 ns | 1.296 ns | 17.2% |
+| c: receiver nfet 0.84/0.15, keeper kept at 0.42/2.0 | 1.050 / 1.188 / 1.342 ns | 0.082 ns | 1.046 ns | 17.4% |
+| c with the keeper nfet at 1.8 um (10 samples) | 1.089 / 1.264 / 1.435 ns | 0.102 ns | 1.087 ns | |
+| d: gate nfet 0.84/0.15 | 0.984 / 1.123 / 1.693 ns | 0.190 ns | 1.076 ns | 17.3% |
+| e: cell read pfet 1.26 um, gate pfet 1.0 um | 0.834 / 0.906 / 1.138 ns | 0.086 ns | 0.859 ns | 18.0% |
+| e and a | 0.962 / 1.013 / 1.106 ns | 0.039 ns | 0.958 ns | 17.8% |
+| e and c | 0.784 / 0.833 / 0.910 ns | 0.035 ns | 0.778 ns | |
+| e with the receiver nfet 0.84/0.3 | 0.913 / 0.969 / 1.014 ns | 0.024 ns | 0.903 ns | |
+
+On the same draws the wider receiver (c) does cut the spread. Attempt 2 above seemed not to because
+its foot was redrawn and re-extracted, so the devices were numbered afresh and each seed drew for
+other devices: its 21 draws were not the as-built ones. Its shorter keeper added about 40 ps and 15%
+of sigma. One-sigma threshold shifts show what c leaves: its lower trip puts the crossing at an RBL
+of 0.93 V, where the cell's gate nfet still carries the line, so that nfet still moves the read by
+104 ps a sigma. With the stronger pfet path (e) the line crosses the receiver's trip at about
+0.95 V/ns instead of 0.5 V/ns, and every threshold counts for less.
+
+## Attempts on the finished macro
+
+1. Receiver nfet 0.84/0.15 with the keeper kept at 0.42/2.0, drawn in a read row 0.15 um taller
+   (DRC and LVS clean), with the replica deciding on its six receivers together (X1) and its
+   dummy row given a data row's load (X5). The sixteen-column bench at sf (ten samples) gave
+   0.245 to 0.672 ns, sigma 0.122 ns, and two samples below 0.3 ns. Missed. An estimate from the
+   column and cell parts of the spread had put c's worst read on a three-sigma die 0.58 ns past
+   its nominal, against 0.60 ns of room.
