@@ -223,18 +223,15 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
        draw of the design as it stands (0.313 ns lowest at sf), but other draws of earlier variants
        gave 0.147 and 0.296 ns.
      - serious
-     - Open. The macro pattern under mismatch (``make pattern-mismatch``) missed the margin in all
-       three samples at sf, on commit 97b7ee0 (0.074 ns lowest, one bit wrong) and on f1fb0b9
-       (0.059 ns lowest, no bit wrong). Three attempts are recorded in
-       ``doc/failures/receiver-mismatch-sf.md``: a weaker receiver pfet and a receiver nfet of twice
-       the width (drawn, DRC and LVS clean) left the spread of a rising RBL at sf unchanged (sigma
-       0.18 to 0.20 ns over 21 draws), and more keeper gates on the replica moved the code at ss to 6.
-       Shifting one threshold at a time by one sigma puts about 180 ps a sigma on the receiver nfet
-       and the cell's transmission-gate nfet: RBL crawls past the receiver's trip because the cell's
-       read port is weak against the keeper at sf cold. A stronger read port needs a taller cell
-       and a redrawn column, which is not done.
-     - ``readpath`` at sf (row ``readpath_margin``), ``make pattern-mismatch``, the column bench with
-       20 samples at sf, and the open item ``receiver_mismatch_sf`` in ``signoff/pending``
+     - The cell's read pfet is 1.26 um and its gate pfet 1.0 um, in a cell 0.42 um taller, and the
+       receiver nfet 0.84/0.15 with the keeper kept at 0.42/2.0, so RBL passes the receiver's trip at
+       about twice the slope and each threshold counts for less. On 21 draws of the extracted column
+       at sf the rising read's sigma fell from 0.20 to 0.035 ns. The receiver alone (0.84 um, with
+       X1 and X5) still left two of ten sixteen-column samples under 0.3 ns (0.245 ns lowest). The
+       earlier attempts and the figures of every variant are in
+       ``doc/failures/receiver-mismatch-sf.md``. Clock to Q at ss fell from 4.14 to 3.29 ns.
+     - ``readpath`` rows at sf with sixteen columns (0.654 ns lowest over ten samples, CI of
+       78cdfbb), ``make pattern-mismatch`` (recorded in the README), and the column bench
 
 The lesser points: the search fixture's STB load latches now take data that flips on every read, and
 the macro bench prints ``write_gap_ns``, the time from a write wordline falling to WBL0 moving for the

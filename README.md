@@ -11,7 +11,8 @@ change between neighbouring reads, which is where the energy is saved.
 The latch strobe comes from a replica column through a current-starved delay with a 3-bit trim code,
 found by a search on the replica itself. The heavy replica bitline is six cells, each with its own
 receiver and keeper and 1.2 times a drawn data column's load, so it moves as a data column does and
-averages its own mismatch. ARR, which starts the delay, comes from a lighter early bitline of two
+averages its own mismatch. The six receivers drive RDR together, so the replica decides at the mean
+threshold of six receivers and not at one's. ARR, which starts the delay, comes from a lighter early bitline of two
 cells, and five starved inverters of the delay line's own devices hold the heavy line's output back
 from the replica latch by two to three delay steps. That hold, which scales with the step at every
 corner, sets both the first passing code and the data columns' allowance against mismatch. While
@@ -53,43 +54,47 @@ corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit f1fb0b9 recorded under
-CI jobs, and the read-path mismatch figures from its `readpath` bench, ten fixed-seed samples a
-corner. The datasheet, `doc/datasheet.md`, gives the figures per corner.
+and the model and logic rows. They come from the clean-clone CI run of commit 78cdfbb recorded under
+CI jobs, and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
+samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
+ss). The datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.68 ns | 4.14 ns (ss_1v71_m20C) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.44 ns | 3.29 ns (ss_1v71_m20C) | macro |
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.71 ns | 0.53 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.71 ns | 0.62 ns (fs_1v71_m20C) | macro |
-| first passing trim code | 1 to 6 | 3 | 2 (ff) to 5 (ss) | macro |
+| capture margin after trim | at least 0.3 ns | 0.77 ns | 0.46 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.99 ns | 0.81 ns (ff_1v89_85C) | macro |
+| first passing trim code | 1 to 6 | 2 | 1 (ff) to 2 | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, two columns, 10 samples | at least 0.3 ns | | 0.389 ns (sf); 0.51 at ff, 0.65 at fs | readpath |
-| read-path Q errors, 10 samples | 0 | | 0 at ff, sf and fs | readpath |
-| read-path first passing code, 10 samples | 1 to 6 | | 2 (ff) to 5 (ss); 2 to 3 at sf, 3 to 4 at fs | readpath |
-| strobe peak over VDD, 10 samples | at least 0.95 | | 0.992 (ff) | readpath |
-| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.92 ns | 1.89 ns (ss_1v71_m20C) | column |
-| read energy, same word over alternating, extracted | at most 20% | 17.4% | tt only | energy |
-| power, random data | at most 1 mW | 0.63 mW | tt only | power |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.654 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.384 ns (ff); 0.629 at fs | readpath |
+| read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
+| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.996 (ff) | readpath |
+| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 2 (ss) | replica |
+| replica reads without a strobe, out of step | 0 | 0 | tt only | replica |
+| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.63 ns | 1.03 ns (ss_1v71_m20C) | column |
+| read energy, same word over alternating, extracted | at most 20% | 17.6% | tt only | energy |
+| power, random data | at most 1 mW | 0.64 mW | tt only | power |
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.1% | 3.2% (ff_1v89_85C) | model |
+| model against transistors, clock to Q | at most 10% | 2.7% | 3.3% (ff_1v89_85C) | model |
 | model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
 | trim engine routed, setup and hold slack | at least 0 | | 0.962 and 0.135 ns | flow |
 | trim engine routed, violations | 0 | | 0 | flow |
 
-The drawn column is 4.96 um wide and 63.19 um high (313.4 um2 from the LVS run of
-`signoff/rw_column.toml`). Its RBL carries 36 fF, of which 19.8 fF is wire, against the 9 fF of wire
-that the schematic had estimated, so the extracted read access is about twice the schematic's. The
-macro bench prints `write_gap_ns`, the time from a write wordline falling through half supply to
-WBL0 leaving its rail by a tenth of the supply for the next write: 0.10 ns at ff_1v89_85C, 0.14 at
-tt, 0.17 at sf, 0.20 at fs and 0.24 at ss. It is positive everywhere, so no write reaches into the
+The drawn column is 4.96 um wide and 70.06 um high (347.5 um2 from the LVS run of
+`signoff/rw_column.toml`). The cell is 3.815 um high, 0.42 um more than before its read port was
+made stronger, and its RBL wire is 21.4 fF in the extraction (`signoff extract`), against the 9 fF
+of wire that the schematic had estimated before the column was drawn. The macro bench prints
+`write_gap_ns`, the time from a write wordline falling through half supply to WBL0 leaving its rail
+by a tenth of the supply for the next write: 0.11 ns at ff_1v89_85C, 0.14 at tt, 0.17 at sf, 0.19
+at fs and 0.25 at ss. It is positive everywhere, so no write reaches into the
 next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
@@ -98,14 +103,16 @@ The clock-to-Q budget of the slowest read (macro bench):
 |---|---|---|
 | CLK pin to RWLEN | 0.26 ns | 0.32 ns |
 | RWLEN to the selected RWL | 0.24 ns | 0.32 ns |
-| RWL to the latest RD | 0.94 ns | 1.91 ns |
-| latest RD to STB (margin in that read) | 1.02 ns | 1.31 ns |
-| STB to Q | 0.22 ns | 0.28 ns |
+| RWL to the latest RD | 0.65 ns | 1.05 ns |
+| latest RD to STB (margin in that read) | 1.08 ns | 1.32 ns |
+| STB to Q | 0.21 ns | 0.28 ns |
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
-trimmed margin is three to five delay steps: 0.53 ns at ff, 0.71 ns at tt and 1.22 ns at ss. The
-RWL-to-RD segment is longer than before the column was drawn because the drawn column carries its
-real wire. The replica's dummy row carries the same wordline wire as a data row (T3 in the design
+trimmed margin is about three delay steps: 0.46 ns at ff, 0.77 ns at tt and 0.95 ns at ss. The
+stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
+built of the same cells and receivers, moved with it, so the first passing code fell to 1 or 2.
+At ff it is 1 in every sample, the lowest code that the search accepts: a replica faster by one
+more step would let code 0 pass and the row `first_pass_code` fail. The replica's dummy row carries the same wordline wire as a data row (T3 in the design
 review); before that it led the data rows by 0.14 ns at ss, and clock to Q at ss was 4.01 ns.
 
 ## Trim procedure
@@ -117,21 +124,21 @@ at code 7, or none, is a failed search, flagged, and the macro then runs at code
 the user's RE passes straight through. After power-up the replica bitlines may hold any levels, and
 the first read already strobes (row `replica_out_of_step`).
 
-The first passing code rises as the die cools: at ss and 1.71 V the search finds its first pass at
-code 3 at 85 C and at code 5 at -20 C (V4 in `doc/design_review.rst`; the runs of commit 97b7ee0
-under Runs outside CI).
+The first passing code can rise as the die cools. Before the read port was made stronger the
+search at ss and 1.71 V found its first pass at code 3 at 85 C and at code 5 at -20 C (V4 in
+`doc/design_review.rst`, commit 97b7ee0). On commit 78cdfbb it is 2 at both temperatures, at ss
+and at ff (Runs outside CI), but the rule stays.
 The rule of use is:
 
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch at sf a data column can miss first, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.38 ns, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
-With a code found at 85 C and used at -20 C the macro pattern still read right at ff and ss, with
-0.33 and 0.47 ns of capture margin, so a code found at 85 C served -20 C. The other way round was
-not run. What it loses is the guard code: at ss the code found hot is one below the cold first
-pass, and RPASS then reads 0. The engine's ports, the sequence and these rules are in the datasheet,
+With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.41
+and 0.95 ns of capture margin, so a code found at 85 C served -20 C. The other way round was not
+run. The engine's ports, the sequence and these rules are in the datasheet,
 `doc/datasheet.md`.
 
 ## Building and testing
@@ -156,7 +163,7 @@ bench), all installed on the machine.
 line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-The command benches that run ngspice (`benches/macro.py`, `power.py`, `readpath.py` and `model.py`) write a
+The command benches that run ngspice (`benches/macro.py`, `power.py`, `readpath.py`, `replica.py` and `model.py`) write a
 `.spiceinit` into their run folder that sets ngspice's `hsa` compatibility mode and its SKY130 option,
 as signoff does for its own decks. Without it the expansion of the macro's 4,000 kit devices took
 271 s of a run; with it, 12 s. The macro transient uses KLU: on the pattern deck at tt it took 469 s
@@ -170,7 +177,7 @@ subcircuit with all 48 bins, and three commented copies of each, into every inst
 tt_1v80_27C the pattern, search and power decks gave raw files identical to the bit with either
 header. That check was run at tt only.
 
-The read-path, power and model benches need only the code that the search finds, so their search
+The read-path, replica, power and model benches need only the code that the search finds, so their search
 ends once a code has passed four reads: ngspice halts at each read's sampling time, counts RPASS, and
 stops the transient after the first passing code (`run_to_first_pass` in `benches/harness.py`). The
 bench decides again from the raw file. The macro bench runs the whole search, whose idle cycles after
@@ -184,7 +191,7 @@ the starts that were run:
 
 | preset | where | other starts run |
 |---|---|---|
-| heavy and early replica bitlines (keeper latches) | high and high: power, activity, the read-path read deck | heavy low and early high: the macro bench's search; heavy high and early low: the macro pattern and the read-path and model searches, all in CI at every corner; both low, with the replica latch preset high, once outside CI (below) |
+| heavy and early replica bitlines (keeper latches) | high and high: power, activity, the read-path read deck | heavy low and early high: the macro bench's search; heavy high and early low: the macro pattern and the replica, read-path and model searches, all in CI; both low, with the replica latch preset high, once outside CI (below) |
 | replica latch RQ | low | high, in the run with both lines low |
 | data column RBL, RD and output latch | RBL high, RD and Q low: macro, power, activity, column deck | RD and Q opposite to the first datum read: the read-path read deck (CI); RD already at the first datum with Q opposite, so that the latch must take it without an RD edge: the column deck, once outside CI (below) |
 | cell contents | written by the pattern before each read; seeded random for power | the pattern writes every row before reading it, so no read depends on them |
@@ -199,17 +206,15 @@ wire change of f1fb0b9, with the preset changed in the copy: the read-path bench
 with both replica lines low and RQ high gave no read without a strobe, codes 4, 6 and 3 as in CI, and
 no Q error; the column deck at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C with RD high
 and Q low before a first read of 1 gave no Q error (its access figure is not one there, as that read
-has no RD edge).
+has no RD edge). They were not repeated on the stronger read port of 78cdfbb.
 
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
 adds corners; each leaves its table under `build/sweeps/`. All ran on this machine on 2026-12-24,
-schematic blocks with the drawn column extracted, as in CI. The crossings and the code found hot ran
-on commit 97b7ee0 and the input timing on 9a939ab, before the wordline wire change of f1fb0b9 (T3 in
-the design review), and were not repeated: that change moved the replica's dummy row by 0.1 ns at ss
-and leaves the input latches alone. The pattern under mismatch ran on 97b7ee0 and again on f1fb0b9,
-and the activity run on f1fb0b9. Their figures are not in CI's log.
+schematic blocks with the drawn column extracted, as in CI, on commit 78cdfbb (six cores, while
+the two-core CI run held the other two). The earlier runs of the pattern under mismatch are named
+in its section. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
 at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
@@ -217,15 +222,15 @@ carry was met at all five.
 
 | bench | figure | range over the five crossings |
 |---|---|---|
-| macro | clock to Q | 1.67 to 3.39 ns |
-| macro | capture margin after trim | 0.331 ns (ff_1v89_m20C) to 0.816 ns (ss_1v71_85C) |
-| macro | first passing code | 2 to 3 |
+| macro | clock to Q | 1.65 to 3.25 ns |
+| macro | capture margin after trim | 0.410 ns (ff_1v89_m20C) to 1.051 ns (ss_1v71_85C) |
+| macro | first passing code | 1 to 2 |
 | macro | pattern bit errors, reads without a strobe | 0 |
-| column | read-bitline access, extracted | 0.63 to 1.24 ns (ss_1v71_85C) |
+| column | read-bitline access, extracted | 0.48 to 0.83 ns (ss_1v71_85C) |
 | column | Q errors | 0 |
 | delay | delay step | 0.129 ns (ff_1v89_m20C) to 0.276 ns (ss_1v71_85C) |
-| readpath | capture margin, nominal draw | 0.42 to 0.99 ns |
-| readpath | first passing code, strobe peak over VDD | 2 to 3; at least 1.00 |
+| readpath | capture margin, sixteen columns, nominal draw | 0.380 (ff_1v89_m20C) to 0.991 ns |
+| readpath | first passing code, strobe peak over VDD | 1 to 2; at least 0.999 |
 
 Nothing stopped working, so nothing was mended or listed for them. The cell rows were not run at the
 crossings: the specification fixes their conditions (1.71 V; 85 C for hold), and they run there in CI.
@@ -238,36 +243,28 @@ at -20 C with the code that search found.
 
 | corner | search at 85 C | pattern at -20 C: clock to Q | capture margin | bit errors |
 |---|---|---|---|---|
-| ff_1v89_m20C | first pass 2, code 3 | 1.67 ns | 0.331 ns | 0 |
-| ss_1v71_m20C | first pass 3, code 4 | 3.42 ns | 0.472 ns | 0 |
+| ff_1v89_m20C | first pass 1, code 2 | 1.65 ns | 0.410 ns | 0 |
+| ss_1v71_m20C | first pass 2, code 3 | 3.29 ns | 0.952 ns | 0 |
 
-At ss the code found hot (4) is one below the first pass cold (5 in CI), so the replica fails at
--20 C with that code and RPASS reads 0, while the data columns still read right: this is the
-allowance that the replica carries (V4 in the design review). At ff the pattern's capture margin,
-0.331 ns, is the one that the crossing run at ff_1v89_m20C gave with its own search at -20 C.
+Both codes are the ones that the search finds at -20 C (the crossing at ff_1v89_m20C and CI at
+ss_1v71_m20C), so the figures equal those runs. On commit 97b7ee0 the code found hot at ss was one
+below the first pass cold, and RPASS read 0 at -20 C while the data still read right.
 
 **The macro pattern under mismatch** (`make pattern-mismatch`): the macro bench at ff_1v89_85C and
-sf_1v71_m20C with three fixed-seed samples each besides the nominal draw, run on commit 97b7ee0 and
-again on f1fb0b9, whose replica dummy row carries a data row's wordline wire.
+sf_1v71_m20C with three fixed-seed samples each besides the nominal draw. It missed at sf on commits
+97b7ee0 and f1fb0b9 (0.074 and 0.059 ns lowest, one bit wrong in the first run) and again on
+a5f4c8d, whose macro first draws the same replica and delay line as the search (X2 in the design
+review): 0.229, 0.080 and 0.188 ns at sf, 0.395 ns lowest at ff, no bit wrong. On commit 78cdfbb,
+with the stronger read port, it met every row:
 
-| draw | first pass | clock to Q | capture margin | bit errors |
+| draw, commit 78cdfbb | first pass | clock to Q | capture margin | bit errors |
 |---|---|---|---|---|
-| 97b7ee0, ff_1v89_85C nominal | 2 | 1.76 ns | 0.425 ns | 0 |
-| 97b7ee0, ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.85, 1.79, 1.78 ns | 0.326, 0.332, 0.362 ns | 0 |
-| 97b7ee0, sf_1v71_m20C nominal | 3 | 2.93 ns | 0.652 ns | 0 |
-| 97b7ee0, sf_1v71_m20C samples 1 to 3 | 4, 2, 2 | 3.23, 2.70, 2.93 ns | 0.238, 0.142, 0.074 ns | 0, 1, 0 |
-| f1fb0b9, ff_1v89_85C nominal | 2 | 1.84 ns | 0.529 ns | 0 |
-| f1fb0b9, ff_1v89_85C samples 1 to 3 | 2, 2, 2 | 1.91, 1.83, 1.86 ns | 0.438, 0.412, 0.468 ns | 0 |
-| f1fb0b9, sf_1v71_m20C nominal | 3 | 3.03 ns | 0.902 ns | 0 |
-| f1fb0b9, sf_1v71_m20C samples 1 to 3 | 3, 2, 2 | 3.11, 2.99, 2.88 ns | 0.183, 0.059, 0.194 ns | 0 |
+| ff_1v89_85C nominal | 1 | 1.71 ns | 0.462 ns | 0 |
+| ff_1v89_85C samples 1 to 3 | 1, 1, 1 | 1.75, 1.73, 1.71 ns | 0.461, 0.422, 0.406 ns | 0 |
+| sf_1v71_m20C nominal | 2 | 2.82 ns | 0.810 ns | 0 |
+| sf_1v71_m20C samples 1 to 3 | 2, 2, 2 | 2.81, 2.81, 2.75 ns | 0.702, 0.676, 0.667 ns | 0 |
 
-Both runs failed at sf. Every sample there missed the 0.3 ns capture margin, and in the first run
-sample 2 read one bit wrong; in the second no bit was wrong, but the margin was as short. The slowest
-read of a sample took 1.47 to 1.88 ns from RWL to RD against 1.16 ns for the nominal draw. The
-read-path bench, with two data columns, meets its rows on ten samples at sf, but the macro has
-sixteen columns, and the slowest of sixteen is further out than the slowest of two. This is V7 of the
-design review (`receiver_mismatch_sf` in `signoff/pending`), and
-`doc/failures/receiver-mismatch-sf.md` records it.
+The failed runs and the read-port attempts are in `doc/failures/receiver-mismatch-sf.md` (V7).
 
 **Read energy against bit activity** (`make energy-activity`, the `activity` bench at tt_1v80_27C):
 its own search, then the whole macro reads rows in turn so that each read changes 0, 4, 8 or 16
@@ -275,7 +272,7 @@ bits, three reads each, followed by idle cycles and writes. All reads returned t
 
 | bits changed | 0 | 4 | 8 | 16 | fixed part | per changed bit | idle cycle | write cycle |
 |---|---|---|---|---|---|---|---|---|
-| energy | 3.32 pJ | 3.82 pJ | 4.62 pJ | 5.74 pJ | 3.29 pJ | 154 fJ | 0.94 pJ | 2.18 pJ |
+| energy | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ | 3.36 pJ | 156 fJ | 0.95 pJ | 2.21 pJ |
 
 **Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and
 ff_1v89_85C): the control block with both decoders and the 16 write drivers as load, with RE, WE,
@@ -328,7 +325,7 @@ figures as before (0.313 ns at sf, codes 2 to 5, strobe peak 0.997).
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` types out rw_rdec, rw_wdec, rw_column, rw_replica and the top rw_macro, which say so in their first line |
 | `layout/` | `rw_column.py`, the klayout.db script that draws the column into `build/gds/`, and `plot_column.py`, which renders `doc/rw_column.png` |
-| `benches/` | ngspice decks, the command benches (macro, power, readpath, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
+| `benches/` | ngspice decks, the command benches (macro, power, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
 | `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the models one and the drawn column's), the locked limits and the pending list |

@@ -10,7 +10,7 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit f1fb0b9 on 2026-12-24.
+command that made them; "CI" is the clean-clone CI run of commit 78cdfbb on 2026-12-24.
 
 ## Pins
 
@@ -71,15 +71,15 @@ The rules of use are:
 
 | figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
 |---|---|---|---|---|---|---|
-| clock to Q, searched code | 1.84 ns | 2.68 ns | 3.11 ns | 3.03 ns | 4.14 ns | schematic, CI (macro) |
-| code used (first passing code) | 3 (2) | 4 (3) | 5 (4) | 4 (3) | 6 (5) | schematic, CI (macro) |
-| capture margin after trim | 0.53 ns | 0.71 ns | 0.90 ns | 0.90 ns | 1.22 ns | schematic, CI (macro) |
-| capture margin at the untrimmed code 4 | 0.69 ns | 0.71 ns | 0.62 ns | 0.91 ns | 0.65 ns | schematic, CI (macro) |
-| RWL to RD, worse direction | 0.59 ns | 0.92 ns | 1.25 ns | 1.15 ns | 1.89 ns | extracted column, CI (column) |
+| clock to Q, searched code | 1.71 ns | 2.44 ns | 2.70 ns | 2.82 ns | 3.29 ns | schematic, CI (macro) |
+| code used (first passing code) | 2 (1) | 3 (2) | 3 (2) | 3 (2) | 3 (2) | schematic, CI (macro) |
+| capture margin after trim | 0.46 ns | 0.77 ns | 0.79 ns | 0.81 ns | 0.95 ns | schematic, CI (macro) |
+| capture margin at the untrimmed code 4 | 0.81 ns | 0.99 ns | 0.95 ns | 1.04 ns | 1.26 ns | schematic, CI (macro) |
+| RWL to RD, worse direction | 0.44 ns | 0.63 ns | 0.78 ns | 0.80 ns | 1.03 ns | extracted column, CI (column) |
 | delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
-| end of a write to the next write's bitlines | 0.10 ns | 0.14 ns | 0.20 ns | 0.17 ns | 0.24 ns | schematic, CI (macro) |
-| clock to Q on the read-path fixture | 1.81 ns | 2.50 ns | 2.98 ns | 2.94 ns | 3.99 ns | schematic, CI (model bench reference) |
-| clock to Q | 1.75 ns | 2.45 ns | 2.93 ns | 2.87 ns | 3.89 ns | model, CI (model bench) |
+| end of a write to the next write's bitlines | 0.11 ns | 0.14 ns | 0.19 ns | 0.17 ns | 0.25 ns | schematic, CI (macro) |
+| clock to Q on the read-path fixture | 1.67 ns | 2.31 ns | 2.55 ns | 2.67 ns | 3.15 ns | schematic, CI (model bench reference) |
+| clock to Q | 1.61 ns | 2.25 ns | 2.51 ns | 2.61 ns | 3.06 ns | model, CI (model bench) |
 
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
 two columns, which is what the model is compared with.
@@ -128,8 +128,8 @@ cycles, at most 41 cycles (410 ns).
 RPASS changes only just after the falling edge of a cycle whose latched RE was high, and holds
 through cycles with RE low. It tells whether the replica read of that cycle was captured, so a user
 can watch it during normal reads: the replica reads on every read cycle and carries the data
-columns' allowance, so at the corners it fails before a data column does. Under mismatch at sf a
-data column can miss first (see Open items).
+columns' allowance, so at the corners it fails before a data column does. Under mismatch a
+data column kept at least 0.38 ns of margin in every draw (see Mismatch).
 
 The rules are:
 
@@ -137,8 +137,7 @@ The rules are:
    run at the untrimmed code 4, which reads right at every corner on the schematic.
 2. Search again after any change of supply.
 3. Search again when RPASS reads 0 after a read. A code found at 85 C read the macro pattern right
-   at -20 C at ff and ss (README, Runs outside CI), but at ss it was one below the first pass cold,
-   and RPASS then reads 0 while the data is still right.
+   at -20 C at ff and ss, and was the code found at -20 C (README, Runs outside CI, commit 78cdfbb).
 4. Do not assert rst_n during a read: TRIM would change inside that read's strobe.
 
 The engine was synthesised and routed by the stock OpenROAD flow on sky130hd at 100 MHz (`python3
@@ -149,42 +148,47 @@ ns, hold slack 0.135 ns against the 0.4 ns hold of the macro's inputs, and no ro
 ## Energy and power
 
 Only a rising read bitline draws charge, so a read costs a fixed part and a part for each bit that
-changes. The activity bench (`make energy-activity` on commit f1fb0b9, tt_1v80_27C, schematic with
+changes. The activity bench (`make energy-activity` on commit 78cdfbb, tt_1v80_27C, schematic with
 the extracted column) reads rows in turn so that 0, 25, 50 and 100% of the bits change:
 
 | bits changed | 0% | 25% | 50% | 100% |
 |---|---|---|---|---|
-| energy of a read cycle | 3.32 pJ | 3.82 pJ | 4.62 pJ | 5.74 pJ |
+| energy of a read cycle | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ |
 
-A straight line through all twelve reads gives 3.29 pJ a read cycle plus 154 fJ a changed bit. An
-idle cycle costs 0.94 pJ and a write cycle with RE low 2.18 pJ. The fixed part is the clock, the
+A straight line through all twelve reads gives 3.36 pJ a read cycle plus 156 fJ a changed bit. An
+idle cycle costs 0.95 pJ and a write cycle with RE low 2.21 pJ. The stronger read port added about
+0.07 pJ to the fixed part (3.29 pJ plus 154 fJ a bit on commit f1fb0b9), mostly the wider gate
+pfets on RWLB and in the replica. The fixed part is the clock, the
 control, a whole row of RWL and RWLB, both replica bitlines, the delay line and the strobe.
 
 ![Read energy against bit activity](read_energy.png)
 
-| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.628 mW (CI, power bench) |
+| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.642 mW (CI, power bench) |
 |---|---|
 
-The column alone spends 17.4% as much on 16 reads of one word as on 16 reads of alternating
+The column alone spends 17.6% as much on 16 reads of one word as on 16 reads of alternating
 words (CI, energy deck, extracted column), against the specification's 20%.
 
 ## Area
 
-The drawn column, 16 cells with the receiver, keeper and output latch, is 4.96 um wide and 63.19 um
-high, 313.4 um2 (the LVS run of `signoff/rw_column.toml` in CI). The rest of the macro is not drawn.
-Its area below is an estimate from its transistor count at twice the drawn column's area per
-transistor (1.79 um2), because logic shares fewer contacts and wells than the array does.
+The bit cell is 4.96 um wide and 3.815 um high (18.9 um2). The drawn column, 16 cells with the
+receiver, keeper and output latch, is 4.96 um wide and 70.06 um high, 347.5 um2 (the LVS run of
+`signoff/rw_column.toml` in CI). The rest of the macro is not drawn. Its area below is an estimate
+at 3.58 um2 a transistor, which is twice the drawn column's area per transistor before its read
+port was made stronger, because logic shares fewer contacts and wells than the array does. The
+stronger read port made the cell 0.42 um taller and left the periphery as it was, so the rate was
+not raised with it.
 
 | block | transistors | area | basis |
 |---|---|---|---|
-| 16 columns | 2800 | 5015 um2 | drawn (16 × 313.4 um2) |
-| read decoder, 16 rows and the replica row | 292 | 1050 um2 | estimate |
+| 16 columns | 2800 | 5560 um2 | drawn (16 × 347.5 um2) |
+| read decoder, 16 rows and the replica row | 276 | 990 um2 | estimate |
 | write decoder | 184 | 660 um2 | estimate |
 | 16 write drivers with their data latches | 256 | 920 um2 | estimate |
 | control | 220 | 790 um2 | estimate |
 | replica | 173 | 620 um2 | estimate |
 | delay line | 84 | 300 um2 | estimate |
-| macro | 4009 | about 9350 um2 | 5015 um2 drawn, the rest estimated |
+| macro | 3993 | about 9840 um2 | 5560 um2 drawn, the rest estimated |
 
 The trim engine is placed in the digital flow: its routed core is 60 × 60 um on sky130hd.
 
@@ -195,20 +199,20 @@ corners (SIGNOFF PASS for `signoff/reuse_window.toml` and `signoff/rw_column.tom
 
 | row | limit | result | source |
 |---|---|---|---|
-| clock to latched output | at most 5.0 ns | 1.84 to 4.14 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| clock to latched output | at most 5.0 ns | 1.71 to 3.29 ns (ss_1v71_m20C) | schematic, CI (macro) |
 | pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
-| capture margin after trim | at least 0.3 ns | 0.53 ns (ff_1v89_85C) to 1.22 ns | schematic, CI (macro) |
-| read-bitline access | at most 2.5 ns | 0.59 to 1.89 ns (ss_1v71_m20C) | extracted column, CI (column) |
+| capture margin after trim | at least 0.3 ns | 0.46 ns (ff_1v89_85C) to 0.95 ns | schematic, CI (macro) |
+| read-bitline access | at most 2.5 ns | 0.44 to 1.03 ns (ss_1v71_m20C) | extracted column, CI (column) |
 | write margin, 50 samples, 1.71 V | at least 200 mV | 504.5 mV (ss, 85 C) | schematic, CI (cell) |
-| read energy, same word over alternating | at most 20% | 17.4% | extracted column, CI (energy) |
-| power, random data | at most 1 mW | 0.628 mW | schematic, CI (power) |
+| read energy, same word over alternating | at most 20% | 17.6% | extracted column, CI (energy) |
+| power, random data | at most 1 mW | 0.642 mW | schematic, CI (power) |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
-| model against transistors, clock to Q | at most 10% | 1.8 to 3.2% (ff_1v89_85C) | model, CI (model) |
+| model against transistors, clock to Q | at most 10% | 1.9 to 3.3% (ff_1v89_85C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, 10 mismatch samples at ff, sf and fs | at least 0.3 ns | 0.389 ns (sf) | schematic, CI (readpath) |
-| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 2 to 5 | schematic, CI (readpath) |
-| strobe peak over VDD, 10 mismatch samples at ff and sf | at least 0.95 | 0.992 | schematic, CI (readpath) |
+| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.384 ns (ff); 0.654 ns at sf | schematic, CI (readpath) |
+| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 2 | schematic, CI (replica) |
+| strobe peak over VDD, 3 mismatch samples at ff and sf | at least 0.95 | 0.996 | schematic, CI (readpath) |
 
 The drawn column is clean in KLayout's and Magic's DRC and matches its schematic in netgen (CI,
 `signoff/rw_column.toml`).
@@ -225,27 +229,42 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v89_85C | 1.811 ns | 1.753 ns | 3.2% | 3 | 3 |
-| tt_1v80_27C | 2.498 ns | 2.446 ns | 2.1% | 4 | 4 |
-| fs_1v71_m20C | 2.985 ns | 2.931 ns | 1.8% | 5 | 5 |
-| sf_1v71_m20C | 2.940 ns | 2.869 ns | 2.4% | 4 | 4 |
-| ss_1v71_m20C | 3.991 ns | 3.886 ns | 2.6% | 6 | 6 |
+| ff_1v89_85C | 1.670 ns | 1.615 ns | 3.3% | 2 | 2 |
+| tt_1v80_27C | 2.311 ns | 2.249 ns | 2.7% | 3 | 3 |
+| fs_1v71_m20C | 2.553 ns | 2.506 ns | 1.9% | 3 | 3 |
+| sf_1v71_m20C | 2.669 ns | 2.613 ns | 2.1% | 3 | 3 |
+| ss_1v71_m20C | 3.154 ns | 3.063 ns | 2.9% | 3 | 3 |
 
-(CI, `model` bench.) The model reads 52 to 105 ps early at every corner. The cause was not isolated;
+(CI, `model` bench.) The model reads 47 to 91 ps early at every corner. The cause was not isolated;
 one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
-corner. Its energies at tt are 0.66 pJ an idle cycle, 2.47 pJ a read plus 149 fJ a changed bit, and
-1.69 pJ a write, against 0.94, 2.35 (3.29 less the idle part), 154 fJ and 1.24 pJ on the whole macro
-in the activity run. The model's runs leave out the write decoder and the data columns' share of the
+corner. Its energies at tt are 0.66 pJ an idle cycle, 2.45 pJ a read plus 153 fJ a changed bit, and
+1.72 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
+activity run below. The model's runs leave out the write decoder and the data columns' share of the
 wordline load, so its energies are estimates, within 0.5 pJ of the whole macro at tt.
+
+## Mismatch
+
+The capture margin is checked with the kit's device mismatch on fixed seeds. Each draw of the
+`readpath` bench reads sixteen data columns, each with its own mismatch, against the replica and
+delay line of the same draw, so the figure of a draw is the slowest of sixteen columns, as in the
+macro. Each column reads four cells, two of them with a rising bitline.
+
+| corner | draws | mean margin | sigma | least | mean less four sigma | source |
+|---|---|---|---|---|---|---|
+| sf_1v71_m20C | 10 | 0.699 ns | 0.037 ns | 0.654 ns | 0.55 ns | schematic, CI (readpath) |
+| ff_1v89_85C | 3 | 0.400 ns | 0.020 ns | 0.384 ns | 0.32 ns | schematic, CI (readpath) |
+| fs_1v71_m20C | 3 | 0.668 ns | 0.050 ns | 0.629 ns | 0.47 ns | schematic, CI (readpath) |
+
+Three draws give only a rough sigma, so the ff and fs rows are an indication. The whole macro
+pattern with mismatch (`make pattern-mismatch`, three draws besides the nominal one at ff and sf)
+gave 0.406 to 0.461 ns at ff and 0.667 to 0.702 ns at sf, with no bit wrong (commit 78cdfbb,
+schematic with the extracted column). The write margin and hold SNM are minima over 50 draws (Results).
 
 ## Open items
 
-- At sf_1v71_m20C under mismatch, the slowest of the 16 data columns can arrive less than 0.3 ns
-  before the strobe. The macro pattern with three fixed-seed mismatch samples at sf (`make
-  pattern-mismatch` on commit f1fb0b9) read every bit right but missed the capture margin in all
-  three (0.059 ns lowest); on commit 97b7ee0 one sample read one bit wrong. The nominal corners meet
-  every row. The spread comes from the cell's read port (V7 in the design review), and it stays open.
 - Only the column is drawn; the area of the rest of the macro is an estimate.
+- At ff_1v89_85C the first passing code is 1 in every draw, the lowest that the search accepts. A
+  replica faster by one more delay step there would let code 0 pass.
 
 ## Plots
 

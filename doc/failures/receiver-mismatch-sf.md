@@ -135,3 +135,17 @@ of 0.93 V, where the cell's gate nfet still carries the line, so that nfet still
    0.245 to 0.672 ns, sigma 0.122 ns, and two samples below 0.3 ns. Missed. An estimate from the
    column and cell parts of the spread had put c's worst read on a three-sigma die 0.58 ns past
    its nominal, against 0.60 ns of room.
+2. Attempt 1 with the stronger cell read port of variant e: read pfet 1.26/0.15 and gate pfet
+   1.0/0.15, drawn in a cell 0.42 um taller (3.815 um; column 347.5 um2, DRC and LVS clean). The
+   replica's loads follow the cell through the generator, and its RBL wire estimate follows the new
+   extraction (21.4 fF). The sixteen-column bench gave 0.654 to 0.754 ns at sf over ten samples
+   (sigma 0.037 ns), 0.384 ns lowest at ff and 0.629 ns at fs over three, with no wrong Q (CI of
+   commit 78cdfbb). Met; `receiver_mismatch_sf` left the pending list. The write margin and hold
+   SNM did not move (504.5 and 596.1 mV), because the storage core is unchanged.
+
+`make pattern-mismatch` on commit 78cdfbb met every row:
+
+| corner | first pass | capture margin | slowest RWL to RD | bit errors |
+|---|---|---|---|---|
+| ff_1v89_85C, nominal and samples 1 to 3 | 1 | 0.462; 0.461, 0.422, 0.406 ns | 0.46; 0.47, 0.48, 0.47 ns | 0 |
+| sf_1v71_m20C, nominal and samples 1 to 3 | 2 | 0.810; 0.702, 0.676, 0.667 ns | 0.80; 0.88, 0.85, 0.87 ns | 0 |
