@@ -311,7 +311,8 @@ column extracted, from runs named in each row.
      - The two-core run is the measure, kept under 100 minutes. The sixteen-column read deck runs
        only where the margin rows bind, the search alone where only the code is judged, and the read
        deck ends after its last sample.
-     - The README's CI table: one clean-clone run held to two cores and one on the other six
+     - The README's CI table: a clean-clone run of 78cdfbb held to two cores took 83.8 minutes and
+       165 CPU minutes (exit 0), and one on the other six cores was timed beside it
    * - W3
      - At the macro the fixed part of a read swamps the column's saving. The activity run (f1fb0b9,
        tt) gives 3.29 pJ a read cycle plus 154 fJ a changed bit. A review sweep of 6ca777b with each

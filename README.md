@@ -284,40 +284,40 @@ design review).
 
 ## CI jobs
 
-The figures are from the clean-clone CI run of commit f1fb0b9 on 2026-12-24 (`bash .ci/run` with an
-empty HOME and CI set, on this 8-core machine, with no other simulation of ours running): exit 0 in
-21.7 minutes of wall time and 155 CPU minutes (`time`: 152.7 user and 1.9 system), SIGNOFF PASS for
-both configurations. CPU minutes and peak memory by job are those of every process whose working
-folder was in the clone, read from `/proc` once a second while the run went on (149 CPU minutes in
-all).
+Two clean-clone runs of commit 78cdfbb were timed on 2026-12-24 (`git clone` of main into an empty
+folder, `bash .ci/run` with an empty HOME and CI set, under `/usr/bin/time`), both exit 0 with
+SIGNOFF PASS for both configurations and an empty pending list:
 
-| job | runs | CPU minutes | peak memory of one run |
+| run | wall time | CPU minutes | largest process |
 |---|---|---|---|
-| Python tests, netlist check, column drawing, signoff's own Python | 1 | 0.9 | 0.9 GB |
-| macro: whole search and the pattern | 5 corners | 53.0 | 0.75 GB |
-| readpath: search to the first pass, and the read deck | 10 samples at ff, ss, sf and fs, and tt | 64.5 | 0.28 GB |
-| model: search to the first pass, delay, latch, column and read runs, Icarus | 5 corners | 9.0 | 0.28 GB |
-| power: own search to the first pass and 20 random cycles | tt | 6.0 | 0.75 GB |
-| cell: write margin and hold SNM, 50 samples each | 300 | 5.1 | 0.03 GB |
-| planted faults: toggle from RQ (readpath, tt), starved delay (model, ss), guard code dropped (logic) | 3 | 2.6 | 0.28 GB |
-| column (extracted), models and rw_column configurations | 5 corners each | 5.0 | 0.27 GB |
-| flow: stock OpenROAD flow on the trim engine | 1 | 1.1 | 0.65 GB |
-| energy (extracted column) | tt | 0.8 | 0.22 GB |
-| delay | 5 corners | 0.5 | 0.61 GB |
-| logic: Icarus bench and reset test | 1 | under 0.1 | |
-| rw_column: DRC, LVS, extraction and the planted layout fault | 1 | 0.1 | 0.41 GB |
+| held to two cores (`taskset -c 0,1`) | 83.8 minutes | 165 (9,793 s user, 111 s system) | 0.90 GB |
+| held to the other six cores (`taskset -c 2-7`) | @@CI6WALL@@ | @@CI6CPU@@ | @@CI6MEM@@ |
 
-The earlier clean-clone CI runs of commits 9a939ab (149 CPU minutes, 21.4 minutes of wall time) and
-39e3e26 passed as well. The run of 39e3e26 shared the machine with other simulations of ours, so its
-221 CPU minutes and 40 minutes of wall time measure the load, not CI. The CI of f1fb0b9 is 5 CPU
-minutes above the 150 that CI is meant to stay within.
+The two-core run shared the machine throughout: for its first 50 minutes the runs outside CI of
+this commit used the other six cores, and for its last 24 minutes the six-core run did. No run on
+all eight cores alone was made. A machine of this kind that
+is half again slower would take about 126 minutes held to two cores, over the two hours that CI
+has, so the two-core run has no room left for more benches.
 
-On a machine with 2 cores the 155 CPU minutes take about 78 minutes, inside the two-hour limit, and
-at most two whole-macro runs of 0.75 GB run at once.
+The ngspice time by bench in the two-core run, summed from each run's log (the deck benches and the
+Python, Icarus and OpenROAD steps, about 26 CPU minutes together, print no time of their own):
 
-The search of the read-path, model and power benches now ends at the first passing code. At
-tt_1v80_27C it stopped after 23 of the search's 48 cycles, and the read-path bench gave the same worst
-figures as before (0.313 ns at sf, codes 2 to 5, strobe peak 0.997).
+| job | runs | ngspice minutes | largest run |
+|---|---|---|---|
+| macro: whole search and the pattern | 5 corners | 54.9 | 0.74 GB |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 53.2 | 0.69 GB |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.4 | |
+| model: search, delay, latch, column and read runs | 5 corners | 8.8 | |
+| power: own search and 20 random cycles | tt | 6.1 | 0.75 GB |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.2 | |
+| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 26 (not split) | |
+
+The read deck of sixteen columns costs about four times the two-column deck (270 s against 54 s
+of analysis under load), so it runs only where the margin rows bind: ten samples at sf and three
+at ff and fs. The replica bench runs the search alone for the first-pass rows, and the read deck
+ends just after its last sample. The earlier runs: the CI of f1fb0b9 took 21.7 minutes and 155 CPU
+minutes on eight cores with no other run beside it, and a review's clean-clone run of 6ca777b took
+70 minutes and 138 CPU minutes held to two cores.
 
 ## Repository
 
