@@ -291,7 +291,7 @@ SIGNOFF PASS for both configurations and an empty pending list:
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
 | held to two cores (`taskset -c 0,1`) | 83.8 minutes | 165 (9,793 s user, 111 s system) | 0.90 GB |
-| held to the other six cores (`taskset -c 2-7`) | @@CI6WALL@@ | @@CI6CPU@@ | @@CI6MEM@@ |
+| held to the other six cores (`taskset -c 2-7`) | 29.3 minutes | 166 (9,822 s user, 114 s system) | 0.90 GB |
 
 The two-core run shared the machine throughout: for its first 50 minutes the runs outside CI of
 this commit used the other six cores, and for its last 24 minutes the six-core run did. No run on
