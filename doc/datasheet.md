@@ -85,7 +85,7 @@ The macro's clock to Q is the slowest read of the pattern over 16 columns. The r
 two columns, which is what the model is compared with.
 
 Setup and hold of the inputs were measured on the control block with its decoders and write drivers
-as load (`make input-timing`, schematic, 50 ps steps). An input that changes after the edge by the
+as load (`make input-timing` on commit 78cdfbb, schematic, 50 ps steps). An input that changes after the edge by the
 setup figure below (negative) is still taken, and one that changes later than the hold figure after
 the edge no longer disturbs what was taken.
 
