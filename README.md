@@ -206,7 +206,10 @@ wire change of f1fb0b9, with the preset changed in the copy: the read-path bench
 with both replica lines low and RQ high gave no read without a strobe, codes 4, 6 and 3 as in CI, and
 no Q error; the column deck at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C with RD high
 and Q low before a first read of 1 gave no Q error (its access figure is not one there, as that read
-has no RD edge). They were not repeated on the stronger read port of 78cdfbb.
+has no RD edge). On the stronger read port (a scratch copy of commit 9fd3678 with the preset
+changed) the replica search started with both replica lines low and RQ high gave no read without a
+strobe at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C, with codes 3, 3 and 2 as in CI. The column deck
+start was not repeated there.
 
 ## Runs outside CI
 
