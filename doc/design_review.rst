@@ -282,7 +282,8 @@ column extracted, from runs named in each row.
      - The six receivers of the heavy line drive RDR together and act as one receiver of six times
        the gate area, each still driving its own keeper. A C-element was not used because it adds a
        storage node and a late bias that would push the code at ss towards 6. The first passing
-       code at ff then spread over one code instead of two, and the margin's sigma there halved.
+       code at ff then spread over one code instead of two, and the margin's sigma there halved (the
+       two-column ``readpath`` bench, ten samples at ff, before the read port was made stronger).
      - ``replica`` row ``replica_first_pass_code`` (ff and ss, ten samples) and the ``readpath`` rows
    * - X4
      - The column deck strobed with a 2.4 ns pulse, so ``column_q_errors`` could not fail on capture.

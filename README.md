@@ -315,8 +315,8 @@ Python, Icarus and OpenROAD steps, about 26 CPU minutes together, print no time 
 | planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.2 | |
 | cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 26 (not split) | |
 
-The read deck of sixteen columns costs about four times the two-column deck (270 s against 54 s
-of analysis under load), so it runs only where the margin rows bind: ten samples at sf and three
+The read deck of sixteen columns took 270 s of analysis at sf with eight runs sharing the machine,
+where the two-column deck had taken 54 s with three, so it runs only where the margin rows bind: ten samples at sf and three
 at ff and fs. The replica bench runs the search alone for the first-pass rows, and the read deck
 ends just after its last sample. The earlier runs: the CI of f1fb0b9 took 21.7 minutes and 155 CPU
 minutes on eight cores with no other run beside it, and a review's clean-clone run of 6ca777b took

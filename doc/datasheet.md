@@ -156,9 +156,8 @@ the extracted column) reads rows in turn so that 0, 25, 50 and 100% of the bits 
 | energy of a read cycle | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ |
 
 A straight line through all twelve reads gives 3.36 pJ a read cycle plus 156 fJ a changed bit. An
-idle cycle costs 0.95 pJ and a write cycle with RE low 2.21 pJ. The stronger read port added about
-0.07 pJ to the fixed part (3.29 pJ plus 154 fJ a bit on commit f1fb0b9), mostly the wider gate
-pfets on RWLB and in the replica. The fixed part is the clock, the
+idle cycle costs 0.95 pJ and a write cycle with RE low 2.21 pJ. The fixed part is 0.07 pJ more than on
+commit f1fb0b9 (3.29 pJ plus 154 fJ a bit); which block took it was not measured. The fixed part is the clock, the
 control, a whole row of RWL and RWLB, both replica bitlines, the delay line and the strobe.
 
 ![Read energy against bit activity](read_energy.png)
