@@ -295,10 +295,11 @@ SIGNOFF PASS for both configurations and an empty pending list:
 |---|---|---|---|
 | held to two cores (`taskset -c 0,1`) | 83.8 minutes | 165 (9,793 s user, 111 s system) | 0.90 GB |
 | held to the other six cores (`taskset -c 2-7`) | 29.3 minutes | 166 (9,822 s user, 114 s system) | 0.90 GB |
+| all eight cores, alone on the machine (commit 9fd3678, whose circuits and benches are 78cdfbb's) | 22.9 minutes | 168 (9,940 s user, 117 s system) | 0.90 GB |
 
 The two-core run shared the machine throughout: for its first 50 minutes the runs outside CI of
-this commit used the other six cores, and for its last 24 minutes the six-core run did. No run on
-all eight cores alone was made. A machine of this kind that
+this commit used the other six cores, and for its last 24 minutes the six-core run did. The
+eight-core run had the machine to itself. A machine of this kind that
 is half again slower would take about 126 minutes held to two cores, over the two hours that CI
 has, so the two-core run has no room left for more benches.
 
