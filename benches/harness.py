@@ -345,19 +345,77 @@ def power_up(where, contents=None, heavy=1, early=1):
     return lines + replica_preset("xm.xrep", "xm.rdr", vdd, heavy, early)
 
 
-def macro_deck(where, title, name, code, contents, cycles):
-    """The whole macro through the given cycles at one code, from the given contents, metering its supply."""
+def macro_deck(where, title, name, code, contents, cycles, metered=False):
+    """The whole macro through the given cycles at one code, from the given contents, metering its supply.
+
+    With metered, the macro is the bench-only copy of rw_macro whose block groups each take VDD through
+    their own 0 V source (metered_macro), and each group's current is saved as well.
+    """
     lines = deck_head(title, where)
     sources, count = stimulus(cycles, [code] * len(cycles), where.vdd)
     lines += sources
-    lines += wrap_instance("XM", macro_pins(), "rw_macro")
+    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
+    if metered:
+        lines += metered_macro().split("\n")
+        saves += [group_current(group) for group in SUPPLY_GROUPS]
+    lines += wrap_instance("XM", macro_pins(), METERED if metered else "rw_macro")
     for bit in range(BITS):
         lines += next_stage(f"q{bit}")
     lines += next_stage("rpass")
     lines += power_up(where, contents)
-    saves = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
     lines += transient(edge_time(count), saves, name)
     return "\n".join(lines) + "\n"
+
+
+# Supply of each block group, for the energy breakdown
+
+# Instances of rw_macro by block group, matched on the instance name.
+SUPPLY_GROUPS = {
+    "rep": r"XREP",
+    "ctrl": r"XCTRL",
+    "rdec": r"XRDEC",
+    "dly": r"XDLY",
+    "wdrv": r"XWD\d+",
+    "wdec": r"XWDEC",
+    "col": r"XCOL\d+",
+}
+METERED = "rw_macro_metered"
+
+
+def group_current(group):
+    """The saved current of a group's meter, positive from VDD into the group."""
+    return f"i(v.xm.vi_{group})"
+
+
+def metered_macro():
+    """rw_macro as the generator wrote it, with each block group fed from VDD through its own 0 V source.
+
+    This is a bench-only top level, derived from spice/rw_macro.spice line by line at run time, so that
+    the breakdown reads the netlist that the other benches use. The 0 V sources are ammeters of the
+    bench; the product netlist has one VDD pin and no source. Every instance must fall in one group and
+    take VDD on exactly one pin, and no other element may touch VDD, or the split fails.
+    """
+    text = (ROOT / "spice" / "rw_macro.spice").read_text()
+    cards_in = cards(re.search(r"(?ims)^\.subckt\s+rw_macro\b.*?^\.ends\b[^\n]*", text).group(0))
+    body = []
+    for card in cards_in:
+        words = card.replace("\n+", " ").split()
+        if not words or words[0].startswith("*"):
+            body.append(card)
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            body.append(re.sub(r"(?i)^\.subckt\s+rw_macro\b", f".subckt {METERED}", card))
+            continue
+        if head == ".ends":
+            body += [f"Vi_{group} VDD VDD_{group} 0 $ bench ammeter of the {group} group" for group in SUPPLY_GROUPS]
+            body.append(f".ends {METERED}")
+            continue
+        group = next((g for g, pattern in SUPPLY_GROUPS.items() if re.fullmatch(pattern, words[0], re.I)), None)
+        if group is None or words.count("VDD") != 1:
+            raise SimulationError(f"rw_macro line {words[0]} has no supply group or not one VDD pin")
+        body.append(re.sub(r"(?<=\s)VDD(?=\s)", f"VDD_{group}", card))
+    return "\n".join(body)
 
 
 # Trim search on the replica fixture
@@ -451,7 +509,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
         lines += driven(f"ra{bit}", pwl([(row >> bit) & 1 for row in rows] + [0], vdd)) if columns else [f"Vra{bit} ra{bit} 0 0"]
     lines += ["Vwe we 0 0", *[f"Vwa{bit} wa{bit} 0 0" for bit in range(4)]]
     lines += ["XCTRL clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 dly rdr rq rap0 rap1 rap2 rap3 wap0 wap1 wap2 wap3 rwlen wwlen len"
-              " tgl stb rpass vdd 0 rw_ctrl"]
+              " wlen tgl stb rpass vdd 0 rw_ctrl"]
     lines += ["XRDEC rap0 rap1 rap2 rap3 rwlen " + " ".join(f"rwl{row}" for row in range(ROWS)) + " "
               + " ".join(f"rwlb{row}" for row in range(ROWS)) + " rwlr rwlbr vdd 0 rw_rdec"]
     lines += ["XREP rwlr rwlbr tgl len stb arr rdr rq vdd 0 rw_replica", "XDLY arr trim0 trim1 trim2 dly vdd 0 rw_delay"]
@@ -462,8 +520,8 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
     lines += driven("ld", pwl(load_data(read) + [0], vdd))
     lines += [f"XSL{bit} ld stb sq{bit} vdd 0 rw_latch" for bit in range(loads)]
     lines += [f".ic v(xsl{bit}.s)=0 v(xsl{bit}.sb)={vdd:g}" for bit in range(loads)]
-    # LEN load of the write drivers' latches
-    lines += [f"XEL{bit} 0 len eq{bit} eqb{bit} vdd 0 rw_dlat" for bit in range(BITS)]
+    # WLEN load of the write drivers' latches
+    lines += [f"XEL{bit} 0 wlen eq{bit} eqb{bit} vdd 0 rw_dlat" for bit in range(BITS)]
     lines += next_stage("rpass")
     saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)", *extra_saves]
 

@@ -34,14 +34,14 @@ def input_deck(where, offset, name):
         lines += harness.driven(pin, input_levels(offset, vdd))
     lines += [f"R{pin} {pin} 0 {SOURCE_OHMS}" for pin in ("ra1", "ra2", "ra3", "wa1", "wa2", "wa3", "dly", "rdr", "rq")]
     lines += ["XCTRL clk re we ra0 ra1 ra2 ra3 wa0 wa1 wa2 wa3 dly rdr rq rap0 rap1 rap2 rap3 wap0 wap1 wap2 wap3 rwlen wwlen len"
-              " tgl stb rpass vdd 0 rw_ctrl"]
+              " wlen tgl stb rpass vdd 0 rw_ctrl"]
 
-    # the loads of the macro: both decoders on the enables, 16 write drivers on LEN
+    # the loads of the macro: both decoders on the enables, 16 write drivers on WLEN
     lines += ["XRDEC rap0 rap1 rap2 rap3 rwlen " + " ".join(f"rwl{row}" for row in range(ROWS)) + " "
               + " ".join(f"rwlb{row}" for row in range(ROWS)) + " rwlr rwlbr vdd 0 rw_rdec"]
     lines += ["XWDEC wap0 wap1 wap2 wap3 wwlen " + " ".join(f"wwl{row}" for row in range(ROWS)) + " vdd 0 rw_wdec"]
-    lines += ["XWD0 len wd0 wbl0 wblb0 vdd 0 rw_wdrv"]
-    lines += [f"XWD{bit} len 0 wbl{bit} wblb{bit} vdd 0 rw_wdrv" for bit in range(1, BITS)]
+    lines += ["XWD0 wlen wd0 wbl0 wblb0 vdd 0 rw_wdrv"]
+    lines += [f"XWD{bit} wlen 0 wbl{bit} wblb{bit} vdd 0 rw_wdrv" for bit in range(1, BITS)]
     lines += harness.next_stage("rpass")
     saves = ["v(clk)", *[f"v({node})" for node in INPUTS.values()]]
     lines += harness.transient(edge_time(CYCLES), saves, name, 50e-12)

@@ -14,7 +14,7 @@ ROW_WIRE_FF = {"RWL": 30, "RWLB": 25}
 # RBL wire of the extracted column, 21.4 fF
 COLUMN_WIRE_FF = 21
 
-REPLICA_CELLS = 6
+REPLICA_CELLS = 2
 # Load of each heavy replica cell over a data column's, so the replica lags the slowest column
 REPLICA_LOAD = 1.2
 # Each early cell carries a quarter of a data column's idle gates and wire, so ARR leads the columns
@@ -23,6 +23,9 @@ EARLY_CELLS = 2
 REPLICA_HOLD = 5
 EARLY_LOADS = 4
 EARLY_WIRE_FF = 3
+# The dummy row is a data row scaled down: its RWLR and RWLB drivers, its cells and its wire are this
+# share of a data row's, so its edges keep a data row's rate at this share of the charge.
+DUMMY_ROW_SCALE = 0.5
 
 
 def read_gate():
@@ -91,7 +94,7 @@ def predecoder():
             pick = [f"A{low}" if value & 1 else f"AN{low}", f"A{high}" if value & 2 else f"AN{high}"]
             body += nand(f"{group}N{value}", pick, f"{group}N{value}", 0.84, 0.84, "drives one inverter")
             body += inverter(f"{group}_{value}", f"{group}N{value}", f"{group}_{value}", 0.84, 1.68,
-                             "four NAND3 gates and 40 um of wire")
+                             "four row NAND3 gates and 40 um of wire")
             body.append(f"C{group}_{value} {group}_{value} VSS 6f")
     body.append("CEN EN VSS 8f $ enable wire along 17 rows")
     return body
@@ -105,21 +108,30 @@ def rdec():
     body = predecoder()
     for row in range(ROWS):
         body += ["", f"* row {row}"]
-        body += nand(f"R{row}", row_select(row), f"NB{row}", 1.26, 0.84, "each input sees 2.1 um of gate")
+        # RWLEN reaches all 17 of these gates on every read, so each input is kept to 1.48 um of gate
+        body += nand(f"R{row}", row_select(row), f"NB{row}", 0.84, 0.64, "each input sees 1.48 um of gate")
         body += inverter(f"W{row}", f"NB{row}", f"RWL{row}", 1.0, 2.0, "16 nfet gates and 80 um of wire")
         body += inverter(f"X{row}", f"NB{row}", f"XB{row}", 0.42, 0.84, "minimum, feeds the RWLB driver")
         body += inverter(f"B{row}", f"XB{row}", f"RWLB{row}", 1.0, 2.0, "16 pfet gates and 80 um of wire")
-    body += ["", "* dummy row for the replica, enabled by EN alone"]
-    body += nand("RR", ["VDD", "VDD", "EN"], "NBR", 1.26, 0.84, "the same gate as a real row")
-    body += inverter("WR", "NBR", "RWLR", 1.0, 2.0, "as a real row")
+    # The dummy row pulses on every read, so it is a data row at DUMMY_ROW_SCALE: drivers, cells and wire
+    # scaled alike keep a data row's edge rate for less charge. The NAND and the RWLB predriver are a
+    # real row's, and the part of the driver gates that was scaled away hangs on them as a load, so
+    # NBR and XBR move as in a data row.
+    scale = DUMMY_ROW_SCALE
+    body += ["", f"* dummy row for the replica, enabled by EN alone, a data row scaled by {scale:g}"]
+    body += nand("RR", ["VDD", "VDD", "EN"], "NBR", 0.84, 0.64, "the same gate as a real row")
+    body += inverter("WR", "NBR", "RWLR", 1.0 * scale, 2.0 * scale, f"a real row's driver by {scale:g}")
     body += inverter("XR", "NBR", "XBR", 0.42, 0.84, "as a real row")
-    body += inverter("BR", "XBR", "RWLBR", 1.0, 2.0, "as a real row")
-    # A data row's wire comes with the extracted columns, so the dummy row carries the same as estimates.
-    body += [f"CRWLR RWLR VSS {ROW_WIRE_FF['RWL']}f $ extracted RWL wire of 16 drawn columns",
-             f"CRWLBR RWLBR VSS {ROW_WIRE_FF['RWLB']}f $ extracted RWLB wire of 16 drawn columns"]
-    # The replica's own cells already hang on RWLR and RWLBR, so only the rest of a row's cells are added.
-    loads = BITS - REPLICA_CELLS - EARLY_CELLS
-    body += [f"* read gates of {loads} more cells, so the row carries a data row's {BITS}"]
+    body += inverter("BR", "XBR", "RWLBR", 1.0 * scale, 2.0 * scale, f"a real row's driver by {scale:g}")
+    for name, net in (("WR", "NBR"), ("BR", "XBR")):
+        body.append(device(f"MLN{name}", "VSS", net, "VSS", "nfet", 1.0 * (1 - scale), 0.15, "gate of the driver scaled away"))
+        body.append(device(f"MLP{name}", "VDD", net, "VDD", "pfet", 2.0 * (1 - scale), 0.15, "gate of the driver scaled away"))
+    # A data row's wire comes with the extracted columns, so the dummy row carries its share as estimates.
+    body += [f"CRWLR RWLR VSS {ROW_WIRE_FF['RWL'] * scale:g}f $ extracted RWL wire of 16 drawn columns, scaled",
+             f"CRWLBR RWLBR VSS {ROW_WIRE_FF['RWLB'] * scale:g}f $ extracted RWLB wire of 16 drawn columns, scaled"]
+    # The replica's own cells already hang on RWLR and RWLBR, so only the rest of the scaled row's cells are added.
+    loads = round(BITS * scale) - REPLICA_CELLS - EARLY_CELLS
+    body += [f"* read gates of {loads} more cells, so the row carries {round(BITS * scale)} cells, a data row's {BITS} scaled"]
     for column in range(loads):
         body.append(device(f"MLN{column}", "VSS", "RWLR", "VSS", "nfet", *READ_GATE["nfet"], "a cell's read-gate nfet"))
         body.append(device(f"MLP{column}", "VDD", "RWLBR", "VDD", "pfet", *READ_GATE["pfet"], "a cell's read-gate pfet"))
@@ -166,14 +178,16 @@ def replica():
     body += [f"XCELL{index} WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t" for index in range(REPLICA_CELLS)]
     body += [f"XEARLY{index} WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t" for index in range(EARLY_CELLS)]
 
-    # Six cells against six receivers and keepers move the heavy line as one data column would, with 0.4 of the
-    # spread of a single cell; the extra load per cell then sets the lag over the slowest column.
+    # Cells against as many receivers and keepers move the heavy line as one data column would; the
+    # extra load per cell sets the lag over the slowest column. Two cells halve the variance of one: the
+    # stronger read port left a data column's rising read with a sigma of 35 ps at sf and cold, so more
+    # cells bought little and each one cost a column's bitline charge on every read.
     loads = round(REPLICA_CELLS * REPLICA_LOAD * (ROWS - 1))
     body += ["", f"* heavy replica bitline, {REPLICA_CELLS} cells with {REPLICA_LOAD:g} times a data column's load each"]
     body += drains("MD", "RBLR", loads, f"{loads} idle read gates")
     body += [f"CRBLR RBLR VSS {REPLICA_CELLS * REPLICA_LOAD * COLUMN_WIRE_FF:g}f $ a data column's wire for each cell, scaled as the gates"]
-    # Each cell gets a receiver with its keeper, all six driving RDR. Joined, they act as one receiver
-    # of six times the gate area, so RDR trips at the mean threshold of six and not at one receiver's,
+    # Each cell gets a receiver with its keeper, all driving RDR. Joined, they act as one receiver of
+    # that many times the gate area, so RDR trips at their mean threshold and not at one receiver's,
     # whose nfet was the largest part of the replica's spread. Each still drives one keeper.
     body += [f"XRX{index} RBLR RDR VDD VSS rw_rx" for index in range(REPLICA_CELLS)]
 
@@ -238,7 +252,7 @@ def macro():
             *bus("WD", BITS), "TRIM0", "TRIM1", "TRIM2", *bus("Q", BITS), "RPASS"]
     body = ["", "* control, decoders, replica and strobe delay"]
     body += wrap(["XCTRL", "CLK", "RE", "WE", "RA0", "RA1", "RA2", "RA3", "WA0", "WA1", "WA2", "WA3", "DLY", "RDR", "RQ",
-                  "RAP0", "RAP1", "RAP2", "RAP3", "WAP0", "WAP1", "WAP2", "WAP3", "RWLEN", "WWLEN", "LEN", "TGL", "STB",
+                  "RAP0", "RAP1", "RAP2", "RAP3", "WAP0", "WAP1", "WAP2", "WAP3", "RWLEN", "WWLEN", "LEN", "WLEN", "TGL", "STB",
                   "RPASS", "VDD", "VSS", "rw_ctrl"])
     body += wrap(["XRDEC", "RAP0", "RAP1", "RAP2", "RAP3", "RWLEN", *bus("RWL"), *bus("RWLB"), "RWLR", "RWLBR", "VDD", "VSS", "rw_rdec"])
     # ngspice draws each device's mismatch as it expands the netlist, so these four come first and
@@ -246,7 +260,7 @@ def macro():
     body += ["XREP RWLR RWLBR TGL LEN STB ARR RDR RQ VDD VSS rw_replica", "XDLY ARR TRIM0 TRIM1 TRIM2 DLY VDD VSS rw_delay"]
     body += wrap(["XWDEC", "WAP0", "WAP1", "WAP2", "WAP3", "WWLEN", *bus("WWL"), "VDD", "VSS", "rw_wdec"])
     for bit in range(BITS):
-        body += ["", f"* bit {bit}", f"XWD{bit} LEN WD{bit} WBL{bit} WBLB{bit} VDD VSS rw_wdrv"]
+        body += ["", f"* bit {bit}", f"XWD{bit} WLEN WD{bit} WBL{bit} WBLB{bit} VDD VSS rw_wdrv"]
         body += wrap([f"XCOL{bit}", f"WBL{bit}", f"WBLB{bit}", *bus("WWL"), *bus("RWL"), *bus("RWLB"), "STB", f"RD{bit}", f"Q{bit}",
                       "VDD", "VSS", "rw_column"])
     return subckt("rw_macro", pins, body, "rw_macro: top level of the 16-word by 16-bit macro")

@@ -1,6 +1,6 @@
 * rw_ctrl: input latches, wordline enables, replica toggle, strobe pulse and pass flag
 .subckt rw_ctrl CLK RE WE RA0 RA1 RA2 RA3 WA0 WA1 WA2 WA3 DLY RDR RQ RAP0 RAP1 RAP2 RAP3 WAP0 WAP1 WAP2
-+ WAP3 RWLEN WWLEN LEN TGL STB RPASS VDD VSS
++ WAP3 RWLEN WWLEN LEN WLEN TGL STB RPASS VDD VSS
 
 * clock buffer
 XMP1 CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fanout of about 4 from the pin
@@ -16,11 +16,23 @@ XMP5 LENN WWLEN LN2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 XMN3 LENN CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMN4 LENN RWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMN5 LENN WWLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMP6 LENB LENN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the LEN driver
-XMN6 LENB LENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
-XMP7 LEN LENB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 27 latch enables, about 90 fF
-XMN7 LEN LENB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
-CLEN LEN VSS 12f $ LEN wire to 16 write drivers and the latches here
+XMP6 LENB LENN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.02 ps=4.02 $ the LEN driver and a WLEN NOR input, 9.4 um
+XMN6 LENB LENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XMP7 LEN LENB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 7 latch enables and the replica's restore, about 28 fF
+XMN7 LEN LENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
+CLEN LEN VSS 4f $ LEN wire to the latches here and to the replica
+
+* write latch enable: LEN in a cycle set up for a write, low otherwise
+* The write address and data latches hold while WE is low, so a read-only cycle does not toggle their
+* enables (16 data latches and 4 address latches, 60 fF of gate and the write drivers' wire). The
+* NOR takes LENB, as the LEN driver does, so WLEN closes with LEN at the clock edge.
+XMP33 WEB WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fanout of 4 into the NOR
+XMN33 WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ half the pfet
+XMP34 WL1 LENB VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, as a 3 um pfet
+XMP35 WLEN WEB WL1 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, as a 3 um pfet
+XMN34 WLEN LENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 latch enables, about 70 fF
+XMN35 WLEN WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as MN34
+CWLEN WLEN VSS 10f $ WLEN wire to 16 write drivers
 
 * input latches
 XLRE RE LEN REL RELB VDD VSS rw_dlat
@@ -29,10 +41,10 @@ XLRA0 RA0 LEN RAP0 RAN0 VDD VSS rw_dlat
 XLRA1 RA1 LEN RAP1 RAN1 VDD VSS rw_dlat
 XLRA2 RA2 LEN RAP2 RAN2 VDD VSS rw_dlat
 XLRA3 RA3 LEN RAP3 RAN3 VDD VSS rw_dlat
-XLWA0 WA0 LEN WAP0 WAN0 VDD VSS rw_dlat
-XLWA1 WA1 LEN WAP1 WAN1 VDD VSS rw_dlat
-XLWA2 WA2 LEN WAP2 WAN2 VDD VSS rw_dlat
-XLWA3 WA3 LEN WAP3 WAN3 VDD VSS rw_dlat
+XLWA0 WA0 WLEN WAP0 WAN0 VDD VSS rw_dlat
+XLWA1 WA1 WLEN WAP1 WAN1 VDD VSS rw_dlat
+XLWA2 WA2 WLEN WAP2 WAN2 VDD VSS rw_dlat
+XLWA3 WA3 WLEN WAP3 WAN3 VDD VSS rw_dlat
 
 * read wordline enable
 XMP8 RWN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the enable driver
