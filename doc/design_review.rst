@@ -279,11 +279,14 @@ column extracted, from runs named in each row.
      - The replica decided on one receiver. RDR came from XRX0 alone, while the receiver nfet was the
        largest term of the spread, so six averaged cells left the replica's spread near one column's.
      - serious
-     - The six receivers of the heavy line drive RDR together and act as one receiver of six times
-       the gate area, each still driving its own keeper. A C-element was not used because it adds a
-       storage node and a late bias that would push the code at ss towards 6. The first passing
-       code at ff then spread over one code instead of two, and the margin's sigma there halved (the
-       two-column ``readpath`` bench, ten samples at ff, before the read port was made stronger).
+     - The receivers of the heavy line drive RDR together and act as one receiver of that many times
+       the gate area, each still driving its own keeper (six then; two since the read-energy cut of
+       W3, once the stronger read port had cut a column's spread). A C-element was not used because
+       it adds a storage node and a late bias that would push the code at ss towards 6. The first
+       passing code at ff then spread over one code instead of two, and the margin's sigma there
+       halved (the two-column ``readpath`` bench, ten samples at ff, before the read port was made
+       stronger). With two cells it spreads over two codes again at ff (1 or 2) and at ss (2 or 3)
+       in the ``replica`` bench's ten draws (CI of f6d0224).
      - ``replica`` row ``replica_first_pass_code`` (ff and ss, ten samples) and the ``readpath`` rows
    * - X4
      - The column deck strobed with a 2.4 ns pulse, so ``column_q_errors`` could not fail on capture.
@@ -320,8 +323,21 @@ column extracted, from runs named in each row.
        block group on its own supply put 1.16 pJ a read in the replica, 1.00 pJ in the control with
        clock and strobe, 0.83 pJ in the read decoder, 0.18 pJ in the delay line and 0.08 pJ in the
        write drivers with WE low, and 2.58 pJ in the data columns for alternating words against
-       0.0003 pJ for the same word: the same word costs 56% of alternating words.
+       0.0003 pJ for the same word: the same word costs 56% of alternating words. The ``breakdown``
+       bench, run on c898e58 before any change, gave 3.275 pJ for the same word and 5.940 pJ for
+       alternating words (replica 1.186, control 1.001, read decoder 0.825 pJ).
      - moderate
-     - Not mended here. The breakdown becomes a bench and the fixed part is cut, the replica first,
-       in the next piece of work.
-     - ``make energy-activity`` (outside CI), recorded in the README and the datasheet
+     - Cut in three recorded attempts (failure note *Fixed read energy of the whole macro*): the heavy replica line
+       has two cells in place of six, since the stronger read port (V7) left a column's spread at
+       35 ps; the write data and address latches open on WLEN, LEN in a cycle with WE high; the
+       dummy row is a data row at half scale; the 17 row NAND3 gates on RWLEN are lighter. The same
+       word fell to 2.260 pJ (replica 0.618, control 0.792, read decoder 0.662 pJ) and a changed bit
+       stayed at 166 fJ. The project's rows ``macro_read_energy_same`` (at most 1.6 pJ) and
+       ``macro_energy_changed_bit`` (at most 161 fJ, the figure of 6ca777b) are unmet and pending,
+       the first with its three attempts and an analysis of what is left, the second because it is
+       the column's and the column was not changed. Since the write latches open only once WE is
+       high, the setup of WA0 and WD0 with WE rising beside them went from -0.25 to 0.05 ns at ss
+       (``make input-timing``), inside the rule of use's 1 ns.
+     - ``breakdown`` bench in CI at tt_1v80_27C (rows ``macro_read_energy_same``,
+       ``macro_energy_changed_bit``, ``macro_energy_read_errors`` and the printed
+       ``macro_same_over_alternating_pct``), and ``make energy-activity``

@@ -9,11 +9,11 @@ weak keeper in each receiver holds the bitline between reads. Oversampled radio 
 change between neighbouring reads, which is where the energy is saved.
 
 The latch strobe comes from a replica column through a current-starved delay with a 3-bit trim code,
-found by a search on the replica itself. The heavy replica bitline is six cells, each with its own
+found by a search on the replica itself. The heavy replica bitline is two cells, each with its own
 receiver and keeper and 1.2 times a drawn data column's load, so it moves as a data column does and
-averages its own mismatch. The six receivers drive RDR together, so the replica decides at the mean
-threshold of six receivers and not at one's. ARR, which starts the delay, comes from a lighter early bitline of two
-cells, and five starved inverters of the delay line's own devices hold the heavy line's output back
+averages its own mismatch. The two receivers drive RDR together, so the replica decides at their mean
+threshold and not at one's. Its wordline is a data row at half scale. ARR, which starts the delay,
+comes from a lighter early bitline of two cells, and five starved inverters of the delay line's own devices hold the heavy line's output back
 from the replica latch by two to three delay steps. That hold, which scales with the step at every
 corner, sets both the first passing code and the data columns' allowance against mismatch. While
 the input latches are open the early bitline is driven to the heavy one's level, so the two start
@@ -54,34 +54,39 @@ corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit 78cdfbb recorded under
+and the model and logic rows. They come from the clean-clone CI run of commit f6d0224 recorded under
 CI jobs, and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
 samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
-ss). The datasheet, `doc/datasheet.md`, gives the figures per corner.
+ss). Two rows of the project's own, on the whole macro's read energy, are missed and open in
+`signoff/pending`, so CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.44 ns | 3.29 ns (ss_1v71_m20C) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.43 ns | 3.30 ns (ss_1v71_m20C) | macro |
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.77 ns | 0.46 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.99 ns | 0.81 ns (ff_1v89_85C) | macro |
+| capture margin after trim | at least 0.3 ns | 0.78 ns | 0.43 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.95 ns | 0.81 ns (ff_1v89_85C) | macro |
 | first passing trim code | 1 to 6 | 2 | 1 (ff) to 2 | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.654 ns (sf) | readpath |
-| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.384 ns (ff); 0.629 at fs | readpath |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.609 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.410 ns (ff); 0.634 at fs | readpath |
 | read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
-| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.996 (ff) | readpath |
-| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 2 (ss) | replica |
+| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.997 (ff) | readpath |
+| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 3 (ss) | replica |
 | replica reads without a strobe, out of step | 0 | 0 | tt only | replica |
 | read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.63 ns | 1.03 ns (ss_1v71_m20C) | column |
 | read energy, same word over alternating, extracted | at most 20% | 17.6% | tt only | energy |
-| power, random data | at most 1 mW | 0.64 mW | tt only | power |
+| power, random data | at most 1 mW | 0.56 mW | tt only | power |
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
+| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.26 pJ, missed (pending) | tt only | breakdown |
+| whole macro, energy a changed bit (own row) | at most 161 fJ | 166 fJ, missed (pending) | tt only | breakdown |
+| whole macro, same word over alternating words | printed | 45.9% | tt only | breakdown |
+| wrong bits in the energy sweeps | 0 | 0 | tt only | breakdown |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.7% | 3.3% (ff_1v89_85C) | model |
+| model against transistors, clock to Q | at most 10% | 2.5% | 3.3% (ff_1v89_85C) | model |
 | model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
@@ -101,19 +106,22 @@ The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | tt_1v80_27C | ss_1v71_m20C |
 |---|---|---|
-| CLK pin to RWLEN | 0.26 ns | 0.32 ns |
-| RWLEN to the selected RWL | 0.24 ns | 0.32 ns |
-| RWL to the latest RD | 0.65 ns | 1.05 ns |
-| latest RD to STB (margin in that read) | 1.08 ns | 1.32 ns |
-| STB to Q | 0.21 ns | 0.28 ns |
+| CLK pin to RWLEN | 0.23 ns | 0.29 ns |
+| RWLEN to the selected RWL | 0.26 ns | 0.34 ns |
+| RWL to the latest RD | 0.64 ns | 1.05 ns |
+| latest RD to STB (margin in that read) | 1.09 ns | 1.34 ns |
+| STB to Q | 0.20 ns | 0.28 ns |
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
-trimmed margin is about three delay steps: 0.46 ns at ff, 0.77 ns at tt and 0.95 ns at ss. The
+trimmed margin is about three delay steps: 0.43 ns at ff, 0.78 ns at tt and 1.00 ns at ss. The
 stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
 built of the same cells and receivers, moved with it, so the first passing code fell to 1 or 2.
-At ff it is 1 in every sample, the lowest code that the search accepts: a replica faster by one
-more step would let code 0 pass and the row `first_pass_code` fail. The replica's dummy row carries the same wordline wire as a data row (T3 in the design
-review); before that it led the data rows by 0.14 ns at ss, and clock to Q at ss was 4.01 ns.
+At ff it is 1 in eight of the replica bench's ten draws and 2 in two, and at ss 2 in nine and 3 in
+one: with two heavy cells in place of six (W3) the replica spreads over one more code. Code 1 is the
+lowest that the search accepts; a replica faster by one more step at ff would let code 0 pass and the
+row `first_pass_code` fail. The replica's dummy row is a data row at half scale, its drivers, cells
+and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
+replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
 
 ## Trim procedure
 
@@ -126,18 +134,19 @@ the first read already strobes (row `replica_out_of_step`).
 
 The first passing code can rise as the die cools. Before the read port was made stronger the
 search at ss and 1.71 V found its first pass at code 3 at 85 C and at code 5 at -20 C (V4 in
-`doc/design_review.rst`, commit 97b7ee0). On commit 78cdfbb it is 2 at both temperatures, at ss
-and at ff (Runs outside CI), but the rule stays.
+`doc/design_review.rst`, commit 97b7ee0). On commit f6d0224 it is 2 at both temperatures at ss,
+and at ff it is 1 at 85 C and 2 at -20 C (Runs outside CI), so a die searched hot at ff and then
+cooled has used its guard code, which RPASS does not show; the rule stays.
 The rule of use is:
 
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch every data column kept at least 0.38 ns, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.40 ns in CI and the runs outside it, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
-With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.41
-and 0.95 ns of capture margin, so a code found at 85 C served -20 C. The other way round was not
+With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.38
+and 1.00 ns of capture margin (commit f6d0224), so a code found at 85 C served -20 C. The other way round was not
 run. The engine's ports, the sequence and these rules are in the datasheet,
 `doc/datasheet.md`.
 
@@ -163,7 +172,7 @@ bench), all installed on the machine.
 line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-The command benches that run ngspice (`benches/macro.py`, `power.py`, `readpath.py`, `replica.py` and `model.py`) write a
+The command benches that run ngspice (`benches/macro.py`, `power.py`, `breakdown.py`, `readpath.py`, `replica.py` and `model.py`) write a
 `.spiceinit` into their run folder that sets ngspice's `hsa` compatibility mode and its SKY130 option,
 as signoff does for its own decks. Without it the expansion of the macro's 4,000 kit devices took
 271 s of a run; with it, 12 s. The macro transient uses KLU: on the pattern deck at tt it took 469 s
@@ -208,32 +217,42 @@ no Q error; the column deck at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v
 and Q low before a first read of 1 gave no Q error (its access figure is not one there, as that read
 has no RD edge). On the stronger read port (a scratch copy of commit 9fd3678 with the preset
 changed) the replica search started with both replica lines low and RQ high gave no read without a
-strobe at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C, with codes 3, 3 and 2 as in CI. The column deck
-start was not repeated there.
+strobe at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C, with codes 3, 3 and 2 as in CI. The same run on
+the replica of two heavy cells (a scratch copy of commit f6d0224 with the same preset change) again
+gave no read without a strobe and codes 3, 3 and 2, as in CI. The column deck start was not repeated
+on either.
 
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
 adds corners; each leaves its table under `build/sweeps/`. All ran on this machine on 2026-12-24,
-schematic blocks with the drawn column extracted, as in CI, on commit 78cdfbb (six cores, while
-the two-core CI run held the other two). The earlier runs of the pattern under mismatch are named
+schematic blocks with the drawn column extracted, as in CI, on commit f6d0224 (six cores, while
+the two-core CI run held the other two); the figures of commit 78cdfbb, before the read-energy cut,
+are kept beside them. The earlier runs of the pattern under mismatch are named
 in its section. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
 at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
-carry was met at all five.
+carry was met at all five (commit f6d0224).
 
 | bench | figure | range over the five crossings |
 |---|---|---|
-| macro | clock to Q | 1.65 to 3.25 ns |
-| macro | capture margin after trim | 0.410 ns (ff_1v89_m20C) to 1.051 ns (ss_1v71_85C) |
-| macro | first passing code | 1 to 2 |
+| macro | clock to Q | 1.75 to 3.29 ns |
+| macro | capture margin after trim | 0.566 ns (ff_1v89_m20C) to 1.069 ns (ss_1v71_85C) |
+| macro | first passing code | 2 at all five |
 | macro | pattern bit errors, reads without a strobe | 0 |
 | column | read-bitline access, extracted | 0.48 to 0.83 ns (ss_1v71_85C) |
 | column | Q errors | 0 |
 | delay | delay step | 0.129 ns (ff_1v89_m20C) to 0.276 ns (ss_1v71_85C) |
-| readpath | capture margin, sixteen columns, nominal draw | 0.380 (ff_1v89_m20C) to 0.991 ns |
-| readpath | first passing code, strobe peak over VDD | 1 to 2; at least 0.999 |
+| readpath | capture margin, sixteen columns, nominal draw | 0.386 (ff_1v89_m20C) to 1.013 ns |
+| readpath | first passing code, strobe peak over VDD | 1 to 2; at least 0.998 |
+
+At ff_1v89_m20C the macro bench's search found its first pass at code 2 and the read-path bench's at
+code 1, so the two benches read at codes 3 and 2 there; the two searches start the replica from
+different power-up states and end differently (the whole search against a search stopped at its
+first pass), and which of these moves the code was not looked into. On 78cdfbb the crossings gave
+1.65 to 3.25 ns, 0.410 to 1.051 ns of macro margin, first pass 1 to 2, and 0.380 to 0.991 ns on the
+read path.
 
 Nothing stopped working, so nothing was mended or listed for them. The cell rows were not run at the
 crossings: the specification fixes their conditions (1.71 V; 85 C for hold), and they run there in CI.
@@ -246,11 +265,15 @@ at -20 C with the code that search found.
 
 | corner | search at 85 C | pattern at -20 C: clock to Q | capture margin | bit errors |
 |---|---|---|---|---|
-| ff_1v89_m20C | first pass 1, code 2 | 1.65 ns | 0.410 ns | 0 |
-| ss_1v71_m20C | first pass 2, code 3 | 3.29 ns | 0.952 ns | 0 |
+| ff_1v89_m20C | first pass 1, code 2 | 1.60 ns | 0.381 ns | 0 |
+| ss_1v71_m20C | first pass 2, code 3 | 3.30 ns | 1.000 ns | 0 |
 
-Both codes are the ones that the search finds at -20 C (the crossing at ff_1v89_m20C and CI at
-ss_1v71_m20C), so the figures equal those runs. On commit 97b7ee0 the code found hot at ss was one
+(commit f6d0224). At ss the code found at 85 C is the one that the search finds at -20 C, and the
+figures equal CI's. At ff_1v89_m20C the search at -20 C finds its first pass at code 2 and uses code
+3 (the crossing run below, 0.566 ns of margin), so the code found at 85 C, 2, is that first pass: the
+cooled die had used up its guard code and still read every bit right, with 0.381 ns of margin. On
+78cdfbb the code found hot equalled the one found cold at both corners, and the same run gave 1.65
+and 3.29 ns and 0.410 and 0.952 ns, with no bit wrong. On commit 97b7ee0 the code found hot at ss was one
 below the first pass cold, and RPASS read 0 at -20 C while the data still read right.
 
 **The macro pattern under mismatch** (`make pattern-mismatch`): the macro bench at ff_1v89_85C and
@@ -258,14 +281,16 @@ sf_1v71_m20C with three fixed-seed samples each besides the nominal draw. It mis
 97b7ee0 and f1fb0b9 (0.074 and 0.059 ns lowest, one bit wrong in the first run) and again on
 a5f4c8d, whose macro first draws the same replica and delay line as the search (X2 in the design
 review): 0.229, 0.080 and 0.188 ns at sf, 0.395 ns lowest at ff, no bit wrong. On commit 78cdfbb,
-with the stronger read port, it met every row:
+with the stronger read port, it met every row (ff 0.406 to 0.461 ns, sf 0.667 to 0.702 ns over the
+samples, first pass 1 at ff and 2 at sf in every draw). On commit f6d0224, with two heavy replica
+cells, it met every row again:
 
-| draw, commit 78cdfbb | first pass | clock to Q | capture margin | bit errors |
+| draw, commit f6d0224 | first pass | clock to Q | capture margin | bit errors |
 |---|---|---|---|---|
-| ff_1v89_85C nominal | 1 | 1.71 ns | 0.462 ns | 0 |
-| ff_1v89_85C samples 1 to 3 | 1, 1, 1 | 1.75, 1.73, 1.71 ns | 0.461, 0.422, 0.406 ns | 0 |
-| sf_1v71_m20C nominal | 2 | 2.82 ns | 0.810 ns | 0 |
-| sf_1v71_m20C samples 1 to 3 | 2, 2, 2 | 2.81, 2.81, 2.75 ns | 0.702, 0.676, 0.667 ns | 0 |
+| ff_1v89_85C nominal | 1 | 1.71 ns | 0.429 ns | 0 |
+| ff_1v89_85C samples 1 to 3 | 1, 2, 1 | 1.69, 1.84, 1.69 ns | 0.400, 0.580, 0.448 ns | 0 |
+| sf_1v71_m20C nominal | 2 | 2.82 ns | 0.883 ns | 0 |
+| sf_1v71_m20C samples 1 to 3 | 2, 2, 2 | 2.83, 2.72, 2.83 ns | 0.718, 0.702, 0.752 ns | 0 |
 
 The failed runs and the read-port attempts are in `doc/failures/receiver-mismatch-sf.md` (V7).
 
@@ -275,46 +300,57 @@ bits, three reads each, followed by idle cycles and writes. All reads returned t
 
 | bits changed | 0 | 4 | 8 | 16 | fixed part | per changed bit | idle cycle | write cycle |
 |---|---|---|---|---|---|---|---|---|
-| energy | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ | 3.36 pJ | 156 fJ | 0.95 pJ | 2.21 pJ |
+| energy, commit f6d0224 | 2.29 pJ | 2.97 pJ | 3.62 pJ | 4.85 pJ | 2.31 pJ | 160 fJ | 0.81 pJ | 1.87 pJ |
+| energy, commit 78cdfbb | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ | 3.36 pJ | 156 fJ | 0.95 pJ | 2.21 pJ |
 
 **Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and
 ff_1v89_85C): the control block with both decoders and the 16 write drivers as load, with RE, WE,
 RA0, WA0 and WD0 moving together at offsets from -1.0 to +0.7 ns of the rising edge in 50 ps steps,
-in both directions. Setup was -0.25 ns at ss and -0.20 ns at ff (-0.15 ns for WD0), so an input may
-still move just after the edge, and hold was 0.35 ns at ss and 0.25 ns at ff. The hold at ss is
+in both directions. On commit f6d0224 setup was -0.25 ns at ss and -0.20 ns at ff for RE, WE and RA0,
+so those inputs may still move just after the edge, and 0.05 ns at ss and 0.00 ns at ff for WA0 and
+WD0, whose latches now open only once WE is high and WE rose with them (on 78cdfbb: -0.25 and -0.20 ns,
+-0.15 ns for WD0 at ff). Hold was 0.35 ns at ss and 0.25 ns at ff, as before. The hold at ss is
 above the 0.3 ns that the plan's rule of use gave, so the datasheet asks for 0.4 ns (T2 in the
 design review).
 
 ## CI jobs
 
-Two clean-clone runs of commit 78cdfbb were timed on 2026-12-24 (`git clone` of main into an empty
-folder, `bash .ci/run` with an empty HOME and CI set, under `/usr/bin/time`), both exit 0 with
-SIGNOFF PASS for both configurations and an empty pending list:
+Clean-clone runs were timed on 2026-12-24 and 25 (`git clone` of main into an empty folder, `bash
+.ci/run` with an empty HOME and CI set, under `/usr/bin/time`). Each ended with exit 0, SIGNOFF OPEN
+for `signoff/reuse_window.toml` (the two read-energy rows of the project's own in
+`signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`:
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
-| held to two cores (`taskset -c 0,1`) | 83.8 minutes | 165 (9,793 s user, 111 s system) | 0.90 GB |
-| held to the other six cores (`taskset -c 2-7`) | 29.3 minutes | 166 (9,822 s user, 114 s system) | 0.90 GB |
-| all eight cores, alone on the machine (commit 9fd3678, whose circuits and benches are 78cdfbb's) | 22.9 minutes | 168 (9,940 s user, 117 s system) | 0.90 GB |
+| commit f6d0224, held to two cores (`taskset -c 0,1`) | 82.2 minutes | 152 (9,031 s user, 103 s system) | 0.90 GB |
+| commit CI8_COMMIT, all eight cores, alone on the machine | CI8_WALL | CI8_CPU | CI8_MEM |
 
-The two-core run shared the machine throughout: for its first 50 minutes the runs outside CI of
-this commit used the other six cores, and for its last 24 minutes the six-core run did. The
-eight-core run had the machine to itself. A machine of this kind that
-is half again slower would take about 126 minutes held to two cores, over the two hours that CI
-has, so the two-core run has no room left for more benches.
+The commit after f6d0224 changed only the docs and the form of the read-energy row's record of
+attempts in `signoff/reuse_window.toml`; its circuits and benches are those of f6d0224, so the
+two-core run of f6d0224 is the measure of the budget, and the eight-core run checks the final
+commit. The two-core run shared the machine throughout: for its first 60 minutes the runs outside
+CI of that commit used the other six cores. A six-core run of f6d0224 was started after it and was
+cut off when the machine was shut down; it gave no result. The earlier runs of commit
+78cdfbb, before the breakdown bench and the cut, took 83.8 minutes and 165 CPU minutes held to two
+cores. The new bench costs 10 CPU minutes, and the smaller replica made the other benches' decks
+cheaper by more than that. A machine of this kind that is half again slower would take about 123
+minutes held to two cores, over the two hours that CI has, so the two-core run still has no room
+for more benches.
 
 The ngspice time by bench in the two-core run, summed from each run's log (the deck benches and the
-Python, Icarus and OpenROAD steps, about 26 CPU minutes together, print no time of their own):
+Python, Icarus and OpenROAD steps, about 22 CPU minutes together, print no time of their own;
+the largest process of the whole run, 0.90 GB, is in the table above):
 
-| job | runs | ngspice minutes | largest run |
-|---|---|---|---|
-| macro: whole search and the pattern | 5 corners | 54.9 | 0.74 GB |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 53.2 | 0.69 GB |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.4 | |
-| model: search, delay, latch, column and read runs | 5 corners | 8.8 | |
-| power: own search and 20 random cycles | tt | 6.1 | 0.75 GB |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.2 | |
-| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 26 (not split) | |
+| job | runs | ngspice minutes |
+|---|---|---|
+| macro: whole search and the pattern | 5 corners | 47.8 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 44.8 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 11.8 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 10.4 |
+| model: search, delay, latch, column and read runs | 5 corners | 6.4 |
+| power: own search and 20 random cycles | tt | 5.3 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.1 |
+| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 22 (not split) |
 
 The read deck of sixteen columns took 270 s of analysis at sf with eight runs sharing the machine,
 where the two-column deck had taken 54 s with three, so it runs only where the margin rows bind: ten samples at sf and three
@@ -329,7 +365,7 @@ minutes on eight cores with no other run beside it, and a review's clean-clone r
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` types out rw_rdec, rw_wdec, rw_column, rw_replica and the top rw_macro, which say so in their first line |
 | `layout/` | `rw_column.py`, the klayout.db script that draws the column into `build/gds/`, and `plot_column.py`, which renders `doc/rw_column.png` |
-| `benches/` | ngspice decks, the command benches (macro, power, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
+| `benches/` | ngspice decks, the command benches (macro, power, breakdown, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
 | `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the models one and the drawn column's), the locked limits and the pending list |

@@ -48,7 +48,8 @@ complement switching with LEN on every cycle.
 ## Attempts
 
 Each attempt was run with the breakdown bench at tt_1v80_27C and the replica bench at ff_1v89_85C and
-ss_1v71_m20C (nominal draw) before the next, on a copy of the repository.
+ss_1v71_m20C (nominal draw) before the next: the first in the working tree, the other two in copies
+of it. Each has its own record beside this note, with its breakdown, for the row's `out_of_reach`.
 
 1. **Two heavy replica cells and a write-only latch enable.** The replica's heavy line had six cells
    to average a data column's spread, which was 0.18 ns a sigma before issue 10; the stronger read
@@ -62,7 +63,7 @@ ss_1v71_m20C (nominal draw) before the next, on a copy of the repository.
    RWLR and RWLB driver widths, eight cells in all (the replica's four and four load gates) and half
    the row's wire estimate, with the scaled-away half of the driver gates hung on NBR and XBR so that
    the NAND and the RWLB predriver see a data row's load. Result: 2.331 pJ (read decoder 0.687),
-   alternating 4.990 pJ, changed bit 166.2 fJ. First passing code 1 at ff and 2 at ss.
+   alternating 4.990 pJ, changed bit 166.2 fJ. First passing code 2 at ff and 2 at ss.
 3. **Attempt 2 and lighter row gates.** RWLEN drives the enable input of all 17 row NAND3 gates;
    their nfets went from 1.26 to 0.84 um and their pfets from 0.84 to 0.64 um, in the dummy row too.
    Result: 2.260 pJ (replica 0.618, control 0.792, read decoder 0.662, delay 0.187), alternating
@@ -70,28 +71,44 @@ ss_1v71_m20C (nominal draw) before the next, on a copy of the repository.
    ss.
 
 Attempt 3 is the design. The fixed part fell by 31%, 1.02 pJ a read, and the changed bit did not
-move (166.3 against 166.6 fJ).
+move (166.3 against 166.6 fJ). What it cost, from CI of f6d0224 against CI of 78cdfbb and the runs
+outside CI named in the README:
+
+- capture margin after trim at ff_1v89_85C 0.43 ns (0.46 before); clock to Q at ss 3.30 ns (3.29);
+- read-path margin under mismatch, slowest of sixteen columns: 0.609 ns lowest at sf over ten draws
+  (0.654), 0.410 ns at ff and 0.634 ns at fs over three (0.384 and 0.629);
+- the replica's first pass under mismatch spreads over one more code: 1 or 2 at ff, 2 or 3 at ss;
+- the setup of the write address and data, when WE rises with them, is 0.05 ns at ss (-0.25 ns),
+  since their latches open only once WE is high; the rule of use asks for 1 ns;
+- power with random data fell from 0.642 to 0.562 mW.
 
 ## Why 1.6 pJ is out of reach here
 
-What is left is spent on every read by parts that every read needs, at their present structure
-(attempt 3, shares from the same kind of metered run on the search fixture, tt):
+What is left is spent on every read by parts that every read needs, at their present structure.
+The same-word deck of the attempt-3 breakdown run, rerun with every kit device's VDD behind its own
+ammeter (the scratch script above, tt_1v80_27C, 2.260 pJ in all), puts it here, energy a read:
 
-- one data row's RWL and RWLB, about 0.32 pJ, mostly the drawn row wire (30 and 25 fF);
-- the dummy row at half scale, 0.15 pJ, and the row decoder and predecoders, about 0.2 pJ;
-- the replica: two heavy cells and their receivers about 0.22 pJ, the two early cells and their
-  receivers 0.13 pJ, the write of four cells 0.10 pJ, the replica latch and hold chain about 0.06 pJ;
-- the strobe and its pulse logic 0.16 pJ, the delay line 0.19 pJ;
-- the clock buffers, RWLEN, LEN and the read address latches, about 0.45 pJ.
+- read decoder, 0.662 pJ: one data row's RWL and RWLB drivers 0.319 pJ, mostly the drawn row wire
+  (30 and 25 fF); the half-scale dummy row 0.184 pJ; predecoders and address complements 0.100 pJ;
+  row NAND3 gates 0.043 pJ;
+- control, 0.792 pJ: the strobe driver and pulse logic 0.255 pJ; RWLEN and its logic 0.176 pJ; LEN,
+  its NOR and driver 0.140 pJ; the input and pass-flag latches 0.109 pJ; the clock buffers 0.056 pJ;
+  the pass flag's XNOR 0.031 pJ and the toggle driver 0.021 pJ;
+- replica, 0.618 pJ: the two heavy cells 0.200 pJ and their receivers 0.058 pJ; the two early cells
+  0.095 pJ and their receivers 0.032 pJ; the write of the four cells through T1 and T2 0.101 pJ;
+  the replica latch 0.044 pJ; the detector, restore and hold chain the rest;
+- delay line, 0.187 pJ.
 
-That is about 2.2 pJ; reaching 1.6 pJ would need 0.6 pJ more from parts of this list, which is a
+Reaching 1.6 pJ would need 0.66 pJ more from parts of this list, which is a
 change of architecture (a replica that is read only when RPASS is wanted, a delay line whose
 unused groups stand still, a row decoder without a dummy row), not of sizes. Candidates weighed and
 not taken:
 
-- gating the unused groups of the delay line from the trim code: 50 to 70 fJ at codes 2 and 3, but it
+- gating the unused groups of the delay line from the trim code: about 57 fJ at code 3, the share of
+  the four-pair group that code 3 bypasses in the first metered run, but it
   moves every delay step, the model's step rows and the planted starving fault's context;
-- one early cell in place of two: about 70 fJ, at the cost of the spread of ARR, which sets the
+- one early cell in place of two: about 63 fJ (a cell and its receiver in the attempt-3 run), at the
+  cost of the spread of ARR, which sets the
   strobe directly;
 - the RWLEN enable moved into the P23 predecoder: the dummy row needs its own copy of that path, so
   the enable charge stays about the same (about 57 fF against 59 fF, counted from the gate widths).
