@@ -323,12 +323,13 @@ for `signoff/reuse_window.toml` (the two read-energy rows of the project's own i
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
 | commit f6d0224, held to two cores (`taskset -c 0,1`) | 82.2 minutes | 152 (9,031 s user, 103 s system) | 0.90 GB |
-| commit CI8_COMMIT, all eight cores, alone on the machine | CI8_WALL | CI8_CPU | CI8_MEM |
+| commit 89c59fb, all eight cores, alone on the machine | 36.9 minutes | 179 (10,584 s user, 154 s system) | 0.90 GB |
 
-The commit after f6d0224 changed only the docs and the form of the read-energy row's record of
-attempts in `signoff/reuse_window.toml`; its circuits and benches are those of f6d0224, so the
-two-core run of f6d0224 is the measure of the budget, and the eight-core run checks the final
-commit. The two-core run shared the machine throughout: for its first 60 minutes the runs outside
+Commit 89c59fb changed only the docs and the form of the read-energy row's record of attempts in
+`signoff/reuse_window.toml`; its circuits and benches are those of f6d0224, so the two-core run of
+f6d0224 is the measure of the budget, and the eight-core run checks 89c59fb (the commit after it
+only fills in this table). Its clock to Q and first passing codes, the figures compared, equal
+those that this README gives from the two-core run. The two-core run shared the machine throughout: for its first 60 minutes the runs outside
 CI of that commit used the other six cores. A six-core run of f6d0224 was started after it and was
 cut off when the machine was shut down; it gave no result. The earlier runs of commit
 78cdfbb, before the breakdown bench and the cut, took 83.8 minutes and 165 CPU minutes held to two
