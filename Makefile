@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/.setup
 
-.PHONY: all setup test sim check netlists layout crossings temperature-code pattern-mismatch energy-activity input-timing
+.PHONY: all setup test sim check netlists layout crossings temperature-code pattern-mismatch energy-activity input-timing \
+	low-power
 
 all: check
 
@@ -51,3 +52,13 @@ energy-activity: $(SETUP) layout
 
 input-timing: $(SETUP)
 	signoff sim $(SWEEPS) inputs --corner ss_1v71_m20C,ff_1v89_85C --samples 0 -j 2 --out build/sweeps/input-timing
+
+# The 1.5 V mode's rows that CI does not run (sweeps/low_power.toml), at 50 MHz; the replica and
+# cell rows at their own corners and samples. The whole-macro runs hold about 1 GB each.
+LOW_POWER_MACRO := tt_1v50_27C,ss_1v425_m20C,ff_1v575_85C
+
+low-power: $(SETUP) layout
+	signoff sim sweeps/low_power.toml macro model --corner $(LOW_POWER_MACRO) --samples 0 -j $(JOBS) --out build/sweeps/low-power/macro
+	signoff sim sweeps/low_power.toml breakdown --corner tt_1v50_27C --samples 0 --out build/sweeps/low-power/breakdown
+	signoff sim sweeps/low_power.toml readpath --corner sf_1v425_m20C --samples 10 -j $(JOBS) --out build/sweeps/low-power/readpath
+	signoff sim sweeps/low_power.toml replica cell -j $(JOBS) --out build/sweeps/low-power/replica-cell

@@ -12,16 +12,30 @@ from meas import edges, trim
 from meas.raw import RawError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 10e-9
+
+
+def clock_period():
+    """The clock period of the corner: its period_ns parameter, else the specification's 10 ns (100 MHz)."""
+    given = next((value for key, value in os.environ.items() if key.upper() == "SIGNOFF_PERIOD_NS"), None)
+    if given is None:
+        return 10e-9
+    period = float(given) * 1e-9
+    if not 5e-9 <= period <= 100e-9:
+        raise ValueError(f"period_ns {given} is outside 5 to 100 ns")
+    return period
+
+
+PERIOD = clock_period()
 FIRST_EDGE = 4e-9
 EDGE = 0.1e-9
-# Inputs change 1 ns after each rising edge, so they are stable 9 ns ahead of the next one.
+# Inputs change 1 ns after each rising edge, so they are stable a period less 1 ns ahead of the next one.
 INPUT_DELAY = 1e-9
 SOURCE_OHMS = 200
 BITS = 16
 ROWS = 16
 SEARCH_WARMUP = 3
-CYCLE_SAMPLE = 9.5e-9
+# Outputs are sampled 0.5 ns before the next rising edge.
+CYCLE_SAMPLE = PERIOD - 0.5e-9
 
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset skywaterpdk\n"

@@ -18,8 +18,10 @@ SEARCH_SAVES = ("v(rwlen)", "v(rwlr)", "v(dly)", "v(xrep.rdd)", "i(vdd)")
 # column run: each cycle reads one row; rows 0 to 3 change RD, row 4 repeats row 3's datum
 COLUMN_READ_DATA = (1, 0, 1, 0, 0)
 COLUMN_WRITE_ROW = 8
-# The strobe comes late in the column run, so that RD has settled at every corner.
-COLUMN_STROBE_AT = 4.5e-9
+# The strobe comes late in the column run, 0.5 ns before the wordline closes with the clock's high
+# phase, so that RD has settled at every corner.
+COLUMN_STROBE_AT = harness.PERIOD / 2 - 0.5e-9
+COLUMN_WORDLINE = (1.0e-9, harness.PERIOD / 2)
 
 
 def median(values, what):
@@ -84,7 +86,9 @@ def search_parameters(search, vdd):
 def delay_deck(where):
     lines = harness.deck_head("rw_delay at codes 0 to 7", where)
     # ARR from a kit inverter, as the replica's detector drives it
-    lines.append(f"Vsrc src 0 PWL(0 {where.vdd:g} 0.5n {where.vdd:g} 0.6n 0 5.5n 0 5.6n {where.vdd:g})")
+    # ARR falls half a period after it rises, as in a read cycle
+    fall = 0.5e-9 + harness.PERIOD / 2
+    lines.append(f"Vsrc src 0 PWL(0 {where.vdd:g} 0.5n {where.vdd:g} 0.6n 0 {fall:.4e} 0 {fall + 0.1e-9:.4e} {where.vdd:g})")
     saves = []
     for code in range(8):
         for bit in range(3):
@@ -95,7 +99,7 @@ def delay_deck(where):
                   f"XDUT{code} in{code} t{code}0 t{code}1 t{code}2 out{code} vdd 0 rw_delay"]
         lines += harness.next_stage(f"out{code}")
         saves += [f"v(in{code})", f"v(out{code})"]
-    lines += harness.transient(9e-9, saves, "delay", 20e-12)
+    lines += harness.transient(harness.PERIOD - 1e-9, saves, "delay", 20e-12)
     return "\n".join(lines) + "\n"
 
 
@@ -205,7 +209,7 @@ def column_deck(where):
     # read rows: row N in cycle N, the others held off
     for row in range(ROWS):
         if row < reads:
-            lines += [f"Vnb{row} nb{row}_src 0 {pulses([row], 1.0e-9, 5.0e-9, vdd)}", f"Rnb{row} nb{row}_src nb{row} {SOURCE_OHMS}"]
+            lines += [f"Vnb{row} nb{row}_src 0 {pulses([row], *COLUMN_WORDLINE, vdd)}", f"Rnb{row} nb{row}_src nb{row} {SOURCE_OHMS}"]
             lines += row_driver(f"r{row}", f"nb{row}", f"rwl{row}", f"rwlb{row}")
         else:
             lines += [f"Rrwl{row} rwl{row} 0 {SOURCE_OHMS}", f"Rrwlb{row} rwlb{row} vdd {SOURCE_OHMS}"]
@@ -228,7 +232,7 @@ def column_deck(where):
               "XNW2 wdp wdn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
               "XPW3 wblb wdp vwr vwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "XNW3 wblb wdp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              f"Vwwl wwln_src 0 {pulses([write], 1.0e-9, 5.0e-9, vdd)}", f"Rwwl wwln_src wwln {SOURCE_OHMS}",
+              f"Vwwl wwln_src 0 {pulses([write], *COLUMN_WORDLINE, vdd)}", f"Rwwl wwln_src wwln {SOURCE_OHMS}",
               f"XPWW wwl{COLUMN_WRITE_ROW} wwln vwr vwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               f"XNWW wwl{COLUMN_WRITE_ROW} wwln 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     lines += [f"Rwwl{row} wwl{row} 0 {SOURCE_OHMS}" for row in range(ROWS) if row != COLUMN_WRITE_ROW]
@@ -299,7 +303,7 @@ def run_model(where, parameters, code):
     params.write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
     build = where.folder / "model.vvp"
     steps = [["iverilog", "-g2012", "-o", str(build), *map(str, RTL)],
-             ["vvp", "-n", str(build), f"+params={params}", f"+code={code}"]]
+             ["vvp", "-n", str(build), f"+params={params}", f"+code={code}", f"+period_ns={harness.PERIOD * 1e9:g}"]]
     for step in steps:
         try:
             done = subprocess.run(step, cwd=where.folder, capture_output=True, text=True, timeout=ICARUS_SECONDS)

@@ -341,3 +341,49 @@ column extracted, from runs named in each row.
      - ``breakdown`` bench in CI at tt_1v80_27C (rows ``macro_read_energy_same``,
        ``macro_energy_changed_bit``, ``macro_energy_read_errors`` and the printed
        ``macro_same_over_alternating_pct``), and ``make energy-activity``
+
+Review of the 1.5 V mode
+------------------------
+
+The mode (1.425 to 1.575 V, -20 to 85 C) was first run on the tree of commit 849dafb with the clock
+period made a corner parameter, before any circuit was changed for it. Each finding was shown by the
+shortest run named in its row before it was mended. Figures are from the schematic blocks with the
+drawn column extracted, nominal draws unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At 100 MHz the read does not fit in the clock's high phase at ss_1v425_m20C. The ``replica``
+       bench's search there found no passing code with a 10 ns cycle: the replica latch needs its
+       strobe 5.3 to 5.8 ns after the clock, while RWLEN falls and closes the pass flag's master
+       latch at 5.03 ns. At 20 ns the macro's clock to Q there is 6.81 ns with the searched code,
+       above the 5 ns of half a 10 ns cycle: the data columns' latest RD comes 3.37 ns after the
+       clock, and the replica's allowance, which scales with the delay step (0.55 ns a code there),
+       adds the rest. The code range was not what gave out: at 20 ns the search first passes at
+       code 4.
+     - serious
+     - The mode's clock is 50 MHz; the 3-bit code is kept (failure note *The 1.5 V mode at 100 MHz*).
+       Under mismatch the first pass at ss_1v425_m20C is 3 or 4 over ten draws, leaving the guard
+       code, and at ff_1v89_85C it is what CI gives at 1.8 V.
+     - ``lp_readpath_*`` rows in CI (``signoff/low_power.toml``), and ``make low-power``: the macro's
+       pattern, margin, code and clock to Q at the mode's three corners and the replica's first pass
+       under mismatch at ss_1v425_m20C
+   * - L2
+     - At sf_1v425_m20C the replica stopped toggling after its first read and STB never fired: 35
+       reads of the search without a strobe (``replica`` bench, 20 ns). T2, the driver of WBLR, took
+       its input from WBLBR, and the T1 pfet could not lift WBLBR above 0.53 V against four replica
+       cells' pull-downs.
+     - serious
+     - T2 takes its input from its own inverter T0 on TGL, so each direction of the replica write is
+       an nfet pulling one line low, as a data write is (failure note *Replica write drivers
+       chained*). The search there then first passes at code 4 with every read strobed, and the
+       codes at 1.8 V are unchanged.
+     - ``lp_readpath_strobed`` (``readpath`` at sf_1v425_m20C, three draws, CI), and at 1.8 V
+       ``replica_strobed`` and ``replica_out_of_step``

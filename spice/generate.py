@@ -173,8 +173,13 @@ def replica():
     # The cells are written through access devices that are always on, so these drivers must
     # overpower the storage inverters of every replica cell; minimum ones lost to two.
     cells = REPLICA_CELLS + EARLY_CELLS
+    # Each line is driven from TGL by its own path, so each direction of the write is done by an
+    # nfet pulling one line low, as a data write is. With T2 behind WBLBR, a falling TGL waited on
+    # the T1 pfet to lift WBLBR against the cells' pull-downs, which it could not do at sf, 1.425 V
+    # and -20 C: the replica stopped toggling and STB never fired.
     body += inverter("T1", "TGL", "WBLBR", 0.42 * cells, 0.84 * cells, f"writes {cells} cells")
-    body += inverter("T2", "WBLBR", "WBLR", 0.42 * cells, 0.84 * cells, "same as T1")
+    body += inverter("T0", "TGL", "TGLB", 0.64, 1.26, "fanout of about 4 into T2")
+    body += inverter("T2", "TGLB", "WBLR", 0.42 * cells, 0.84 * cells, "same as T1")
     body += [f"XCELL{index} WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t" for index in range(REPLICA_CELLS)]
     body += [f"XEARLY{index} WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t" for index in range(EARLY_CELLS)]
 

@@ -3,13 +3,21 @@
 
 module rw_model_read;
 
-  localparam real PERIOD = 10.0;
   localparam real DRIVE = 1.0;
-  localparam real SAMPLE = 9.5;
   localparam int SEARCH_CYCLES = 100;
 
+  // The clock period is the corner's (+period_ns, 10 ns at 100 MHz unless given); Q is sampled 0.5 ns
+  // before the next rising edge.
+  real period = 10.0;
+  real sample;
+
   reg clk = 1'b0;
-  always #(PERIOD / 2) clk = ~clk;
+  initial begin
+    if ($value$plusargs("period_ns=%f", period) && (period < 5.0 || period > 100.0))
+      $fatal(1, "rw_model_read: +period_ns=%0f is outside 5 to 100 ns", period);
+    sample = period - 0.5;
+    forever #(period / 2) clk = ~clk;
+  end
 
   task automatic next_cycle(input int count);
     repeat (count) @(posedge clk);
@@ -87,7 +95,7 @@ module rw_model_read;
       next_cycle(1);
       if (k < 4) ra = rows[k + 1];
       else re = 1'b0;
-      #(SAMPLE - DRIVE);
+      #(sample - DRIVE);
       for (int i = 0; i < 16; i++)
         if (q[i] !== data[rows[k]][i]) q_errors++;
       $display("read %0d clk_to_q_ns = %0.4f margin_ns = %0.4f", k, macro.last_clk_to_q_ns, macro.last_margin_ns);
