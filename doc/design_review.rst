@@ -370,8 +370,8 @@ drawn column extracted, nominal draws unless a row says otherwise.
        code 4.
      - serious
      - The mode's clock is 50 MHz; the 3-bit code is kept (failure note *The 1.5 V mode at 100 MHz*).
-       Under mismatch the first pass at ss_1v425_m20C is 3 or 4 over ten draws, leaving the guard
-       code, and at ff_1v89_85C it is what CI gives at 1.8 V.
+       Under mismatch the first pass at ss_1v425_m20C is 3 or 4 over ten draws (``make low-power``
+       on commit 6073baf), leaving the guard code, and at ff_1v89_85C it is 1 or 2 (CI of 6073baf).
      - ``lp_readpath_*`` rows in CI (``signoff/low_power.toml``), and ``make low-power``: the macro's
        pattern, margin, code and clock to Q at the mode's three corners and the replica's first pass
        under mismatch at ss_1v425_m20C

@@ -22,7 +22,9 @@ full swing at every corner.
 
 The trim engine `rtl/rw_trim.sv` runs the search in the user's logic and holds the code, and the
 real-number model `rtl/rw_macro_model.sv` takes its timing and energy from short block runs at each
-corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
+corner. The same macro also runs in a 1.5 V low-power mode, 1.425 to 1.575 V at 50 MHz, with its own
+configuration of rows (`signoff/low_power.toml`). The datasheet, for whoever places the macro, is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -54,7 +56,7 @@ corner. The datasheet, for whoever places the macro, is `doc/datasheet.md`.
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit f6d0224 recorded under
+and the model and logic rows. They come from the clean-clone CI run of commit 6073baf recorded under
 CI jobs, and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
 samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
 ss). Two rows of the project's own, on the whole macro's read energy, are missed and open in
@@ -69,11 +71,11 @@ ss). Two rows of the project's own, on the whole macro's read energy, are missed
 | first passing trim code | 1 to 6 | 2 | 1 (ff) to 2 | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.609 ns (sf) | readpath |
-| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.410 ns (ff); 0.634 at fs | readpath |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.653 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.380 ns (ff); 0.641 at fs | readpath |
 | read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
-| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.997 (ff) | readpath |
-| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 3 (ss) | replica |
+| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.995 (ff) | readpath |
+| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 2 (ss) | replica |
 | replica reads without a strobe, out of step | 0 | 0 | tt only | replica |
 | read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.63 ns | 1.03 ns (ss_1v71_m20C) | column |
 | read energy, same word over alternating, extracted | at most 20% | 17.6% | tt only | energy |
@@ -116,12 +118,36 @@ The replica is slower than the slowest data column by the hold of five starved i
 trimmed margin is about three delay steps: 0.43 ns at ff, 0.78 ns at tt and 1.00 ns at ss. The
 stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
 built of the same cells and receivers, moved with it, so the first passing code fell to 1 or 2.
-At ff it is 1 in eight of the replica bench's ten draws and 2 in two, and at ss 2 in nine and 3 in
-one: with two heavy cells in place of six (W3) the replica spreads over one more code. Code 1 is the
+At ff it is 1 in seven of the replica bench's ten draws and 2 in three, and at ss 2 in all ten
+(CI of 6073baf; on f6d0224, before the replica's write lines were each driven from TGL, 1 in eight
+and 2 in two at ff, 2 in nine and 3 in one at ss): with two heavy cells in place of six (W3) the
+replica spreads over one more code. Code 1 is the
 lowest that the search accepts; a replica faster by one more step at ff would let code 0 pass and the
 row `first_pass_code` fail. The replica's dummy row is a data row at half scale, its drivers, cells
 and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
 replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
+
+### The 1.5 V mode
+
+The low-power mode runs the same macro from 1.425 to 1.575 V at 50 MHz; its rows, all the project's
+own, are in `signoff/low_power.toml`, which does not include the locked limits, and its corners are
+named by their supply. At 100 MHz it did not work at ss_1v425_m20C: the replica's pass flag was
+sampled before its latch moved, so no code passed, and a read there needs 6.81 ns from clock to Q
+(L1 in the design review). At sf_1v425_m20C the replica stopped toggling until its write lines were
+each driven from TGL (L2). CI runs the mode's read path and power (commit 6073baf, SIGNOFF PASS for
+`signoff/low_power.toml`):
+
+| row of the mode | limit | result | bench |
+|---|---|---|---|
+| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.158 ns (1.158 to 1.585) | readpath |
+| read-path Q errors; reads without a strobe | 0; 0 | 0; 0 | readpath |
+| read-path first passing code | 1 to 6 | 3 to 4 | readpath |
+| power, random data, 50 MHz, tt_1v50_27C | printed | 0.190 mW (0.562 mW at 1.8 V and 100 MHz) | power |
+| wrong bits in the power run | 0 | 0 | power |
+
+The pattern at ss_1v425_m20C would add about 16 CPU minutes to CI, which the two-core budget does
+not hold (CI jobs), so the mode's whole-macro, energy, replica, cell and model rows run as `make
+low-power`; their results are under Runs outside CI and in the datasheet.
 
 ## Trim procedure
 
@@ -142,7 +168,7 @@ The rule of use is:
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch every data column kept at least 0.40 ns in CI and the runs outside it, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.38 ns in CI and the runs outside it, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
 With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.38
@@ -186,6 +212,11 @@ subcircuit with all 48 bins, and three commented copies of each, into every inst
 tt_1v80_27C the pattern, search and power decks gave raw files identical to the bit with either
 header. That check was run at tt only.
 
+The command benches take the clock period from the corner's `period_ns` parameter (signoff passes
+it as `SIGNOFF_PERIOD_NS`), 10 ns where a corner gives none; the 1.5 V mode's corners give 20 ns. The
+stimulus, the sampling time 0.5 ns before each rising edge, the model bench's column and delay runs
+and the model's read bench all follow it.
+
 The read-path, replica, power and model benches need only the code that the search finds, so their search
 ends once a code has passed four reads: ngspice halts at each read's sampling time, counts RPASS, and
 stops the transient after the first passing code (`run_to_first_pass` in `benches/harness.py`). The
@@ -225,10 +256,14 @@ on either.
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
-adds corners; each leaves its table under `build/sweeps/`. All ran on this machine on 2026-12-24,
+adds corners, except the 1.5 V mode's on `sweeps/low_power.toml` (its own entry, last); each leaves
+its table under `build/sweeps/`. All but the mode's ran on this machine on 2026-12-24,
 schematic blocks with the drawn column extracted, as in CI, on commit f6d0224 (six cores, while
 the two-core CI run held the other two); the figures of commit 78cdfbb, before the read-energy cut,
-are kept beside them. The earlier runs of the pattern under mismatch are named
+are kept beside them. They were not run again on commit 6073baf, which changed the replica's write
+drivers (L2 in the design review); in CI at 1.71 to 1.89 V that change moved the read path and the
+replica under mismatch, the energy by block group (the replica 8 fJ a read cheaper) and the model's
+clock to Q at fs and sf by 1 ps, and left every other figure as it was. The earlier runs of the pattern under mismatch are named
 in its section. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
@@ -313,45 +348,90 @@ WD0, whose latches now open only once WE is high and WE rose with them (on 78cdf
 above the 0.3 ns that the plan's rule of use gave, so the datasheet asks for 0.4 ns (T2 in the
 design review).
 
+**The 1.5 V mode** (`make low-power`, `sweeps/low_power.toml`, 20 ns cycle): the macro and model
+benches at tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C, the breakdown bench at tt_1v50_27C, the
+read path at sf_1v425_m20C with ten samples, the replica search at ss_1v425_m20C with ten samples,
+and the cell at 1.425 V with fifty. It ran on 2026-12-25 on a clone of commit 6073baf, schematic
+blocks with the drawn column extracted, on six cores that it shared with a six-core CI run of the
+same commit, and exited 0; every row was met and no row failed.
+
+| bench | figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
+|---|---|---|---|---|
+| macro | code used (first pass) | 3 (2) | 3 (2) | 5 (4) |
+| macro | clock to Q, at most 10 ns | 2.61 ns | 3.63 ns | 6.81 ns |
+| macro | capture margin after trim, at least 0.3 ns | 0.812 ns | 1.076 ns | 2.435 ns |
+| macro | capture margin at the untrimmed code 4 | 1.000 ns | 1.434 ns | 1.965 ns |
+| macro | pattern bit errors; reads without a strobe; RPASS idle flips | 0; 0; 0 | 0; 0; 0 | 0; 0; 0 |
+| macro | end of a write to the next write's bitlines | 0.17 ns | 0.33 ns | 0.59 ns |
+| model | model against transistors, clock to Q, at most 10% | 2.3% | 2.3% | 1.9% |
+| model | code, transistors and model | 3 and 3 | 3 and 3 | 5 and 5 |
+| model | delay step | 0.200 to 0.220 ns | 0.308 to 0.329 ns | 0.545 to 0.565 ns |
+
+| bench | figure | result |
+|---|---|---|
+| breakdown, tt_1v50_27C | energy a read, same word; alternating words | 1.521 pJ; 3.343 pJ (2.256 and 4.916 pJ at 1.8 V, CI) |
+| breakdown, tt_1v50_27C | energy a changed bit; same over alternating | 113.9 fJ; 45.5% (166.2 fJ and 45.9% at 1.8 V) |
+| breakdown, tt_1v50_27C | wrong bits in the two sweeps | 0 |
+| readpath, sf_1v425_m20C, 10 samples | capture margin, slowest of 16 columns, at least 0.3 ns | 1.055 to 1.919 ns (mean 1.465, sigma 0.292) |
+| readpath, sf_1v425_m20C, 10 samples | Q errors; reads without a strobe; first pass | 0; 0; 2 in one, 3 in six, 4 in three |
+| replica, ss_1v425_m20C, 10 samples | first passing code, 1 to 6; reads without a strobe | 3 in five, 4 in five; 0 |
+| cell, 50 samples, 1.425 V | write margin, ss and sf at -20 and 85 C, at least 200 mV | 372.2 mV (ss, 85 C) |
+| cell, 50 samples, 1.425 V | hold SNM at 85 C, printed | 514.9 mV (sf); 529.7 at ff, 556.2 at tt, 577.0 at ss |
+
+The first three read-path samples equal CI's. The macro, model, breakdown, replica and cell figures
+also equal, to the digits recorded, those of the same benches run on the uncommitted tree before the commit, while the mode
+was being built. Before the mode was decided, the replica bench at ss_1v425_m20C with a 10 ns cycle
+found no passing code (L1), and at sf_1v425_m20C with a 20 ns cycle found none, with 35 reads
+unstrobed, before the replica's write lines were each driven from TGL (L2); those runs were on the
+tree of commit 849dafb with the clock period made a corner parameter, and their failure notes
+give them.
+
 ## CI jobs
 
-Clean-clone runs were timed on 2026-12-24 and 25 (`git clone` of main into an empty folder, `bash
-.ci/run` with an empty HOME and CI set, under `/usr/bin/time`). Each ended with exit 0, SIGNOFF OPEN
-for `signoff/reuse_window.toml` (the two read-energy rows of the project's own in
-`signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`:
+Clean-clone runs were timed on 2026-12-25 (`git clone` of main into an empty folder, `bash .ci/run`
+with an empty HOME and CI set, under `/usr/bin/time`). Each ended with exit 0, SIGNOFF PASS for the
+1.5 V mode's `signoff/low_power.toml`, SIGNOFF OPEN for `signoff/reuse_window.toml` (the two
+read-energy rows of the project's own in `signoff/pending`) and SIGNOFF PASS for
+`signoff/rw_column.toml`:
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
-| commit f6d0224, held to two cores (`taskset -c 0,1`) | 82.2 minutes | 152 (9,031 s user, 103 s system) | 0.90 GB |
-| commit 89c59fb, all eight cores, alone on the machine | 36.9 minutes | 179 (10,584 s user, 154 s system) | 0.90 GB |
+| commit 6073baf, held to two cores (`taskset -c 0,1`) | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
+| commit 6073baf, held to the other six cores (`taskset -c 2-7`) | 60.1 minutes | 193 (11,474 s user, 122 s system) | 0.90 GB |
 
-Commit 89c59fb changed only the docs and the form of the read-energy row's record of attempts in
-`signoff/reuse_window.toml`; its circuits and benches are those of f6d0224, so the two-core run of
-f6d0224 is the measure of the budget, and the eight-core run checks 89c59fb (the commit after it
-only fills in this table). Its clock to Q and first passing codes, the figures compared, equal
-those that this README gives from the two-core run. The two-core run shared the machine throughout: for its first 60 minutes the runs outside
-CI of that commit used the other six cores. A six-core run of f6d0224 was started after it and was
-cut off when the machine was shut down; it gave no result. The earlier runs of commit
-78cdfbb, before the breakdown bench and the cut, took 83.8 minutes and 165 CPU minutes held to two
-cores. The new bench costs 10 CPU minutes, and the smaller replica made the other benches' decks
-cheaper by more than that. A machine of this kind that is half again slower would take about 123
-minutes held to two cores, over the two hours that CI has, so the two-core run still has no room
-for more benches.
+Both runs started together, and for their first hour the six cores also ran `make low-power` on a
+clone of the same commit, so the two-core run shared the machine's memory and caches with up to
+twelve ngspice runs; the six-core run shared its cores with the mode's runs, which is why its CPU
+minutes exceed the two-core run's. Both gave the same values, row for row, in every configuration.
+The two-core run is the measure of the budget: 92.2 minutes against 100. On commit f6d0224, before
+the mode's two CI benches, the same kind of run took 82.2 minutes and 152 CPU minutes held to two
+cores, sharing the machine with runs outside CI for its first 60 minutes. A machine of this kind
+that is half again slower would take about 138 minutes held to two cores, over the two hours that
+CI has; the mode's whole-macro pattern (about 16 CPU minutes at ss_1v425_m20C) therefore runs as
+`make low-power` and not in CI, and the two-core run has no room for more benches. A first start of
+the two runs failed at once in both with apt's lock held by the other (`.ci/run` installs its apt
+packages); the two-core run was started again once the six-core run was past that step, and the
+table gives that run.
 
-The ngspice time by bench in the two-core run, summed from each run's log (the deck benches and the
-Python, Icarus and OpenROAD steps, about 22 CPU minutes together, print no time of their own;
-the largest process of the whole run, 0.90 GB, is in the table above):
+The ngspice time by bench in the two-core run of 6073baf, summed from each run's log (the deck
+benches and the Python, Icarus and OpenROAD steps, about 26 CPU minutes together, print no time of
+their own; the largest process of the whole run, 0.90 GB, is in the table above). The first hour of
+the run shared the machine, as above, so the benches that ran then (the mode's, the macro and most
+of the read path) took longer than they would alone: the macro took 52.9 minutes here and 47.8 in
+the two-core run of f6d0224.
 
 | job | runs | ngspice minutes |
 |---|---|---|
-| macro: whole search and the pattern | 5 corners | 47.8 |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 44.8 |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 11.8 |
-| breakdown: search to the first pass, and the two read sweeps | tt | 10.4 |
-| model: search, delay, latch, column and read runs | 5 corners | 6.4 |
-| power: own search and 20 random cycles | tt | 5.3 |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.1 |
-| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 22 (not split) |
+| macro: whole search and the pattern | 5 corners | 52.9 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 40.8 |
+| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 13.3 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 9.2 |
+| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 7.7 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 7.5 |
+| model: search, delay, latch, column and read runs | 5 corners | 7.5 |
+| power: own search and 20 random cycles | tt | 6.0 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 2.3 |
+| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 26 (not split) |
 
 The read deck of sixteen columns took 270 s of analysis at sf with eight runs sharing the machine,
 where the two-column deck had taken 54 s with three, so it runs only where the margin rows bind: ten samples at sf and three
@@ -369,9 +449,9 @@ minutes on eight cores with no other run beside it, and a review's clean-clone r
 | `benches/` | ngspice decks, the command benches (macro, power, breakdown, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
 | `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (the models one and the drawn column's), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the models one, the 1.5 V mode's and the drawn column's), the locked limits and the pending list |
 | `rtl/` | the trim engine `rw_trim.sv` and the real-number model `rw_macro_model.sv` |
 | `tb/` | the logic bench around the model, the model's read bench and the engine's reset test, for Icarus |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for the trim engine, and `run.py`, which runs it and reads the slack and violations |
-| `sweeps/` | the configuration of the runs outside CI |
+| `sweeps/` | the configurations of the runs outside CI: `crossings.toml` at 1.71 to 1.89 V, `low_power.toml` for the 1.5 V mode |
 | `doc/` | the datasheet with its plots and their script, the design review and the failure notes |

@@ -1,7 +1,8 @@
 # reuse-window datasheet
 
 reuse-window is a 16-word by 16-bit dual-port SRAM macro on SKY130 (nfet_01v8 and pfet_01v8). It
-does one write and one read in every cycle at 100 MHz, from 1.71 to 1.89 V and -20 to 85 C. It was
+does one write and one read in every cycle at 100 MHz, from 1.71 to 1.89 V and -20 to 85 C, and at
+50 MHz from 1.425 to 1.575 V in its low-power mode. It was
 built as the sample buffer of a low-IF radio receiver, where each sample is written once and read
 many times. The read bitline is never precharged, so a read spends bitline charge only in the
 columns whose datum differs from the one read before. The output latches are strobed by a replica
@@ -10,14 +11,17 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit f6d0224 on 2026-12-24.
+command that made them; "CI" is the clean-clone CI run of commit 6073baf on 2026-12-25, whose
+figures at 1.71 to 1.89 V equal those of commit f6d0224 except where a section says otherwise: the
+read path and replica under mismatch, the energy by block group, and the model's clock to Q at fs
+and sf by 1 ps.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V |
-| CLK | input | clock, 100 MHz; a cycle starts at the rising edge |
+| VDD, VSS | supply | 1.71 to 1.89 V; 1.425 to 1.575 V in the low-power mode |
+| CLK | input | clock, 100 MHz (50 MHz in the low-power mode); a cycle starts at the rising edge |
 | RE | input | read enable |
 | RA[3:0] | input | read address |
 | WE | input | write enable |
@@ -39,6 +43,7 @@ ohms with 0.1 ns edges, as in every bench.
 | clock frequency | | 100 MHz |
 
 Every bench runs the clock at 10 ns with a 50% duty cycle, and no other duty cycle was simulated.
+The low-power mode's conditions, with its 20 ns clock, are in its own section.
 
 ## Operation
 
@@ -136,7 +141,7 @@ RPASS changes only just after the falling edge of a cycle whose latched RE was h
 through cycles with RE low. It tells whether the replica read of that cycle was captured, so a user
 can watch it during normal reads: the replica reads on every read cycle and carries the data
 columns' allowance, so at the corners it fails before a data column does. Under mismatch a
-data column kept at least 0.40 ns of margin in every draw (see Mismatch).
+data column kept at least 0.38 ns of margin in every draw (see Mismatch).
 
 The rules are:
 
@@ -164,17 +169,18 @@ read:
 
 | block group | same word | alternating words |
 |---|---|---|
-| replica column | 0.618 pJ | 0.618 pJ |
-| control, clock and strobe | 0.792 pJ | 0.798 pJ |
+| replica column | 0.610 pJ | 0.611 pJ |
+| control, clock and strobe | 0.796 pJ | 0.802 pJ |
 | read decoder and wordline drivers | 0.662 pJ | 0.662 pJ |
-| strobe delay line | 0.187 pJ | 0.186 pJ |
+| strobe delay line | 0.187 pJ | 0.187 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ |
-| data columns | 0.001 pJ | 2.656 pJ |
-| whole macro | 2.260 pJ | 4.921 pJ |
+| data columns | 0.001 pJ | 2.654 pJ |
+| whole macro | 2.256 pJ | 4.916 pJ |
 
 A changed bit costs 166 fJ, and a read of the same word costs 45.9% of a read of alternating words.
-The project's own bounds for the macro, at most 1.6 pJ for the same word and at most 161 fJ a changed
-bit, are not met; both are open in the pending list, and the failure note on the fixed read energy
+On commit f6d0224, before the replica's write lines were each driven from TGL (L2 in the design
+review), the replica took 0.618 pJ and the whole macro 2.260 and 4.921 pJ. The project's own bounds
+for the macro, at most 1.6 pJ for the same word and at most 161 fJ a changed bit, are not met; both are open in the pending list, and the failure note on the fixed read energy
 of the whole macro gives the three attempts that took the same-word read from 3.28 pJ to 2.26 pJ. The fixed part is one row of
 RWL and RWLB, the half-scale dummy row, the strobe, RWLEN, LEN and the clock, both replica bitlines
 and the delay line.
@@ -217,9 +223,9 @@ not raised with it.
 | write decoder | 184 | 660 um2 | estimate |
 | 16 write drivers with their data latches | 256 | 920 um2 | estimate |
 | control | 226 | 810 um2 | estimate |
-| replica | 117 | 420 um2 | estimate |
+| replica | 119 | 430 um2 | estimate |
 | delay line | 84 | 300 um2 | estimate |
-| macro | 3939 | about 9640 um2 | 5560 um2 drawn, the rest estimated |
+| macro | 3941 | about 9650 um2 | 5560 um2 drawn, the rest estimated |
 
 The trim engine is placed in the digital flow: its routed core is 60 × 60 um on sky130hd.
 
@@ -228,7 +234,8 @@ The trim engine is placed in the digital flow: its routed core is 60 × 60 um on
 Every row of the specification was met in CI at each of its corners, and every row of the project's
 own except the two on the whole macro's read energy (Energy and power), which are open in
 `signoff/pending`: CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml` and SIGNOFF PASS for
-`signoff/rw_column.toml`.
+`signoff/rw_column.toml` and for the low-power mode's `signoff/low_power.toml` (its rows are in the
+mode's section).
 
 | row | limit | result | source |
 |---|---|---|---|
@@ -243,9 +250,9 @@ own except the two on the whole macro's read energy (Energy and power), which ar
 | model against transistors, clock to Q | at most 10% | 2.1 to 3.3% (ff_1v89_85C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.410 ns (ff); 0.609 ns at sf | schematic, CI (readpath) |
-| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 3 (ss) | schematic, CI (replica) |
-| strobe peak over VDD, 3 mismatch samples at ff and sf | at least 0.95 | 0.997 | schematic, CI (readpath) |
+| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.380 ns (ff); 0.653 ns at sf | schematic, CI (readpath) |
+| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 2 (ss) | schematic, CI (replica) |
+| strobe peak over VDD, 3 mismatch samples at ff and sf | at least 0.95 | 0.995 | schematic, CI (readpath) |
 | whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.26 pJ, missed, open | schematic, CI (breakdown) |
 | whole macro, energy a changed bit (own row) | at most 161 fJ | 166 fJ, missed, open | schematic, CI (breakdown) |
 
@@ -266,8 +273,8 @@ clock to Q with a transistor read at the code that the transistor search found:
 |---|---|---|---|---|---|
 | ff_1v89_85C | 1.669 ns | 1.615 ns | 3.3% | 2 | 2 |
 | tt_1v80_27C | 2.311 ns | 2.253 ns | 2.5% | 3 | 3 |
-| fs_1v71_m20C | 2.560 ns | 2.507 ns | 2.1% | 3 | 3 |
-| sf_1v71_m20C | 2.668 ns | 2.600 ns | 2.5% | 3 | 3 |
+| fs_1v71_m20C | 2.560 ns | 2.506 ns | 2.1% | 3 | 3 |
+| sf_1v71_m20C | 2.668 ns | 2.601 ns | 2.5% | 3 | 3 |
 | ss_1v71_m20C | 3.160 ns | 3.073 ns | 2.8% | 3 | 3 |
 
 (CI, `model` bench.) The model reads 53 to 87 ps early at every corner. The cause was not isolated;
@@ -286,24 +293,166 @@ macro. Each column reads four cells, two of them with a rising bitline.
 
 | corner | draws | mean margin | sigma | least | mean less four sigma | source |
 |---|---|---|---|---|---|---|
-| sf_1v71_m20C | 10 | 0.683 ns | 0.048 ns | 0.609 ns | 0.49 ns | schematic, CI (readpath) |
-| ff_1v89_85C | 3 | 0.461 ns | 0.075 ns | 0.410 ns | 0.16 ns | schematic, CI (readpath) |
-| fs_1v71_m20C | 3 | 0.670 ns | 0.032 ns | 0.634 ns | 0.54 ns | schematic, CI (readpath) |
+| sf_1v71_m20C | 10 | 0.720 ns | 0.042 ns | 0.653 ns | 0.55 ns | schematic, CI (readpath) |
+| ff_1v89_85C | 3 | 0.400 ns | 0.017 ns | 0.380 ns | 0.33 ns | schematic, CI (readpath) |
+| fs_1v71_m20C | 3 | 0.668 ns | 0.029 ns | 0.641 ns | 0.55 ns | schematic, CI (readpath) |
 
-Three draws give only a rough sigma, so the ff and fs rows are an indication. At ff one of the three
-draws found its first pass a code later than the others (0.547 ns against 0.410 and 0.428 ns), which
-sets most of that sigma: the replica has two heavy cells since the read-energy cut, and its first
-pass at ff now falls on code 1 or 2. Mean less four sigma there is not a bound on a margin whose
-draws fall on two codes. The whole macro
+Three draws give only a rough sigma, so the ff and fs rows are an indication. All three ff draws
+found their first pass at code 1. On commit f6d0224, before the replica's write lines were each
+driven from TGL, one of them had found it at code 2 (0.547 ns against 0.410 and 0.428 ns), and the
+sf draws gave 0.609 ns at the least. The change of the replica's write drivers moved these figures;
+why each draw moved was not looked into. The replica has two
+heavy cells since the read-energy cut, so its first pass at ff falls on code 1 or 2 (replica bench,
+1 in seven of ten draws). The whole macro
 pattern with mismatch (`make pattern-mismatch`, three draws besides the nominal one at ff and sf)
 gave 0.400 to 0.580 ns at ff and 0.702 to 0.752 ns at sf over the three draws, with no bit wrong
 (commit f6d0224, schematic with the extracted column). The write margin and hold SNM are minima over 50 draws (Results).
 
+## 1.5 V low-power mode
+
+The same macro, pins and trim engine run from 1.425 to 1.575 V at half the clock rate. A read cycle
+then costs about two thirds of one at 1.8 V, close to the square of the supply ratio (69%). The
+figures of this section are from the schematic blocks with the drawn column extracted, as at 1.8 V,
+on commit 6073baf: "CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone
+CI run of that commit, and "low-power" is `make low-power` on that commit (README, Runs outside CI).
+The mode's rows are the project's own; the specification gives the mode no rows.
+
+| quantity | min | max |
+|---|---|---|
+| VDD | 1.425 V | 1.575 V |
+| temperature | -20 C | 85 C |
+| clock frequency | | 50 MHz |
+
+The clock is 50 MHz and not 100 MHz. At ss_1v425_m20C the replica's latch needs its strobe 5.3 to
+5.8 ns after the clock, while RWLEN closes the pass flag's latch when CLK falls, 5 ns into a 10 ns
+cycle, so no trim code passes the search; and a read there needs 6.8 ns from the clock to Q, more
+than half a 10 ns cycle (L1 in the design review). The 3-bit code covers both supplies: the latest
+first pass of the mode, at ss_1v425_m20C, is 3 or 4 under mismatch, and the earliest of both supplies
+is at ff_1v89_85C, 1 or 2: both inside the usable 1 to 6, with the guard code above.
+
+To enter the mode, or to leave it:
+
+1. Take the user's RE (`re_in`) low and wait until no search is running (`busy` low).
+2. Entering: bring CLK to 50 MHz, then lower VDD into 1.425 to 1.575 V. Leaving: raise VDD into
+   1.71 to 1.89 V, then raise CLK to 100 MHz. No other clock rate was simulated in either range.
+3. Start a search (`start` high at a rising edge) with RE still low, and read again once `done` has
+   pulsed. This is rule 2 of the trim procedure: the code found at one supply is not the code of the
+   other (ss: code 3 at 1.71 V, 5 at 1.425 V).
+
+A ramp of VDD between the two ranges was not simulated; the cell's hold SNM at 1.425 V is below,
+and at 1.71 V in Results. No write or read may be made while VDD is outside both ranges.
+
+Timing at 50 MHz:
+
+| figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C | sf_1v425_m20C | source |
+|---|---|---|---|---|---|
+| clock to Q, searched code | 2.61 ns | 3.63 ns | 6.81 ns | not run | schematic, low-power (macro) |
+| code used (first passing code) | 3 (2) | 3 (2) | 5 (4) | 4 to 5 (3 to 4), three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin after trim | 0.81 ns | 1.08 ns | 2.44 ns | 1.16 to 1.59 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin at the untrimmed code 4 | 1.00 ns | 1.43 ns | 1.97 ns | | schematic, low-power (macro) |
+| delay step, one code | 0.200 to 0.220 ns | 0.308 to 0.329 ns | 0.545 to 0.565 ns | | schematic, low-power (model bench's delay run) |
+| end of a write to the next write's bitlines | 0.17 ns | 0.33 ns | 0.59 ns | | schematic, low-power (macro) |
+| clock to Q on the read-path fixture | 2.48 ns | 3.51 ns | 6.74 ns | | schematic, low-power (model bench reference) |
+| clock to Q | 2.43 ns | 3.43 ns | 6.61 ns | | model, low-power (model bench) |
+
+The clock-to-Q budget of the slowest read (macro bench):
+
+| segment | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
+|---|---|---|---|
+| CLK pin to RWLEN | 0.26 ns | 0.32 ns | 0.46 ns |
+| RWLEN to the selected RWL | 0.28 ns | 0.37 ns | 0.58 ns |
+| RWL to the latest RD | 0.67 ns | 1.09 ns | 2.33 ns |
+| latest RD to STB (margin in that read) | 1.18 ns | 1.54 ns | 2.96 ns |
+| STB to Q | 0.22 ns | 0.30 ns | 0.48 ns |
+
+The margin after trim is longer than at 1.8 V because the replica's allowance past the data columns
+is counted in delay steps, and a step at ss_1v425_m20C is twice one at ss_1v71_m20C. That allowance,
+2.96 ns from the latest RD to STB, is what lifts clock to Q at ss above 5 ns: the columns' latest RD
+comes 3.37 ns after the clock.
+
+Energy a read at tt_1v50_27C (breakdown bench, the same sweeps as at 1.8 V, low-power), beside the
+1.8 V figures (CI):
+
+| block group | same word, 1.5 V | same word, 1.8 V | alternating, 1.5 V | alternating, 1.8 V |
+|---|---|---|---|---|
+| replica column | 0.414 pJ | 0.610 pJ | 0.414 pJ | 0.611 pJ |
+| control, clock and strobe | 0.529 pJ | 0.796 pJ | 0.533 pJ | 0.802 pJ |
+| read decoder and wordline drivers | 0.456 pJ | 0.662 pJ | 0.455 pJ | 0.662 pJ |
+| strobe delay line | 0.122 pJ | 0.187 pJ | 0.122 pJ | 0.187 pJ |
+| write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ | 0.000 pJ | 0.000 pJ |
+| data columns | 0.001 pJ | 0.001 pJ | 1.819 pJ | 2.654 pJ |
+| whole macro | 1.521 pJ | 2.256 pJ | 3.343 pJ | 4.916 pJ |
+
+At 1.5 V a read of the same word costs 67.4% of one at 1.8 V, a read of alternating words 68.0%,
+and a changed bit 113.9 fJ against 166.2 fJ (68.5%); the square of the supply ratio is 69.4%. The
+same word costs 45.5% of alternating words, against 45.9% at 1.8 V, and no bit was read wrong in
+either sweep.
+
+| power, random data, one write and one read every cycle | 1.5 V, 50 MHz, tt_1v50_27C | 1.8 V, 100 MHz, tt_1v80_27C |
+|---|---|---|
+| power | 0.190 mW (CI, power bench) | 0.562 mW (CI, power bench) |
+| energy of a cycle (power times period) | 3.79 pJ | 5.62 pJ |
+
+Power falls with the clock as well as with the supply, so the energy of a cycle is the fairer
+comparison: a cycle at 1.5 V costs 67.5% of one at 1.8 V. No bit was read wrong in the 1.5 V power
+run.
+
+Cell at 1.425 V, 50 fixed-seed mismatch draws (cell deck, low-power): the write margin is at least
+372.2 mV (ss, 85 C) over ss and sf at -20 and 85 C, against 200 mV; the hold SNM at 85 C is at
+least 514.9 mV (sf), 529.7 mV at ff and 556.2 mV at tt.
+
+Model: the model bench measures the model's parameters at the mode's corners from the same block
+runs as at 1.8 V, with the clock period of the corner.
+
+| corner | transistors | model | difference | code, transistors | code, model |
+|---|---|---|---|---|---|
+| ff_1v575_85C | 2.482 ns | 2.425 ns | 2.3% | 3 | 3 |
+| tt_1v50_27C | 3.512 ns | 3.430 ns | 2.3% | 3 | 3 |
+| ss_1v425_m20C | 6.735 ns | 6.605 ns | 1.9% | 5 | 5 |
+
+Mismatch: at sf_1v425_m20C the `readpath` bench (sixteen data columns against the
+replica and delay line of each draw, ten fixed-seed draws, low-power) gave a capture margin of
+1.055 to 1.919 ns, mean 1.465 ns and sigma 0.292 ns, with no Q wrong, first passing code 2 in one
+draw, 3 in six and 4 in three, and a strobe peak of 1.012 to 1.017 of VDD. CI runs the first three
+of these draws, which gave 1.158, 1.198 and 1.585 ns. Mean less four sigma is 0.30 ns, but the draws
+fall on three codes about 0.55 ns apart, which sets most of that sigma, so it is no bound on a
+margin whose least draw is 1.055 ns. The `replica` bench at ss_1v425_m20C, the mode's latest first
+pass, gave 3 in five of ten draws and 4 in five, with every read strobed (low-power); at
+ff_1v89_85C, the earliest of both supplies, it gives 1 in seven draws and 2 in three (CI).
+
+| row of the mode | limit | result | source |
+|---|---|---|---|
+| pattern bit errors, searched code | 0 | 0 at ff_1v575_85C, tt_1v50_27C and ss_1v425_m20C | schematic, low-power (macro) |
+| capture margin after trim | at least 0.3 ns | 0.81 ns (ff_1v575_85C) to 2.43 ns | schematic, low-power (macro) |
+| first passing code | 1 to 6 | 2 (ff, tt) to 4 (ss) | schematic, low-power (macro) |
+| clock to Q | at most 10 ns, half the cycle | 2.61 to 6.81 ns (ss_1v425_m20C) | schematic, low-power (macro) |
+| reads without a strobe, replica powered up out of step | 0 | 0 at all three | schematic, low-power (macro) |
+| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.158 ns | schematic, CI (readpath) |
+| the same, 10 draws | at least 0.3 ns | 1.055 ns | schematic, low-power (readpath) |
+| read-path Q errors; reads without a strobe | 0; 0 | 0; 0 in ten draws | schematic, CI and low-power (readpath) |
+| read-path first passing code | 1 to 6 | 3 to 4 in CI's three draws; 2 to 4 in ten | schematic, CI and low-power (readpath) |
+| replica first passing code, 10 draws at ss_1v425_m20C | 1 to 6 | 3 to 4 | schematic, low-power (replica) |
+| write margin, 50 draws, 1.425 V, ss and sf at -20 and 85 C | at least 200 mV | 372.2 mV (ss, 85 C) | schematic, low-power (cell) |
+| hold SNM, 50 draws, 1.425 V, 85 C | printed | 514.9 mV (sf) | schematic, low-power (cell) |
+| whole macro, energy a read of the same word | printed | 1.521 pJ | schematic, low-power (breakdown) |
+| whole macro, energy a changed bit | printed | 113.9 fJ | schematic, low-power (breakdown) |
+| wrong bits in the energy sweeps | 0 | 0 | schematic, low-power (breakdown) |
+| power, random data, 50 MHz | printed | 0.190 mW | schematic, CI (power) |
+| wrong bits in the power run | 0 | 0 | schematic, CI (power) |
+| model against transistors, clock to Q | at most 10% | 1.9 to 2.3% | model, low-power (model) |
+
+Every row of the mode was met; the configuration ends in SIGNOFF PASS in CI. The cold runs of the
+write rows also print the hold SNM at -20 C, which is lower at sf than at 85 C: 477.3 mV at
+sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification's, is at 85 C.
+
 ## Open items
 
 - Only the column is drawn; the area of the rest of the macro is an estimate.
-- At ff_1v89_85C the first passing code is 1 in eight of ten draws, the lowest that the search
+- At ff_1v89_85C the first passing code is 1 in seven of ten draws, the lowest that the search
   accepts. A replica faster by one more delay step there would let code 0 pass.
+- In the low-power mode, a ramp of VDD between the two supply ranges was not simulated, and the
+  whole-macro pattern, energy, replica, cell and model rows run outside CI (`make low-power`); CI
+  carries the mode's read path at sf_1v425_m20C and its power.
 - The whole macro's read energy misses the project's own bounds: 2.26 pJ for a read of one word in
   every row against 1.6 pJ, and 166 fJ a changed bit against 161 fJ (Energy and power).
 
