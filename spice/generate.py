@@ -238,7 +238,7 @@ def replica():
     body.append(device("MPL", "LF", "RBLE", "VDD", "pfet", 0.42, 0.5, "weak pfet, trips near 0.3 VDD"))
     body.append(device("MNL", "LF", "RBLE", "VSS", "nfet", 1.26, 0.15, "strong nfet"))
     body += inverter("R", "LF", "HR", 0.42, 0.84, "minimum")
-    body += ["* ARR = TGL & LF | TGLB & HR"]
+    body += ["* ARR = TGL & LF | (not TGL) & HR, with not TGL taken from WBLBR, the replica write line"]
     body.append(device("MPA1", "A1", "TGL", "VDD", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MPA2", "A1", "LF", "VDD", "pfet", 0.84, 0.15, "two in series"))
     body.append(device("MPA3", "ARRB", "WBLBR", "A1", "pfet", 0.84, 0.15, "two in series"))
