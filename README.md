@@ -239,9 +239,9 @@ the starts that were run:
 
 In the 1.5 V mode the benches preset the same states, and the starts of the table ran at the mode's
 corners as well: the macro bench's search with the heavy line low and the early line high at
-tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 6073baf) and the read-path and
-power searches with the heavy line high and the early line low (CI), with no read without a strobe
-in any of them. The starts run once outside CI at 1.8 V (both lines low; RD already at the datum)
+tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 6073baf) and the read-path
+search with the heavy line high and the early line low (CI), with no read without a strobe in
+either, and the power run with both lines high (CI), with no bit read wrong. The starts run once outside CI at 1.8 V (both lines low; RD already at the datum)
 were not run in the mode.
 
 The control block, the decoders and the delay line are not preset: ngspice finds their operating
