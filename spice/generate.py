@@ -178,7 +178,7 @@ def replica():
     # the T1 pfet to lift WBLBR against the cells' pull-downs, which it could not do at sf, 1.425 V
     # and -20 C: the replica stopped toggling and STB never fired.
     body += inverter("T1", "TGL", "WBLBR", 0.42 * cells, 0.84 * cells, f"writes {cells} cells")
-    body += inverter("T0", "TGL", "TGLB", 0.64, 1.26, "fanout of about 4 into T2")
+    body += inverter("T0", "TGL", "TGLB", 0.64, 1.26, "T2 gates are 2.7 times its width")
     body += inverter("T2", "TGLB", "WBLR", 0.42 * cells, 0.84 * cells, "same as T1")
     body += [f"XCELL{index} WBLR WBLBR VDD RWLR RWLBR RBLR VDD VSS rw_cell10t" for index in range(REPLICA_CELLS)]
     body += [f"XEARLY{index} WBLR WBLBR VDD RWLR RWLBR RBLE VDD VSS rw_cell10t" for index in range(EARLY_CELLS)]
