@@ -406,15 +406,16 @@ read-energy rows of the project's own in `signoff/pending`) and SIGNOFF PASS for
 | commit 6073baf, held to two cores (`taskset -c 0,1`) | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit 6073baf, held to the other six cores (`taskset -c 2-7`) | 60.1 minutes | 193 (11,474 s user, 122 s system) | 0.90 GB |
 | commit f41ff5e, all eight cores, alone on the machine | 33.6 minutes | 165 (9,794 s user, 110 s system) | 0.90 GB |
+| commit db53d2b, all eight cores, alone on the machine | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
 Both runs started together, and for their first hour the six cores also ran `make low-power` on a
 clone of the same commit, so the two-core run shared the machine's memory and caches with up to
 twelve ngspice runs; the six-core run shared its cores with the mode's runs, which is why its CPU
 minutes exceed the two-core run's. Both gave the same values, row for row, in every configuration.
-Commits 26e8092 and f41ff5e after 6073baf changed the docs and a comment in `spice/generate.py`
-and the netlist that it writes, so the eight-core run of f41ff5e checks the head of those commits
-(the commit after it only fills in this table); it gave the same values, row for row, as the
-two-core run of 6073baf. The two-core run is the measure of the budget: 92.2 minutes against 100. On commit f6d0224, before
+The commits after 6073baf changed the docs and two comments in `spice/generate.py` and the netlist
+that it writes (f41ff5e and db53d2b), so the eight-core runs check those heads (the commit after
+db53d2b only fills in this table); each gave the same values, row for row, as the two-core run of
+6073baf. The two-core run is the measure of the budget: 92.2 minutes against 100. On commit f6d0224, before
 the mode's two CI benches, the same kind of run took 82.2 minutes and 152 CPU minutes held to two
 cores, sharing the machine with runs outside CI for its first 60 minutes. A machine of this kind
 that is half again slower would take about 138 minutes held to two cores, over the two hours that
