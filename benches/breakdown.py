@@ -39,10 +39,11 @@ def sweep(where, code, kind):
     """Energy a counted read of the main supply and of each group, in joules, and the wrong bits read."""
     memory = SWEEPS[kind]
     cycles = schedule(memory)
-    text = harness.macro_deck(where, f"read energy by block group, {kind} word", kind, code, memory, cycles, metered=True)
+    start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + ROWS)
+    # The run ends with the counted reads, after the last read's sample.
+    text = harness.macro_deck(where, f"read energy by block group, {kind} word", kind, code, memory, cycles, metered=True, stop=stop)
     raw = harness.run(text, kind, where, minutes=30)
     time, vdd = raw.scale, where.vdd
-    start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + ROWS)
     inside = (time >= start) & (time <= stop)
 
     def energy(current):

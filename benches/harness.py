@@ -25,7 +25,20 @@ def clock_period():
     return period
 
 
+def high_phase(period):
+    """The clock's high time: the corner's high_ns parameter, else half the period."""
+    given = next((value for key, value in os.environ.items() if key.upper() == "SIGNOFF_HIGH_NS"), None)
+    if given is None:
+        return period / 2
+    high = float(given) * 1e-9
+    # compared in picoseconds, so that 9 ns of a 10 ns period is not refused by rounding
+    if not 1000 <= round(high * 1e12) <= round(period * 1e12) - 1000:
+        raise ValueError(f"high_ns {given} leaves less than 1 ns of either clock phase")
+    return high
+
+
 PERIOD = clock_period()
+HIGH = high_phase(PERIOD)
 FIRST_EDGE = 4e-9
 EDGE = 0.1e-9
 # Inputs change 1 ns after each rising edge, so they are stable a period less 1 ns ahead of the next one.
@@ -82,7 +95,7 @@ def clock(cycles, vdd):
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         rise = edge_time(cycle)
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + HIGH, vdd), (rise + HIGH + EDGE, 0.0)]
     return "PWL(" + " ".join(f"{time:.4e} {volts:.4g}" for time, volts in points) + ")"
 
 
@@ -243,19 +256,53 @@ def run(deck_text, name, where, minutes=30):
     return read_raw(raw)
 
 
-def transient(stop, saves, name, max_step=None, run_lines=("run",)):
-    step = f" 0 {max_step:.4e}" if max_step else ""
-    return [".options klu", f".tran 0.1n {stop:.4e}{step}", ".control", "set num_threads=1", f"save {' '.join(saves)}", *run_lines,
-            "rusage all", f"write {name}.raw", ".endc", ".end"]
+# Integration of every transient here (README, Time steps). ngspice's own truncation tolerance
+# (trtol 7) and 0.1 ns steps moved the search's code and the strobe by up to 150 ps, so races run
+# at trtol 0.5; the step may grow to 1 ns where nothing moves, and bypass skips devices whose
+# terminals stand still. The energy sweeps decide no race and keep ngspice's tolerance.
+RACE = {"trtol": 0.5, "max_step": 1e-9, "bypass": True}
+ENERGY = {"trtol": None, "max_step": None, "bypass": True}
+# What the corner parameters of the study (sweeps/timestep.toml) may set instead
+STUDY_PARAMETERS = {"trtol": float, "max_step_ps": float, "bypass": float, "gear": float, "reltol": float, "chgtol": float}
 
 
-def run_to_first_pass(times, vdd):
+def corner_parameter(name):
+    return next((value for key, value in os.environ.items() if key.upper() == f"SIGNOFF_{name.upper()}"), None)
+
+
+def integration(setting=RACE):
+    """The largest step (s, or None) and the .options words of a transient, the study's parameters first."""
+    given = {name: kind(value) for name, kind in STUDY_PARAMETERS.items() if (value := corner_parameter(name)) is not None}
+    trtol = given.get("trtol", setting["trtol"])
+    max_step = given["max_step_ps"] * 1e-12 if "max_step_ps" in given else setting["max_step"]
+    bypass = bool(given.get("bypass", setting["bypass"]))
+    options = ["klu"]
+    options += [f"trtol={trtol:g}"] if trtol else []
+    options += [f"reltol={given['reltol']:g}"] if given.get("reltol") else []
+    options += [f"chgtol={given['chgtol']:g}"] if given.get("chgtol") else []
+    options += ["method=gear"] if given.get("gear") else []
+    options += ["bypass=1"] if bypass else []
+    return max_step, options
+
+
+def transient(stop, saves, name, max_step=None, run_lines=("run",), setting=RACE):
+    """Analysis and control lines; a deck's own max_step bounds the step further."""
+    largest, options = integration(setting)
+    steps = [step for step in (max_step, largest) if step]
+    step = f" 0 {min(steps):.4e}" if steps else ""
+    return [f".options {' '.join(options)}", f".tran 0.1n {stop:.4e}{step}", ".control", "set num_threads=1",
+            f"save {' '.join(saves)}", *run_lines, "rusage all", f"write {name}.raw", ".endc", ".end"]
+
+
+def run_to_first_pass(times, vdd, holds=None):
     """ngspice control lines that run the search and end it after the first code whose reads all pass.
 
     times are the sampling times of the replica reads, four a code in order. The transient halts at
     each; RPASS at the halt counts as that read's result. Once a code has four passes the rest of the
     search cannot change its result, so the run ends there; with no such code it runs to its end. The
-    bench decides again from the raw file, so this only saves time.
+    bench decides again from the raw file, so this only saves time. With holds, the sampling times of
+    each code's idle cycle, the run goes on to the idle cycle of the code after the first pass, so
+    that RPASS is seen to hold a pass with RE low as well as a fail.
     """
     lines = ["compose checks values " + " ".join(f"{time:.6e}" for time in times),
              f"let count = {len(times)}", "let k = 0", "let reads = 0", "let passes = 0", "let done = 0",
@@ -285,6 +332,17 @@ def run_to_first_pass(times, vdd):
              "if done = 0",
              "  resume",
              "end"]
+    if holds:
+        after = [f"{time:.6e}" for time in holds[1:]]
+        lines += [f"compose holds values {' '.join(after)}",
+                  "if done = 1",
+                  f"  let code = k / {trim.READS_PER_CODE} - 1",
+                  f"  if code < {len(after)}",
+                  "    let next = holds[code]",
+                  "    stop when time > $&next",
+                  "    resume",
+                  "  end",
+                  "end"]
     return lines
 
 
@@ -359,11 +417,12 @@ def power_up(where, contents=None, heavy=1, early=1):
     return lines + replica_preset("xm.xrep", "xm.rdr", vdd, heavy, early)
 
 
-def macro_deck(where, title, name, code, contents, cycles, metered=False):
+def macro_deck(where, title, name, code, contents, cycles, metered=False, stop=None):
     """The whole macro through the given cycles at one code, from the given contents, metering its supply.
 
     With metered, the macro is the bench-only copy of rw_macro whose block groups each take VDD through
-    their own 0 V source (metered_macro), and each group's current is saved as well.
+    their own 0 V source (metered_macro), and each group's current is saved as well. The run ends at
+    stop, or one cycle after the last.
     """
     lines = deck_head(title, where)
     sources, count = stimulus(cycles, [code] * len(cycles), where.vdd)
@@ -377,7 +436,7 @@ def macro_deck(where, title, name, code, contents, cycles, metered=False):
         lines += next_stage(f"q{bit}")
     lines += next_stage("rpass")
     lines += power_up(where, contents)
-    lines += transient(edge_time(count), saves, name)
+    lines += transient(stop or edge_time(count), saves, name, setting=ENERGY)
     return "\n".join(lines) + "\n"
 
 
@@ -434,9 +493,25 @@ def metered_macro():
 
 # Trim search on the replica fixture
 
-def search_schedule():
-    """RE and TRIM for each cycle: warm-up reads, then an idle cycle and four reads at each code."""
+def search_schedule(probes_first=False):
+    """RE and TRIM for each cycle: warm-up reads, then an idle cycle and four reads at each code.
+
+    Two more reads at code 0 follow, each followed by an idle cycle. Reads alternate in direction, so
+    one of them fails whatever the power-up state, and RPASS must then hold its fail through the idle
+    cycle. With probes_first they come straight after the warm-up, for a search that ends at its first
+    passing code as the engine's does.
+    """
     read, codes, checks = [0] + [1] * (SEARCH_WARMUP - 1), [0] * SEARCH_WARMUP, []
+
+    def probes():
+        for _ in range(2):
+            for kind, level in (("probe", 1), ("idle", 0)):
+                read.append(level)
+                codes.append(trim.CODES[0])
+                checks.append((kind, trim.CODES[0], len(read) - 1))
+
+    if probes_first:
+        probes()
     for code in trim.CODES:
         read.append(0)
         codes.append(code)
@@ -445,19 +520,19 @@ def search_schedule():
             read.append(1)
             codes.append(code)
             checks.append(("read", code, len(read) - 1))
-
-    # Two more reads at code 0, each followed by an idle cycle. Reads alternate in direction, so one
-    # of them fails whatever the power-up state, and RPASS must then hold its fail through the idle cycle.
-    # The first idle cycle is where TRIM returns to code 0.
-    read.append(0)
-    codes.append(trim.CODES[0])
-    checks.append(("idle", trim.CODES[0], len(read) - 1))
-    for _ in range(2):
-        for kind, level in (("probe", 1), ("idle", 0)):
-            read.append(level)
-            codes.append(trim.CODES[0])
-            checks.append((kind, trim.CODES[0], len(read) - 1))
+    if not probes_first:
+        # The first idle cycle is where TRIM returns to code 0.
+        read.append(0)
+        codes.append(trim.CODES[0])
+        checks.append(("idle", trim.CODES[0], len(read) - 1))
+        probes()
     return read, codes, checks
+
+
+def code_idles(checks):
+    """The idle check just before each code's first read, in code order."""
+    return [next(checks[index - 1] for index, (kind, code, _) in enumerate(checks) if kind == "read" and code == wanted)
+            for wanted in trim.CODES]
 
 
 # Cells of the read-path columns that the search fixture reads in turn, and what they hold. Columns
@@ -534,10 +609,9 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
     lines += driven("ld", pwl(load_data(read) + [0], vdd))
     lines += [f"XSL{bit} ld stb sq{bit} vdd 0 rw_latch" for bit in range(loads)]
     lines += [f".ic v(xsl{bit}.s)=0 v(xsl{bit}.sb)={vdd:g}" for bit in range(loads)]
-    # WLEN load of the write drivers' latches
-    lines += [f"XEL{bit} 0 wlen eq{bit} eqb{bit} vdd 0 rw_dlat" for bit in range(BITS)]
+    # No write drivers: with WE low the control holds WLEN low, so their latch enables never switch.
     lines += next_stage("rpass")
-    saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)", *extra_saves]
+    saves = ["v(clk)", "v(rpass)", "v(stb)", "v(arr)", "v(rdr)", "v(rq)", "v(tgl)", "v(xrep.rdd)", *extra_saves]
 
     if columns:
         # write port idle, holding a one
@@ -561,28 +635,34 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
     return "\n".join(lines) + "\n"
 
 
-def search_deck(where, heavy=1, early=1, stop=False, extra_saves=()):
-    """The replica fixture through a whole search, or with stop until its first passing code."""
-    read, codes, checks = search_schedule()
+def search_deck(where, heavy=1, early=1, stop=False, extra_saves=(), hold=False):
+    """The replica fixture through a whole search, or with stop until its first passing code.
+
+    With hold as well, the run ends one idle cycle after the first passing code instead.
+    """
+    read, codes, checks = search_schedule(probes_first=hold)
     # A corner may ask for the search at another temperature than the rest of the bench.
     temp = next((float(value) for key, value in os.environ.items() if key.upper() == "SIGNOFF_SEARCH_TEMP"), None)
     if temp is not None:
         print(f"search: at {temp:g} C", file=sys.stderr)
     run_lines = ("run",)
     if stop:
-        run_lines = run_to_first_pass([edge_time(cycle) + CYCLE_SAMPLE for kind, code, cycle in checks if kind == "read"], where.vdd)
+        reads = [edge_time(cycle) + CYCLE_SAMPLE for kind, code, cycle in checks if kind == "read"]
+        idles = [edge_time(cycle) + CYCLE_SAMPLE for kind, code, cycle in code_idles(checks)]
+        run_lines = run_to_first_pass(reads, where.vdd, idles if hold else None)
     text = fixture_deck(where, read, codes, "search", heavy, early, temp=temp, run_lines=run_lines, extra_saves=extra_saves)
     return text, (read, codes, checks)
 
 
-def run_search(where, heavy=1, early=1, stop=False, extra_saves=()):
+def run_search(where, heavy=1, early=1, stop=False, extra_saves=(), hold=False):
     """The trim search from RPASS after each read, and RPASS's changes in idle cycles.
 
     Besides the search result it counts the idle cycles in which RPASS changed, and the idle cycles
     that followed a failed read, which is what exercises the hold. With stop the run ends after the
-    first code whose four reads pass, and only the cycles that it reached are counted.
+    first code whose four reads pass (with hold, one idle cycle later), and only the cycles that it
+    reached are counted.
     """
-    text, (read, codes, checks) = search_deck(where, heavy, early, stop, extra_saves)
+    text, (read, codes, checks) = search_deck(where, heavy, early, stop, extra_saves, hold)
     raw = run(text, "search", where)
     time, flag = raw.scale, raw["v(rpass)"]
     if stop:
@@ -605,11 +685,20 @@ def run_search(where, heavy=1, early=1, stop=False, extra_saves=()):
 def report_search(search, vdd):
     """The search's RPASS readings and reason on stderr, and its code, first pass and missed strobes as figures."""
     found = search.result
+    slacks = replica_slack(search, vdd)
     for code, reads in found.passes.items():
-        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)}", file=sys.stderr)
+        shown = " ".join("none" if value is None else f"{value * 1e12:.0f}" for value in slacks.get(code, []))
+        print(f"search: code {code} RPASS {' '.join(str(int(value)) for value in reads)} slack ps {shown}", file=sys.stderr)
     print(f"search: {found.reason}", file=sys.stderr)
     report("trim_code", found.code)
     report("first_pass_code", -1 if found.first_pass is None else found.first_pass)
+    # The replica's slack at the codes on either side of the decision, so that a code that moves
+    # between integration settings can be told from a race inside the tolerance.
+    if found.first_pass is not None:
+        for figure, code in (("slack_first_pass_ns", found.first_pass), ("slack_below_first_pass_ns", found.first_pass - 1)):
+            timed = [value for value in slacks.get(code, []) if value is not None]
+            if timed:
+                report(figure, min(timed) * 1e9)
     report("unstrobed_reads", unstrobed_reads(search, vdd))
     report("replica_read_ns", replica_read(search, vdd) * 1e9)
     return found
@@ -634,6 +723,29 @@ def replica_read(search, vdd):
     if not times:
         raise edges.MeasureError("RDR moved in no read of the search")
     return sum(times) / len(times)
+
+
+def replica_slack(search, vdd):
+    """Each searched code's reads as the end of the strobe pulse less the arrival of the replica latch's input.
+
+    Both are taken at half supply: STB falling, and RDD in either direction. The latch takes its datum
+    while the pulse is high, so a read passes once this slack exceeds the little that the latch needs
+    to flip. A read in which STB or RDD does not cross has no slack (None).
+    """
+    time, strobe, data, clk = search.raw.scale, search.raw["v(stb)"], search.raw["v(xrep.rdd)"], search.raw["v(clk)"]
+    slacks = {}
+    for kind, code, cycle in search.checks:
+        if kind != "read":
+            continue
+        start, end = edge_time(cycle), edge_time(cycle + 1)
+        edge = edges.crossings(time, clk, vdd / 2, "rise", start - 0.5e-9, end)
+        if edge.size == 0:
+            slacks.setdefault(code, []).append(None)
+            continue
+        fired = edges.crossings(time, strobe, vdd / 2, "fall", edge[0], end)
+        moved = edges.crossings(time, data, vdd / 2, "either", edge[0], end)
+        slacks.setdefault(code, []).append(float(fired[0] - moved[0]) if fired.size and moved.size else None)
+    return slacks
 
 
 def unstrobed_reads(search, vdd):

@@ -37,7 +37,8 @@ def pattern_deck(where, code):
     saves = (["v(clk)", "v(xm.rwlen)", "v(xm.stb)", "v(xm.wbl0)"] + [f"v(q{bit})" for bit in range(BITS)]
              + [f"v(xm.rd{bit})" for bit in range(BITS)] + [f"v(xm.rwl{row})" for row in range(ROWS)]
              + [f"v(xm.wwl{row})" for row in range(ROWS)])
-    lines += harness.transient(edge_time(count), saves, "pattern")
+    # The run ends just after the last read's sample, which is the last measurement.
+    lines += harness.transient(edge_time(len(cycles) - 1) + harness.CYCLE_SAMPLE + 0.2e-9, saves, "pattern")
     return "\n".join(lines) + "\n", cycles
 
 
@@ -132,7 +133,9 @@ def report_pattern(trimmed, untrimmed):
 def main():
     where = harness.conditions()
     # The search starts out of step the other way, the heavy replica line low and the early one high.
-    search = harness.run_search(where, heavy=0, early=1)
+    # It ends as the engine's does, in the idle cycle after the first passing code, where RPASS must
+    # hold that pass as it held each fail before it.
+    search = harness.run_search(where, heavy=0, early=1, stop=True, hold=True)
     found, idle_flips, after_fail = harness.report_search(search, where.vdd), search.idle_flips, search.after_fail
     # With no idle cycle after a failed read the hold was not exercised, so no figure is printed
     # and the row stays unmeasured.
@@ -143,7 +146,7 @@ def main():
 
     # A failed search still runs the pattern, at code 7, so that the rows show the miss.
     text, cycles = pattern_deck(where, found.code)
-    raw = harness.run(text, "pattern", where, minutes=30)
+    raw = harness.run(text, "pattern", where, minutes=50)
     report_pattern(*measure_pattern(raw, cycles, where.vdd))
     report("write_gap_ns", write_gap(raw, cycles, where.vdd) * 1e9)
 

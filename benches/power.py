@@ -37,10 +37,12 @@ def main():
     report("trim_code", found.code)
 
     initial, cycles = random_run()
-    text = harness.macro_deck(where, "supply power with random data and concurrent access", "power", found.code, initial, cycles)
+    start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + CYCLES)
+    # The run ends with the power window, after the last read's sample.
+    text = harness.macro_deck(where, "supply power with random data and concurrent access", "power", found.code, initial, cycles,
+                              stop=stop)
     raw = harness.run(text, "power", where, minutes=30)
     time = raw.scale
-    start, stop = edge_time(LEAD_IN), edge_time(LEAD_IN + CYCLES)
     inside = (time >= start) & (time <= stop)
     # The supply's own branch current is negative while it delivers power.
     current = -np.trapezoid(raw["i(vdd)"][inside], time[inside]) / (stop - start)

@@ -189,8 +189,9 @@ bench at five corners and ten fixed-seed mismatch samples at ff, sf, fs and ss, 
      - serious
      - The pulse ends from STB's own level through a NOR latch that holds it closed until DLY falls,
        and the driver is 4.2/2.1 um (``doc/failures/strobe-runt.md``).
-     - ``readpath`` row ``readpath_stb_peak`` (at least 0.95, ten samples at ff and sf, read at steps of
-       at most 40 ps: 0.997 lowest)
+     - ``readpath`` rows ``readpath_stb_peak`` (at least 0.95, ten samples at sf) and
+       ``readpath_stb_peak_fast`` (three samples at ff); when the fix landed, ten samples at ff and
+       sf read at steps of at most 40 ps gave 0.997 lowest
    * - V4
      - First passing codes rise from hot to cold at the same process and supply, so a code found hot
        has less guard cold.

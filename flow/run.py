@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock OpenROAD flow on rw_trim: routed slack at the slow and fast corners and routing violations."""
+"""Stock OpenROAD flow on rw_trim: routed slack at the slow and fast corners of both supply ranges, and routing violations."""
 
 import json
 import os
@@ -14,6 +14,11 @@ ROOT = FLOW_DIR.parent
 CORNER_LIBS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+}
+# The 1.5 V mode, 1.425 to 1.575 V: each library past the mode's own supply range, as above.
+LP_CORNER_LIBS = {
+    "lp_slow": "sky130_fd_sc_hd__ss_n40C_1v40.lib",
+    "lp_fast": "sky130_fd_sc_hd__ff_100C_1v65.lib",
 }
 FLOW_SECONDS = 900
 STA_SECONDS = 120
@@ -70,7 +75,7 @@ def main():
     if not pdk_root:
         raise FlowError("PDK_ROOT is not set")
     lib_dir = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-    for name in CORNER_LIBS.values():
+    for name in [*CORNER_LIBS.values(), *LP_CORNER_LIBS.values()]:
         if not (lib_dir / name).is_file():
             raise FlowError(f"no {lib_dir / name}")
     if shutil.which("openroad") is None:
@@ -97,29 +102,38 @@ def main():
         if not path.is_file():
             raise FlowError(f"the flow wrote no {path}")
 
-    # one corner a session
-    setup, hold = [], []
-    for corner, lib in CORNER_LIBS.items():
-        sta_env = dict(env, RW_ODB=str(odb), RW_SPEF=str(spef), RW_LIB=str(lib_dir / lib),
-                       RW_SDC=str(FLOW_DIR / "constraint.sdc"))
-        text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "slack.tcl")],
-                   work / f"slack_{corner}.log", work_home, sta_env, STA_SECONDS)
-        if int(one_figure(text, "endpoints", corner)) == 0:
-            raise FlowError(f"{corner}: no timing endpoints")
-        unchecked = re.findall(r"^Warning: There (?:is|are) .*$", text, re.MULTILINE)
-        if unchecked:
-            raise FlowError(f"{corner}: check_setup: {' '.join(unchecked)}")
-        setup.append(one_figure(text, "setup_slack", corner))
-        hold.append(one_figure(text, "hold_slack", corner))
-        print(f"flow: {corner}: setup {setup[-1]:.3f} ns, hold {hold[-1]:.3f} ns", file=sys.stderr)
+    def slack(corners, sdc):
+        """The worst setup and hold slack over corners, one corner a session."""
+        setup, hold = [], []
+        for corner, lib in corners.items():
+            sta_env = dict(env, RW_ODB=str(odb), RW_SPEF=str(spef), RW_LIB=str(lib_dir / lib),
+                           RW_SDC=str(FLOW_DIR / sdc))
+            text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "slack.tcl")],
+                       work / f"slack_{corner}.log", work_home, sta_env, STA_SECONDS)
+            if int(one_figure(text, "endpoints", corner)) == 0:
+                raise FlowError(f"{corner}: no timing endpoints")
+            unchecked = re.findall(r"^Warning: There (?:is|are) .*$", text, re.MULTILINE)
+            if unchecked:
+                raise FlowError(f"{corner}: check_setup: {' '.join(unchecked)}")
+            setup.append(one_figure(text, "setup_slack", corner))
+            hold.append(one_figure(text, "hold_slack", corner))
+            print(f"flow: {corner}: setup {setup[-1]:.3f} ns, hold {hold[-1]:.3f} ns", file=sys.stderr)
+        return min(setup), min(hold)
+
+    # The flow repairs at the 1.8 V libraries only; the 1.5 V mode times the same routed design.
+    setup, hold = slack(CORNER_LIBS, "constraint.sdc")
+    lp_setup, lp_hold = slack(LP_CORNER_LIBS, "constraint_lp.sdc")
 
     logs = work_home / "logs/sky130hd/rw_trim/base"
     reports = work_home / "reports/sky130hd/rw_trim/base"
     violations = route_violations(logs, reports)
 
-    print(f"setup_slack_ns = {min(setup):.3f}")
-    print(f"hold_slack_ns = {min(hold):.3f}")
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations}")
+    # the same routed design in the 1.5 V mode, 50 MHz
+    print(f"lp_setup_slack_ns = {lp_setup:.3f}")
+    print(f"lp_hold_slack_ns = {lp_hold:.3f}")
     return 0
 
 

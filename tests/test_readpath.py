@@ -215,3 +215,45 @@ def test_replica_read_without_an_rdr_edge_fails():
     read, raw = replica_waves([])
     with pytest.raises(edges.MeasureError):
         harness.replica_read(harness.Search(None, 0, 0, raw, read, [], []), VDD)
+
+
+def slack_waves(arrivals, strobe_end=2.6e-9):
+    """Two read cycles: STB high from 2.3 ns to strobe_end, RDD moving at each arrival after the edge, rising then falling."""
+    read = [1, 1]
+    checks = [("read", 3, 0), ("read", 3, 1)]
+    clock, strobe, data = [(0, 0)], [(0, 0)], [(0, 0)]
+    for cycle, arrival in enumerate(arrivals):
+        edge = harness.edge_time(cycle)
+        clock += [(edge, 0), (edge + 50e-12, VDD), (edge + 5e-9, VDD), (edge + 5.05e-9, 0)]
+        strobe += [(edge + 2.3e-9, 0), (edge + 2.35e-9, VDD), (edge + strobe_end, VDD), (edge + strobe_end + 50e-12, 0)]
+        old, new = (0, VDD) if cycle % 2 == 0 else (VDD, 0)
+        data += [(edge + arrival - 25e-12, old), (edge + arrival + 25e-12, new)]
+    stop = harness.edge_time(len(read))
+    raw = Waves(stop, **{"v(clk)": clock + [(stop, 0)], "v(stb)": strobe + [(stop, 0)], "v(xrep.rdd)": data + [(data[-1][0] + 1e-9, data[-1][1])]})
+    return harness.Search(None, 0, 0, raw, read, [], checks)
+
+
+@pytest.mark.parametrize("arrivals", [(2.0e-9, 2.5e-9), (2.5e-9, 2.0e-9)])
+def test_replica_slack_is_strobe_end_less_arrival(arrivals):
+    # STB falls through half supply at 2.625 ns into each cycle.
+    slacks = harness.replica_slack(slack_waves(arrivals), VDD)[3]
+    assert slacks == pytest.approx([2.625e-9 - arrival for arrival in arrivals], abs=2e-12)
+
+
+def test_replica_slack_is_negative_for_a_late_datum():
+    slacks = harness.replica_slack(slack_waves((3.0e-9, 2.0e-9)), VDD)[3]
+    assert slacks[0] == pytest.approx(-0.375e-9, abs=2e-12)
+    assert slacks[1] > 0
+
+
+def test_replica_slack_without_a_strobe_is_none():
+    search = slack_waves((2.0e-9, 2.0e-9))
+    search.raw.vectors["v(stb)"][:] = 0
+    assert harness.replica_slack(search, VDD)[3] == [None, None]
+
+
+def test_replica_slack_needs_the_latch_input():
+    search = slack_waves((2.0e-9, 2.0e-9))
+    del search.raw.vectors["v(xrep.rdd)"]
+    with pytest.raises(KeyError):
+        harness.replica_slack(search, VDD)

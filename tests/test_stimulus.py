@@ -1,3 +1,5 @@
+import pytest
+
 from benches import harness, macro, power
 from meas import trim
 from meas.pattern import sequence
@@ -64,3 +66,57 @@ def test_pwl_holds_levels_until_one_ns_after_the_edge():
     assert volts[0] == 0
     rise = times[volts.index(1.8)]
     assert abs(rise - (harness.edge_time(0) + harness.INPUT_DELAY + harness.EDGE)) < 1e-15
+
+
+def test_probes_first_come_before_code_0_and_keep_every_read():
+    read, codes, checks = harness.search_schedule(probes_first=True)
+    kinds = [kind for kind, _, _ in checks]
+    assert kinds[:4] == ["probe", "idle", "probe", "idle"]
+    assert kinds.count("probe") == 2 and "probe" not in kinds[4:]
+    for code in trim.CODES:
+        assert sum(1 for kind, c, _ in checks if kind == "read" and c == code) == trim.READS_PER_CODE
+
+
+@pytest.mark.parametrize("probes_first", [False, True])
+def test_code_idles_precede_each_codes_reads(probes_first):
+    read, codes, checks = harness.search_schedule(probes_first)
+    idles = harness.code_idles(checks)
+    assert [code for _, code, _ in idles] == list(trim.CODES)
+    for kind, code, cycle in idles:
+        assert kind == "idle" and read[cycle] == 0 and read[cycle + 1] == 1 and codes[cycle] == code
+
+
+def analysis(lines):
+    options = next(line for line in lines if line.startswith(".options")).split()[1:]
+    tran = next(line for line in lines if line.startswith(".tran")).split()
+    return options, (float(tran[4]) if len(tran) > 4 else None)
+
+
+def test_races_run_at_the_tight_tolerance(monkeypatch):
+    for name in harness.STUDY_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    options, largest = analysis(harness.transient(1e-7, ["v(a)"], "deck"))
+    assert "trtol=0.5" in options and "bypass=1" in options and largest == pytest.approx(1e-9)
+    # a deck's own bound is kept
+    assert analysis(harness.transient(1e-7, ["v(a)"], "deck", max_step=40e-12))[1] == pytest.approx(40e-12)
+
+
+def test_energy_sweeps_keep_ngspice_tolerance(monkeypatch):
+    for name in harness.STUDY_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    options, largest = analysis(harness.transient(1e-7, ["v(a)"], "deck", setting=harness.ENERGY))
+    assert not any(option.startswith("trtol") for option in options) and largest is None
+
+
+def test_study_parameters_override_the_setting(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRTOL", "7")
+    monkeypatch.setenv("SIGNOFF_MAX_STEP_PS", "100")
+    monkeypatch.setenv("SIGNOFF_BYPASS", "0")
+    options, largest = analysis(harness.transient(1e-7, ["v(a)"], "deck"))
+    assert "trtol=7" in options and "bypass=1" not in options and largest == pytest.approx(1e-10)
+
+
+def test_a_garbled_study_parameter_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRTOL", "tight")
+    with pytest.raises(ValueError):
+        harness.transient(1e-7, ["v(a)"], "deck")

@@ -184,11 +184,12 @@ The test command, which CI runs on a clean clone:
 
 It installs the Python packages (numpy, scipy, pytest), runs the Python tests, checks that the
 generated netlists match `spice/generate.py`, draws the column (`make layout`), runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`. `make sim` runs the whole macro at
-typical, and `make test` only the Python tests. Each target installs what it needs on a fresh
-machine. `python3 layout/plot_column.py` draws `doc/rw_column.png` from the built layout, and
-`python3 doc/plot_datasheet.py SPEC ACTIVITY` draws the datasheet's other plots from the run folders
-of a `signoff run` and of `make energy-activity` (it needs matplotlib, which CI does not install).
+each configuration in `signoff/` and prints `signoff/pending`. `make sim` draws the column and
+runs the whole macro at typical, and `make test` only the Python tests. Each target installs what it
+needs on a fresh machine, and a Python test dry-runs every `make` command of this README in a copy of
+the tracked files. `make plots` installs matplotlib (which CI does not) and redraws the datasheet's
+plots: `doc/rw_column.png` from the built layout, and the others from the run folders of a finished
+`make check` and `make energy-activity` (`PLOT_SPEC` and `PLOT_ACTIVITY` name other folders).
 
 Besides ngspice the checks use Icarus Verilog (the `logic` and `model` benches), Yosys with
 `read_slang` and the stock OpenROAD flow scripts in `$FLOW_HOME` (`python3 flow/run.py`, the `flow`

@@ -1,6 +1,6 @@
 # The 1.5 V mode at 100 MHz: the read does not fit in the clock's high phase
 
-The issue's first run (commit 6ca777b, macro bench at ss_1v425_m20C, 10 ns cycle) found no code from
+The mode's first run (commit 6ca777b, macro bench at ss_1v425_m20C, 10 ns cycle) found no code from
 0 to 7 passing the search and 248 wrong bits at code 7. On the tree of commit 849dafb (the replica
 bench, schematic, nominal, the clock period a corner parameter), the search at ss_1v425_m20C again
 found no passing code with a 10 ns cycle, and first passed at code 4 with a 20 ns cycle.

@@ -7,7 +7,7 @@ the same word and one with the rows alternating between a word and its complemen
 fed through its own bench ammeter (`harness.metered_macro`), at tt_1v80_27C, schematic blocks with the
 extracted column.
 
-Run on the design as issue 10 left it (commit c898e58 with the new bench, `signoff sim
+Run on the design as the stronger read port left it (commit c898e58 with the new bench, `signoff sim
 signoff/reuse_window.toml breakdown --corner tt_1v80_27C`), energy a read:
 
 | block group | same word | alternating words |
@@ -52,7 +52,7 @@ ss_1v71_m20C (nominal draw) before the next: the first in the working tree, the 
 of it. Each has its own record beside this note, with its breakdown, for the row's `out_of_reach`.
 
 1. **Two heavy replica cells and a write-only latch enable.** The replica's heavy line had six cells
-   to average a data column's spread, which was 0.18 ns a sigma before issue 10; the stronger read
+   to average a data column's spread, which was 0.18 ns a sigma before the stronger read port; that
    port cut it to 35 ps at sf_1v71_m20C, so two cells (with two receivers and their scaled load) now
    halve a column's variance and no longer need six. The write data latches and the write address
    latches open on WLEN, which is LEN in a cycle set up with WE high, so a read-only cycle does not
@@ -118,10 +118,10 @@ not taken:
 ## The changed bit
 
 A changed bit costs 166 fJ, all in the data column (RBL, receiver, keeper, output latch and Q), and
-none of the attempts above touched the column. It was 161 fJ on commit 6ca777b; issue 10's stronger
+none of the attempts above touched the column. It was 161 fJ on commit 6ca777b; the stronger
 read port (a wider read inverter pfet and transmission-gate pfet on every cell's RBL junction) raised
 it. Per device in the alternating sweep, a column spends about 74 fJ a read on RBL through the cells'
 read inverter pfets, 45 fJ in the output latch's storage pair as the capture stack overpowers it,
 26 fJ in the receiver pfet and 8 fJ on Q. Cutting it means redrawing the column's latch or receiver,
-which was not attempted in this issue, so `macro_energy_changed_bit` stays in `signoff/pending`
+which was not attempted in this work, so `macro_energy_changed_bit` stays in `signoff/pending`
 with 166.3 fJ.
