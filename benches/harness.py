@@ -259,8 +259,10 @@ def run(deck_text, name, where, minutes=30):
 # Integration of every transient here (README, Time steps). ngspice's own truncation tolerance
 # (trtol 7) and 0.1 ns steps moved the search's code and the strobe by up to 150 ps, so races run
 # at trtol 0.5; the step may grow to 1 ns where nothing moves, and bypass skips devices whose
-# terminals stand still. The energy sweeps decide no race and keep ngspice's tolerance.
+# terminals stand still. The whole-macro pattern needs trtol 0.25, because its slowest read at ss
+# still moved 17 ps from 0.5 to 0.25. The energy sweeps decide no race and keep ngspice's tolerance.
 RACE = {"trtol": 0.5, "max_step": 1e-9, "bypass": True}
+PATTERN = {"trtol": 0.25, "max_step": 1e-9, "bypass": True}
 ENERGY = {"trtol": None, "max_step": None, "bypass": True}
 # What the corner parameters of the study (sweeps/timestep.toml) may set instead
 STUDY_PARAMETERS = {"trtol": float, "max_step_ps": float, "bypass": float, "gear": float, "reltol": float, "chgtol": float}

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from benches import harness, macro, power
@@ -99,6 +101,15 @@ def test_races_run_at_the_tight_tolerance(monkeypatch):
     assert "trtol=0.5" in options and "bypass=1" in options and largest == pytest.approx(1e-9)
     # a deck's own bound is kept
     assert analysis(harness.transient(1e-7, ["v(a)"], "deck", max_step=40e-12))[1] == pytest.approx(40e-12)
+
+
+def test_the_pattern_runs_tighter_than_the_searches(monkeypatch, tmp_path):
+    for name in harness.STUDY_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* schematic cells\n")
+    text, _ = macro.pattern_deck(harness.Conditions("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path), 3)
+    assert "trtol=0.25" in analysis(text.split("\n"))[0]
 
 
 def test_energy_sweeps_keep_ngspice_tolerance(monkeypatch):
