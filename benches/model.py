@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import harness
 from benches.harness import BITS, CYCLE_SAMPLE, ROWS, SOURCE_OHMS, edge_time, report
-from benches.readpath import READ_MAX_STEP, READS
+from benches.readpath import READS
 from meas import edges
 
 RTL = [harness.ROOT / "rtl" / "rw_macro_model.sv", harness.ROOT / "rtl" / "rw_trim.sv", harness.ROOT / "tb" / "rw_model_read.sv"]
@@ -283,7 +283,7 @@ def column_parameters(where):
 REFERENCE_COLUMNS = 2
 
 def reference_clk_to_q(where, code):
-    text = harness.fixture_deck(where, READS, [code] * len(READS), "reads", columns=REFERENCE_COLUMNS, max_step=READ_MAX_STEP)
+    text = harness.fixture_deck(where, READS, [code] * len(READS), "reads", columns=REFERENCE_COLUMNS)
     raw, half = harness.run(text, "reads", where), where.vdd / 2
     time, worst = raw.scale, []
     reads = [cycle for cycle, level in enumerate(READS) if level]

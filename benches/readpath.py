@@ -14,8 +14,6 @@ READS = [0] + [1] * 4
 # As many data columns as the macro has, each its own mismatch draw: the margin that counts is the
 # slowest column's, and the slowest of two is well inside the slowest of sixteen.
 COLUMNS = BITS
-# The search's steps of up to 0.1 ns sample a 0.2 ns strobe pulse at four points, too few for its peak
-READ_MAX_STEP = 40e-12
 # The last Q is sampled late in the last read, and nothing after it is measured.
 READ_STOP = harness.edge_time(len(READS) - 1) + harness.CYCLE_SAMPLE + 0.2e-9
 
@@ -59,8 +57,7 @@ def main():
     found = replica.search(where)
 
     # the data columns at the code found
-    text = harness.fixture_deck(where, READS, [found.code] * len(READS), "reads", columns=COLUMNS, max_step=READ_MAX_STEP,
-                                stop=READ_STOP)
+    text = harness.fixture_deck(where, READS, [found.code] * len(READS), "reads", columns=COLUMNS, stop=READ_STOP)
     margin, errors, peak = measure_reads(harness.run(text, "reads", where), READS, where.vdd)
     if margin is None:
         print("readpath: no strobed read moved RD, capture_margin_ns not measured", file=sys.stderr)
