@@ -388,3 +388,66 @@ drawn column extracted, nominal draws unless a row says otherwise.
        codes at 1.8 V are unchanged.
      - ``lp_readpath_strobed`` (``readpath`` at sf_1v425_m20C, three draws, CI), and at 1.8 V
        ``replica_strobed`` and ``replica_out_of_step``
+
+Review of the simulation's accuracy and cost
+--------------------------------------------
+
+A review of the landed macro re-ran the project's own benches with smaller steps and at the 1.5 V
+mode's corners, and read the README's recorded figures against their runs. Each finding was shown
+by the shortest run named in its row before it was mended. Figures are from the schematic blocks
+with the drawn column extracted, nominal draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z6
+     - The search's pass or fail followed the integrator's step. At ngspice's default (trtol 7,
+       steps of up to 0.1 ns) the ``replica`` bench at ss_1v71_m20C first passed at code 2 and at
+       12.5 ps steps and below at code 3, with the slack of code 2's falling reads at 258 against
+       117 ps; at ff_1v89_85C code 1 against 2. The macro pattern moved from 3.30 to 3.43 ns clock to
+       Q at ss and from 1.71 to 1.77 ns at ff, each with the code one higher, and its margin at the
+       untrimmed code 4 at ss from 1.27 to 1.15 ns at the same code.
+     - serious
+     - Every transient of the command benches runs at trtol 0.5 with steps of up to 1 ns and
+       device bypass, and the whole-macro pattern at trtol 0.25. Halving either moves no figure by
+       more than 10 ps. The search prints the replica's slack at its first pass and at the code below
+       (failure note *Races decided by the integrator's step*).
+     - ``make timestep-study`` (``sweeps/timestep.toml``; the README's Time steps), and every race
+       row in CI at the converged setting
+   * - Q1
+     - Converged steps would make the race-deciding benches twice as dear or more, so a clean-clone
+       CI held to two cores, 92 minutes before, would pass the 100-minute budget before any queued
+       block is drawn.
+     - serious
+     - The time-step study came first, with the cost of each setting in Newton iterations. Room was
+       made by cheaper benches (the macro's search ends as the engine's does, the fixture lost the
+       write drivers' idle latch enables, bypass, transients that end after their last measurement,
+       the energy sweeps at ngspice's tolerance, the read deck without its 40 ps bound), not by fewer
+       corners, samples or rows. Not closed: the two-core run of commit 0fe2f36 took 117.9 minutes.
+     - The README's CI jobs, with its CPU minutes by bench and the budget plan for the queued work
+   * - Z1
+     - At ss_1v425_m20C (20 ns) an input that changes 0.40 ns after the rising edge upsets RE, WE,
+       RA0, WA0 and WD0 in the ``inputs`` bench, and one at 0.45 ns still RE, WE and RA0; from
+       0.50 ns none. The clock-to-latch-enable path grows from 0.29 to 0.46 ns at the mode's supply,
+       while the datasheet's one rule of use asked for 0.4 ns of hold.
+     - serious
+     - The latches were not changed. The mode has its own rule of use, stable until 0.6 ns after the
+       edge (0.50 ns measured at ss_1v425_m20C, 0.30 ns at ff_1v575_85C), and the routed trim
+       engine is timed again at the kit's ss_n40C_1v40 and ff_100C_1v65 libraries with a 20 ns clock
+       and that hold on RE and TRIM (``flow/constraint_lp.sdc``).
+     - ``make input-timing`` at the mode's corners (datasheet), and the rows ``lp_flow_setup_slack``
+       and ``lp_flow_hold_slack`` (``flow`` bench, CI)
+   * - Z5
+     - The README's write-gap figures (0.11 ns at ff to 0.25 ns at ss) were those of commit 78cdfbb,
+       while the text named the CI run of 6073baf, whose figures the datasheet gave and which differ
+       at four of five corners.
+     - moderate
+     - Each figure of the README and the datasheet comes from the run that the text names; both
+       now give the write gap from the same clean-clone CI run.
+     - Read against the CI run's ``values.csv`` when the docs were rewritten

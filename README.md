@@ -56,74 +56,74 @@ configuration of rows (`signoff/low_power.toml`). The datasheet, for whoever pla
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit 6073baf recorded under
-CI jobs, and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
+and the model and logic rows. They come from the clean-clone CI run of commit 0fe2f36 recorded under
+CI jobs, every race at the converged integration setting (Time steps), and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
 samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
 ss). Two rows of the project's own, on the whole macro's read energy, are missed and open in
 `signoff/pending`, so CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.43 ns | 3.30 ns (ss_1v71_m20C) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.28 ns | 3.43 ns (ss_1v71_m20C) | macro |
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.78 ns | 0.43 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.95 ns | 0.81 ns (ff_1v89_85C) | macro |
-| first passing trim code | 1 to 6 | 2 | 1 (ff) to 2 | macro |
+| capture margin after trim | at least 0.3 ns | 0.68 ns | 0.54 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.88 ns | 0.70 ns (ff_1v89_85C) | macro |
+| first passing trim code | 1 to 6 | 2 | 2 to 3 (ss) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.653 ns (sf) | readpath |
-| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.380 ns (ff); 0.641 at fs | readpath |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.588 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.486 ns (ff); 0.632 at fs | readpath |
 | read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
-| strobe peak over VDD, 3 samples at ff and sf | at least 0.95 | | 0.995 (ff) | readpath |
-| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 2 (ss) | replica |
+| strobe peak over VDD, 10 samples at sf and 3 at ff | at least 0.95 | | 1.003 (ff); 1.009 at sf | readpath |
+| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 3 (ss) | replica |
 | replica reads without a strobe, out of step | 0 | 0 | tt only | replica |
 | read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.63 ns | 1.03 ns (ss_1v71_m20C) | column |
 | read energy, same word over alternating, extracted | at most 20% | 17.6% | tt only | energy |
 | power, random data | at most 1 mW | 0.56 mW | tt only | power |
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
-| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.26 pJ, missed (pending) | tt only | breakdown |
-| whole macro, energy a changed bit (own row) | at most 161 fJ | 166 fJ, missed (pending) | tt only | breakdown |
-| whole macro, same word over alternating words | printed | 45.9% | tt only | breakdown |
+| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed (pending) | tt only | breakdown |
+| whole macro, energy a changed bit (own row) | at most 161 fJ | 166.4 fJ, missed (pending) | tt only | breakdown |
+| whole macro, same word over alternating words | printed | 45.8% | tt only | breakdown |
 | wrong bits in the energy sweeps | 0 | 0 | tt only | breakdown |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.5% | 3.3% (ff_1v89_85C) | model |
+| model against transistors, clock to Q | at most 10% | 2.7% | 2.8% (fs_1v71_m20C) | model |
 | model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
 | trim engine routed, setup and hold slack | at least 0 | | 0.962 and 0.135 ns | flow |
 | trim engine routed, violations | 0 | | 0 | flow |
+| trim engine routed, 1.5 V mode at 50 MHz, setup and hold slack | at least 0 | | 3.491 and 0.059 ns | flow |
 
 The drawn column is 4.96 um wide and 70.06 um high (347.5 um2 from the LVS run of
 `signoff/rw_column.toml`). The cell is 3.815 um high, 0.42 um more than before its read port was
 made stronger, and its RBL wire is 21.4 fF in the extraction (`signoff extract`), against the 9 fF
 of wire that the schematic had estimated before the column was drawn. The macro bench prints
 `write_gap_ns`, the time from a write wordline falling through half supply to WBL0 leaving its rail
-by a tenth of the supply for the next write: 0.11 ns at ff_1v89_85C, 0.14 at tt, 0.17 at sf, 0.19
-at fs and 0.25 at ss. It is positive everywhere, so no write reaches into the
-next cycle's data, but at ff it is short.
+by a tenth of the supply for the next write: 0.13 ns at ff_1v89_85C, 0.19 at tt, 0.23 at fs, 0.25
+at sf and 0.29 at ss (CI of 0fe2f36, the run that the datasheet also gives). It is positive
+everywhere, so no write reaches into the next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | tt_1v80_27C | ss_1v71_m20C |
 |---|---|---|
 | CLK pin to RWLEN | 0.23 ns | 0.29 ns |
-| RWLEN to the selected RWL | 0.26 ns | 0.34 ns |
+| RWLEN to the selected RWL | 0.25 ns | 0.33 ns |
 | RWL to the latest RD | 0.64 ns | 1.05 ns |
-| latest RD to STB (margin in that read) | 1.09 ns | 1.34 ns |
-| STB to Q | 0.20 ns | 0.28 ns |
+| latest RD to STB (margin in that read) | 0.96 ns | 1.48 ns |
+| STB to Q | 0.20 ns | 0.27 ns |
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
-trimmed margin is about three delay steps: 0.43 ns at ff, 0.78 ns at tt and 1.00 ns at ss. The
+trimmed margin is about three delay steps: 0.54 ns at ff, 0.68 ns at tt and 1.14 ns at ss. The
 stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
-built of the same cells and receivers, moved with it, so the first passing code fell to 1 or 2.
-At ff it is 1 in seven of the replica bench's ten draws and 2 in three, and at ss 2 in all ten
-(CI of 6073baf; on f6d0224, before the replica's write lines were each driven from TGL, 1 in eight
-and 2 in two at ff, 2 in nine and 3 in one at ss): with two heavy cells in place of six (W3) the
-replica spreads over one more code. Code 1 is the
-lowest that the search accepts; a replica faster by one more step at ff would let code 0 pass and the
-row `first_pass_code` fail. The replica's dummy row is a data row at half scale, its drivers, cells
+built of the same cells and receivers, moved with it. At the converged integration setting the
+nominal first pass is 2 at every corner but ss, where it is 3, one code above what ngspice's
+default setting had given at ff and ss (Time steps). Under mismatch the replica bench's first pass is
+1 in four of ten draws and 2 in six at ff, and 2 in two and 3 in eight at ss (CI of 0fe2f36). Code 1 is the lowest that the search
+accepts. In the four ff draws that first pass at 1, code 0's slack was 32 to 45 ps below zero,
+about 0.13 ns short of a pass, so no draw came near letting code 0 pass. The replica's dummy row is a data row at half scale, its drivers, cells
 and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
 replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
 
@@ -132,21 +132,23 @@ replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
 The low-power mode runs the same macro from 1.425 to 1.575 V at 50 MHz; its rows, all the project's
 own, are in `signoff/low_power.toml`, which does not include the locked limits, and its corners are
 named by their supply. At 100 MHz it did not work at ss_1v425_m20C: the replica's pass flag was
-sampled before its latch moved, so no code passed, and a read there needs 6.81 ns from clock to Q
+sampled before its latch moved, so no code passed, and a read there needs 6.76 ns from clock to Q
 (L1 in the design review). At sf_1v425_m20C the replica stopped toggling until its write lines were
-each driven from TGL (L2). CI runs the mode's read path and power (commit 6073baf, SIGNOFF PASS for
-`signoff/low_power.toml`):
+each driven from TGL (L2). CI runs the mode's read path and power (commit 0fe2f36, SIGNOFF PASS for
+`signoff/low_power.toml`), and the `flow` bench of `signoff/reuse_window.toml` times the trim
+engine at the mode's libraries:
 
 | row of the mode | limit | result | bench |
 |---|---|---|---|
-| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.158 ns (1.158 to 1.585) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.193 ns (1.193 to 1.579) | readpath |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 | readpath |
 | read-path first passing code | 1 to 6 | 3 to 4 | readpath |
-| power, random data, 50 MHz, tt_1v50_27C | printed | 0.190 mW (0.562 mW at 1.8 V and 100 MHz) | power |
+| power, random data, 50 MHz, tt_1v50_27C | printed | 0.189 mW (0.561 mW at 1.8 V and 100 MHz) | power |
 | wrong bits in the power run | 0 | 0 | power |
+| trim engine routed, 50 MHz, setup and hold slack (rows in `signoff/reuse_window.toml`) | at least 0 | 3.491 and 0.059 ns | flow |
 
-The pattern at ss_1v425_m20C would add about 16 CPU minutes to CI, which the two-core budget does
-not hold (CI jobs), so the mode's whole-macro, energy, replica, cell and model rows run as `make
+The pattern at ss_1v425_m20C would add about 22 CPU minutes to CI at the converged setting, which
+the two-core budget does not hold (CI jobs), so the mode's whole-macro, energy, replica, cell and model rows run as `make
 low-power`; their results are under Runs outside CI and in the datasheet.
 
 ## Trim procedure
@@ -168,11 +170,12 @@ The rule of use is:
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch every data column kept at least 0.38 ns in CI and the runs outside it, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.49 ns in CI of 0fe2f36, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
 With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.38
-and 1.00 ns of capture margin (commit f6d0224), so a code found at 85 C served -20 C. The other way round was not
+and 1.00 ns of capture margin (commit f6d0224, at ngspice's default integration, not run again
+since), so a code found at 85 C served -20 C. The other way round was not
 run. The engine's ports, the sequence and these rules are in the datasheet,
 `doc/datasheet.md`.
 
@@ -218,11 +221,86 @@ it as `SIGNOFF_PERIOD_NS`), 10 ns where a corner gives none; the 1.5 V mode's co
 stimulus, the sampling time 0.5 ns before each rising edge, the model bench's column and delay runs
 and the model's read bench all follow it.
 
-The read-path, replica, power and model benches need only the code that the search finds, so their search
-ends once a code has passed four reads: ngspice halts at each read's sampling time, counts RPASS, and
-stops the transient after the first passing code (`run_to_first_pass` in `benches/harness.py`). The
-bench decides again from the raw file. The macro bench runs the whole search, whose idle cycles after
-failed reads are what its RPASS hold row counts.
+Every search ends once a code has passed four reads, as the trim engine's does: ngspice halts at
+each read's sampling time, counts RPASS, and stops the transient after the first passing code
+(`run_to_first_pass` in `benches/harness.py`). The bench decides again from the raw file. The macro
+bench's search goes on to the idle cycle after the first pass, where RPASS must hold the pass, and
+makes its two probe reads at code 0, each followed by an idle cycle, straight after the warm-up, so
+that RPASS is also seen to hold a fail whatever the power-up state. Its hold row
+(`rpass_idle_flips`) counts those idle cycles; before, the macro bench ran every code to 7.
+
+## Time steps
+
+The search decides a race: the replica latch's input (RDD, behind the starved hold inverters)
+against the end of the strobe pulse, which the starved delay line sets. At ngspice's own truncation
+tolerance (trtol 7) and steps of up to 0.1 ns, which every bench used before, that race followed
+the integrator (Z6 in the design review). The study below halved the setting until no time figure
+moved by more than 10 ps. It ran on the tree of commit 5c1d8d2 with the integration parameters of
+`benches/harness.py` added, nominal draws, on eight cores shared by up to twelve runs, so its
+analysis times are given as Newton iterations, which do not depend on the load. `make
+timestep-study` runs it again (`sweeps/timestep.toml`; each corner's name ends in its setting).
+
+The `replica` bench (the search to its first pass, replica fixture) prints the slack of each read:
+the end of the strobe pulse less RDD, both at half supply. A read passes once the slack exceeds what
+the latch needs to flip: in the converged runs a falling read at ff failed at 84 ps and passed at
+89, and at ss failed at 117 ps and passed at 395. The table
+gives the first passing code, the slack of the falling reads at the code below it and at it, the
+replica's read time and the iterations per simulated cycle.
+
+| setting | ss: first pass | ss: falling-read slack, code 2; code 3 | ss: iterations a cycle | ff: first pass | ff: falling-read slack, code 1; code 2 | ff: iterations a cycle |
+|---|---|---|---|---|---|---|
+| trtol 7, steps to 0.1 ns (ngspice's default) | 2 | 258, 304 ps; not run | 617 | 1 | 146, 146 ps; not run | 639 |
+| gear integration, the same steps | 3 | 210, 175 ps; 501, 475 ps | 747 | 2 | 79, 82 ps; 239, 234 ps | 749 |
+| trtol 1 | 3 | 150, 122 ps; 428, 428 ps | 1171 | 1 | 102, 104 ps; not run | 1091 |
+| trtol 0.5, steps to 1 ns, bypass | 3 | 118, 117 ps; 409, 401 ps | 1366 | 2 | 87, 89 ps; 231, 231 ps | 1170 |
+| trtol 0.25, steps to 1 ns, bypass | 3 | 117, 116 ps; 402, 396 ps | 1743 | 2 | 81, 84 ps; 227, 226 ps | 1448 |
+| trtol 0.1 | 3 | 116, 117 ps; 393, 394 ps | 2462 | 2 | 79, 82 ps; 225, 226 ps | 2146 |
+| steps to 50 ps | 2 | 175, 190 ps; not run | 885 | 1 | 129, 133 ps; not run | 872 |
+| steps to 25 ps | 3 | 126, 127 ps; 402, 402 ps | 1530 | 1 | 96, 98 ps; not run | 1478 |
+| steps to 12.5 ps | 3 | 119, 120 ps; 398, 398 ps | 2747 | 2 | 83, 86 ps; 230, 231 ps | 2692 |
+| steps to 6.25 ps | 3 | 117, 117 ps; 395, 396 ps | 5010 | 2 | 79, 82 ps; 226, 227 ps | 4947 |
+| steps to 3.125 ps | 3 | 116, 117 ps; 395, 395 ps | 8572 | 2 | 78, 81 ps; 225, 225 ps | 8236 |
+
+The replica's read time moved by 9 ps over the whole table, so the error sat in the slow starved
+nodes. At ff, code 1's falling reads lie within 10 ps of what the latch needs: at trtol 0.5 one of
+them passed and one failed, at 0.25 both failed. That is the one place where a code may differ
+between converged settings. Between trtol 0.5 and 0.25 the bench's printed figures (the least slack
+at the first pass and at the code below, the read time) moved by at most 6 ps, and between 0.25
+and 0.1 by at most 4 ps. A tighter charge tolerance (chgtol 1e-16) also converged, at 1704 and 1467
+iterations a cycle, and steps of 1 ns where nothing moves took 7 to 11% fewer iterations than 0.1 ns
+steps with no figure moved by more than 3 ps, as device bypass took a fifth to a quarter off the
+device-evaluation time.
+
+The `readpath` bench at sf_1v71_m20C (its read deck already bounded to 40 ps steps) and the `macro`
+bench at ss and ff:
+
+| bench, figure | trtol 7 | trtol 0.5 | trtol 0.25 | trtol 0.1 | steps to 12.5 ps |
+|---|---|---|---|---|---|
+| readpath, sf: capture margin, sixteen columns | 0.801 ns | 0.787 ns | 0.783 ns | 0.782 ns | 0.784 ns |
+| readpath, sf: read deck iterations | 5513 | 9006 | 10885 | 13825 | 13953 |
+| macro, ss: code used (first pass) | 3 (2) | 4 (3) | 4 (3) | 4 (3) | 4 (3) |
+| macro, ss: clock to Q; margin; margin at code 4 | 3.303; 1.000; 1.271 ns | 3.442; 1.143; 1.149 ns | 3.426; 1.141; 1.146 ns | 3.426; 1.140; 1.145 ns | not finished |
+| macro, ss: pattern iterations | 26303 | 63440 | 78985 | 100107 | |
+| macro, ff: code used (first pass) | 2 (1) | 3 (2) | 3 (2) | not run | 3 (2) |
+| macro, ff: clock to Q; margin; margin at code 4 | 1.706; 0.429; 0.763 ns | 1.780; 0.541; 0.704 ns | 1.775; 0.539; 0.696 ns | | not finished |
+| macro, ff: pattern iterations | 25497 | 52208 | 65019 | not run | |
+
+The readpath columns ran with steps to 0.1 ns and no bypass; the macro columns from trtol 0.5 on
+ran with steps to 1 ns and bypass, and its column under trtol 0.1 is trtol 0.125, run at ss only. At steps of 12.5 ps, and at trtol 0.25 and 0.1 with 0.1 ns steps, the
+pattern had not finished after the bench's 30 minutes on the shared machine. The slowest read of the pattern at ss moved
+17 ps between trtol 0.5 and 0.25 (its strobe, 1.498 against 1.481 ns after its latest RD), and by
+under 2 ps from 0.25 to 0.125, so the pattern runs at 0.25.
+
+The benches therefore run at trtol 0.5 with steps of up to 1 ns and device bypass, the whole-macro
+pattern at trtol 0.25 (`RACE` and `PATTERN` in `benches/harness.py`), and each deck keeps its own
+tighter bound where it has one (the model bench's 10 and 20 ps block runs, the inputs bench's
+50 ps). The read deck's 40 ps bound, which had been set for the strobe's peak at the old tolerance,
+was dropped after commit 0fe2f36: at sf_1v71_m20C, nominal, it moved the margin by 0.7 ps and the
+strobe peak by 0.0003 of VDD, and took 23% fewer iterations. The energy sweeps (`power`, `breakdown`, `activity`) decide no race and keep
+ngspice's tolerance with bypass: the power bench at tt gave 0.561 mW there and 0.555 mW at trtol
+0.5, 1.2% apart. The deck benches set their own steps: the `column` deck at 10 ps and the `delay`
+deck at 20 ps gave, at ss_1v71_m20C and ff_1v89_85C, figures within 0.1 ps and 3 ps (delays within
+7 ps) of runs at half those steps, so they are unchanged.
 
 ## Power-up states
 
@@ -240,7 +318,7 @@ the starts that were run:
 
 In the 1.5 V mode the benches preset the same states, and the starts of the table ran at the mode's
 corners as well: the macro bench's search with the heavy line low and the early line high at
-tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 6073baf) and the read-path
+tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 0fe2f36) and the read-path
 search with the heavy line high and the early line low (CI), with no read without a strobe in
 either, and the power run with both lines high (CI), with no bit read wrong. The starts run once outside CI at 1.8 V (both lines low; RD already at the datum)
 were not run in the mode.
@@ -264,15 +342,15 @@ on either.
 ## Runs outside CI
 
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
-adds corners, except the 1.5 V mode's on `sweeps/low_power.toml` (its own entry, last); each leaves
-its table under `build/sweeps/`. All but the mode's ran on this machine on 2026-12-24,
-schematic blocks with the drawn column extracted, as in CI, on commit f6d0224 (six cores, while
-the two-core CI run held the other two); the figures of commit 78cdfbb, before the read-energy cut,
-are kept beside them. They were not run again on commit 6073baf, which changed the replica's write
-drivers (L2 in the design review); in CI at 1.71 to 1.89 V that change moved the read path and the
-replica under mismatch, the energy by block group (the replica 8 fJ a read cheaper) and the model's
-clock to Q at fs and sf by 1 ps, and left every other figure as it was. The earlier runs of the pattern under mismatch are named
-in its section. Their figures are not in CI's log.
+adds corners, except the 1.5 V mode's on `sweeps/low_power.toml`, the duty cycle's on
+`sweeps/duty_cycle*.toml` and the integration study's on `sweeps/timestep.toml`; each leaves its
+table under `build/sweeps/`. The input timing, duty cycle and 1.5 V mode ran on commit 0fe2f36 at the
+converged integration setting (Time steps). The crossings, the code found hot, the pattern under
+mismatch and the read energy against bit activity ran on commit f6d0224, at ngspice's default
+integration, and were not run again at the converged setting: their codes and timing figures are
+those of the old setting, which moved the code by one at ss and ff and the strobe by up to 150 ps,
+so they stand as a record of that commit only. The earlier runs of the pattern under mismatch are
+named in its section. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
 at ff_1v71_85C, ff_1v89_m20C, ss_1v71_85C, sf_1v89_85C and fs_1v89_85C. Every row that those benches
@@ -346,112 +424,132 @@ bits, three reads each, followed by idle cycles and writes. All reads returned t
 | energy, commit f6d0224 | 2.29 pJ | 2.97 pJ | 3.62 pJ | 4.85 pJ | 2.31 pJ | 160 fJ | 0.81 pJ | 1.87 pJ |
 | energy, commit 78cdfbb | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ | 3.36 pJ | 156 fJ | 0.95 pJ | 2.21 pJ |
 
-**Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and
-ff_1v89_85C): the control block with both decoders and the 16 write drivers as load, with RE, WE,
-RA0, WA0 and WD0 moving together at offsets from -1.0 to +0.7 ns of the rising edge in 50 ps steps,
-in both directions. On commit f6d0224 setup was -0.25 ns at ss and -0.20 ns at ff for RE, WE and RA0,
-so those inputs may still move just after the edge, and 0.05 ns at ss and 0.00 ns at ff for WA0 and
-WD0, whose latches now open only once WE is high and WE rose with them (on 78cdfbb: -0.25 and -0.20 ns,
--0.15 ns for WD0 at ff). Hold was 0.35 ns at ss and 0.25 ns at ff, as before. The hold at ss is
-above the 0.3 ns that the plan's rule of use gave, so the datasheet asks for 0.4 ns (T2 in the
-design review).
+**Input setup and hold** (`make input-timing`, the `inputs` bench at ss_1v71_m20C and ff_1v89_85C,
+and at the 1.5 V mode's ss_1v425_m20C and ff_1v575_85C with its 20 ns clock): the control block with
+both decoders and the 16 write drivers as load, with RE, WE, RA0, WA0 and WD0 moving together at
+offsets from -1.0 to +0.7 ns of the rising edge in 50 ps steps, in both directions. On commit
+0fe2f36, at the converged setting, the 1.8 V figures are those of commit f6d0224 at ngspice's
+default: setup -0.25 ns at ss and -0.20 ns at ff for RE, WE and RA0, so those inputs may still move
+just after the edge, and 0.05 ns at ss and 0.00 ns at ff for WA0 and WD0, whose latches open only
+once WE is high and WE rose with them; hold 0.35 ns at ss and 0.25 ns at ff. The hold at ss is above
+the 0.3 ns that the plan's rule of use gave, so the datasheet asks for 0.4 ns (T2 in the design
+review). In the mode the hold is 0.50 ns at ss_1v425_m20C (RE, WE and RA0; 0.45 ns for WA0 and WD0)
+and 0.30 ns at ff_1v575_85C, with setup -0.40 and 0.10 ns at ss and -0.25 and 0.00 ns at ff, so the
+mode's rule of use asks for 0.6 ns of hold (Z1 in the design review).
+
+**Clock duty cycle** (`make duty-cycle`, `sweeps/duty_cycle.toml` and `duty_cycle_low_power.toml`,
+the `readpath` bench, nominal, commit 0fe2f36): the high phase shortened at ss and ff of both supply
+ranges, and then the low phase. The search failed (no code passed) with a high phase of 2.5 ns at
+ss_1v71_m20C, 1.0 ns at ff_1v89_85C, 5 ns at ss_1v425_m20C and 2 ns at ff_1v575_85C, and worked at
+3.0, 1.5, 6 and 3 ns with the codes and margins of a 50% clock to within 3 ps at 1.8 V. Every low
+phase run worked, down to 1 ns; at ss_1v425_m20C a 1 ns low phase moved the first pass from 4 to 5.
+The datasheet gives the table and the rules of use (high phase at least 3.5 ns, low phase at least
+1.5 ns; 7 and 2 ns in the mode). A first run of the same corners on the uncommitted tree before
+0fe2f36, at trtol 0.25, gave the same codes and the same shortest phases.
 
 **The 1.5 V mode** (`make low-power`, `sweeps/low_power.toml`, 20 ns cycle): the macro and model
 benches at tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C, the breakdown bench at tt_1v50_27C, the
 read path at sf_1v425_m20C with ten samples, the replica search at ss_1v425_m20C with ten samples,
-and the cell at 1.425 V with fifty. It ran on 2026-12-25 on a clone of commit 6073baf, schematic
-blocks with the drawn column extracted, on six cores that it shared with a six-core CI run of the
-same commit, and exited 0; every row was met and no row failed.
+and the cell at 1.425 V with fifty. It ran on 2026-12-25 on a clone of commit 0fe2f36, schematic
+blocks with the drawn column extracted, on four cores beside the two-core CI run of the same commit,
+and exited 0; every row was met and no row failed.
 
 | bench | figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
 |---|---|---|---|---|
-| macro | code used (first pass) | 3 (2) | 3 (2) | 5 (4) |
-| macro | clock to Q, at most 10 ns | 2.61 ns | 3.63 ns | 6.81 ns |
-| macro | capture margin after trim, at least 0.3 ns | 0.812 ns | 1.076 ns | 2.435 ns |
-| macro | capture margin at the untrimmed code 4 | 1.000 ns | 1.434 ns | 1.965 ns |
+| macro | code used (first pass) | 3 (2) | 4 (3) | 5 (4) |
+| macro | clock to Q, at most 10 ns | 2.46 ns | 3.84 ns | 6.76 ns |
+| macro | capture margin after trim, at least 0.3 ns | 0.721 ns | 1.312 ns | 2.375 ns |
+| macro | capture margin at the untrimmed code 4 | 0.948 ns | 1.316 ns | 1.832 ns |
 | macro | pattern bit errors; reads without a strobe; RPASS idle flips | 0; 0; 0 | 0; 0; 0 | 0; 0; 0 |
-| macro | end of a write to the next write's bitlines | 0.17 ns | 0.33 ns | 0.59 ns |
-| model | model against transistors, clock to Q, at most 10% | 2.3% | 2.3% | 1.9% |
-| model | code, transistors and model | 3 and 3 | 3 and 3 | 5 and 5 |
-| model | delay step | 0.200 to 0.220 ns | 0.308 to 0.329 ns | 0.545 to 0.565 ns |
+| macro | end of a write to the next write's bitlines | 0.20 ns | 0.33 ns | 0.59 ns |
+| model | model against transistors, clock to Q, at most 10% | 2.6% | 2.5% | 2.3% |
+| model | code, transistors and model | 3 and 3 | 4 and 4 | 5 and 5 |
+| model | delay step | 0.200 to 0.221 ns | 0.312 to 0.328 ns | 0.545 to 0.566 ns |
 
 | bench | figure | result |
 |---|---|---|
-| breakdown, tt_1v50_27C | energy a read, same word; alternating words | 1.521 pJ; 3.343 pJ (2.256 and 4.916 pJ at 1.8 V, CI) |
-| breakdown, tt_1v50_27C | energy a changed bit; same over alternating | 113.9 fJ; 45.5% (166.2 fJ and 45.9% at 1.8 V) |
+| breakdown, tt_1v50_27C | energy a read, same word; alternating words | 1.519 pJ; 3.334 pJ |
+| breakdown, tt_1v50_27C | energy a changed bit; same over alternating | 113.5 fJ; 45.6% |
 | breakdown, tt_1v50_27C | wrong bits in the two sweeps | 0 |
-| readpath, sf_1v425_m20C, 10 samples | capture margin, slowest of 16 columns, at least 0.3 ns | 1.055 to 1.919 ns (mean 1.465, sigma 0.292) |
-| readpath, sf_1v425_m20C, 10 samples | Q errors; reads without a strobe; first pass | 0; 0; 2 in one, 3 in six, 4 in three |
-| replica, ss_1v425_m20C, 10 samples | first passing code, 1 to 6; reads without a strobe | 3 in five, 4 in five; 0 |
+| readpath, sf_1v425_m20C, 10 samples | capture margin, slowest of 16 columns, at least 0.3 ns | 0.932 to 2.196 ns (mean 1.516, sigma 0.365) |
+| readpath, sf_1v425_m20C, 10 samples | Q errors; reads without a strobe; first pass | 0; 0; 3 in five, 4 in five |
+| replica, ss_1v425_m20C, 10 samples | first passing code, 1 to 6; reads without a strobe | 3 in two, 4 in eight; 0 |
 | cell, 50 samples, 1.425 V | write margin, ss and sf at -20 and 85 C, at least 200 mV | 372.2 mV (ss, 85 C) |
-| cell, 50 samples, 1.425 V | hold SNM at 85 C, printed | 514.9 mV (sf); 529.7 at ff, 556.2 at tt, 577.0 at ss |
+| cell, 50 samples, 1.425 V | hold SNM at 85 C, printed | 514.9 mV lowest |
 
-The first three read-path samples equal CI's. The macro, model, breakdown, replica and cell figures
-also equal, to the digits recorded, those of the same benches run on the uncommitted tree before the commit, while the mode
-was being built. Before the mode was decided, the replica bench at ss_1v425_m20C with a 10 ns cycle
-found no passing code (L1), and at sf_1v425_m20C with a 20 ns cycle found none, with 35 reads
-unstrobed, before the replica's write lines were each driven from TGL (L2); those runs were on the
-tree of commit 849dafb with the clock period made a corner parameter, and their failure notes
+Against the same run on commit 6073baf, at ngspice's default integration, the codes rose by one at tt
+and by up to one under mismatch, and the macro's margins moved by up to 0.24 ns (the margin after
+trim at tt, where the code rose). The cell rows are DC sweeps that the integration setting does not touch, and they
+gave the figures of that run. Before the mode was decided, the replica bench at ss_1v425_m20C with a
+10 ns cycle found no passing code (L1), and at sf_1v425_m20C with a 20 ns cycle found none, with 35
+reads unstrobed, before the replica's write lines were each driven from TGL (L2); those runs were on
+the tree of commit 849dafb with the clock period made a corner parameter, and their failure notes
 give them.
 
 ## CI jobs
 
-Clean-clone runs were timed on 2026-12-25 (`git clone` of main into an empty folder, `bash .ci/run`
-with an empty HOME and CI set, under `/usr/bin/time`). Each ended with exit 0, SIGNOFF PASS for the
-1.5 V mode's `signoff/low_power.toml`, SIGNOFF OPEN for `signoff/reuse_window.toml` (the two
-read-energy rows of the project's own in `signoff/pending`) and SIGNOFF PASS for
-`signoff/rw_column.toml`:
+The clean-clone run of commit 0fe2f36 was timed on 2026-12-25: `git clone` of main into an empty
+folder with a copy of `shared/` beside it, `bash .ci/run` with an empty HOME and CI set, under
+`/usr/bin/time`, held to two cores (`taskset -c 0,1`). The other six cores ran `make low-power`,
+`make duty-cycle`, `make sim` on a fresh clone and runs of the study meanwhile, so the run shared the
+machine's memory and caches for most of its length. It ended with exit 0, SIGNOFF PASS for the 1.5 V
+mode's `signoff/low_power.toml`, SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two
+read-energy rows of the project's own, in `signoff/pending`) and SIGNOFF PASS for
+`signoff/rw_column.toml`.
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
-| commit 6073baf, held to two cores (`taskset -c 0,1`) | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
-| commit 6073baf, held to the other six cores (`taskset -c 2-7`) | 60.1 minutes | 193 (11,474 s user, 122 s system) | 0.90 GB |
-| commit f41ff5e, all eight cores, alone on the machine | 33.6 minutes | 165 (9,794 s user, 110 s system) | 0.90 GB |
-| commit db53d2b, all eight cores, alone on the machine | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
+| commit 0fe2f36, converged integration, held to two cores | 117.9 minutes | 224 (13,348 s user, 107 s system) | 0.90 GB |
+| commit 6073baf, ngspice's default integration, held to two cores | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
+| commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-Both runs started together, and for their first hour the six cores also ran `make low-power` on a
-clone of the same commit, so the two-core run shared the machine's memory and caches with up to
-twelve ngspice runs; the six-core run shared its cores with the mode's runs, which is why its CPU
-minutes exceed the two-core run's. Both gave the same values, row for row, in every configuration.
-The commits after 6073baf changed the docs and two comments in `spice/generate.py` and the netlist
-that it writes (f41ff5e and db53d2b), so the eight-core runs check those heads (the commit after
-db53d2b only fills in this table); each gave the same values, row for row, as the two-core run of
-6073baf. The two-core run is the measure of the budget: 92.2 minutes against 100. On commit f6d0224, before
-the mode's two CI benches, the same kind of run took 82.2 minutes and 152 CPU minutes held to two
-cores, sharing the machine with runs outside CI for its first 60 minutes. A machine of this kind
-that is half again slower would take about 138 minutes held to two cores, over the two hours that
-CI has; the mode's whole-macro pattern (about 16 CPU minutes at ss_1v425_m20C) therefore runs as
-`make low-power` and not in CI, and the two-core run has no room for more benches. A first start of
-the two runs failed at once in both with apt's lock held by the other (`.ci/run` installs its apt
-packages); the two-core run was started again once the six-core run was past that step, and the
-table gives that run.
+This is over the 100 minutes that the budget allows, and within 2.1 minutes of the two hours that
+CI has: a two-core machine half again slower would not finish. The budget is not met, and it stays
+the first thing to mend before the queued work adds any run.
 
-The ngspice time by bench in the two-core run of 6073baf, summed from each run's log (the deck
-benches and the Python, Icarus and OpenROAD steps, about 26 CPU minutes together, print no time of
-their own; the largest process of the whole run, 0.90 GB, is in the table above). The first hour of
-the run shared the machine, as above, so the benches that ran then (the mode's, the macro and most
-of the read path) took longer than they would alone: the macro took 52.9 minutes here and 47.8 in
-the two-core run of f6d0224.
+The ngspice time by bench, summed from each run's log (its elapsed time, one run a core), against
+the two-core run of 6073baf. The deck benches, the Python tests, Icarus, OpenROAD and the column's
+DRC, LVS and extraction print no time of their own; they are the rest of the CPU minutes.
 
-| job | runs | ngspice minutes |
+| job | runs | ngspice minutes, 0fe2f36 | 6073baf |
+|---|---|---|---|
+| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 98.7 | 52.9 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 49.3 | 40.8 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.5 | 9.2 |
+| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 11.9 | 13.3 |
+| model: search, delay, latch, column and read runs | 5 corners | 7.4 | 7.5 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 7.3 | 7.5 |
+| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 6.8 | 7.7 |
+| power: own search and 20 random cycles | tt | 4.8 | 6.0 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 1.9 | 2.3 |
+| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 24 (not split) | about 26 |
+
+The pattern decides clock to Q and the capture margin on the whole macro, and at the tolerance it
+needs it takes three times the Newton iterations of the old setting: the macro bench is now 44% of
+CI. The commit after 0fe2f36 drops the read deck's 40 ps bound (Time steps), which takes 23% off the
+read deck's iterations, about 6 CPU minutes over the 19 read decks of both read-path benches. That commit has no
+two-core run of its own.
+
+### Budget plan for the queued work
+
+The queued work adds drawn blocks, each with DRC, LVS and extraction and a row at every corner:
+
+| work | what it adds to CI | estimate |
 |---|---|---|
-| macro: whole search and the pattern | 5 corners | 52.9 |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 40.8 |
-| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 13.3 |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 9.2 |
-| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 7.7 |
-| breakdown: search to the first pass, and the two read sweeps | tt | 7.5 |
-| model: search, delay, latch, column and read runs | 5 corners | 7.5 |
-| power: own search and 20 random cycles | tt | 6.0 |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 2.3 |
-| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 26 (not split) |
+| the column made final (STB edge to edge, a cheaper changed bit) | no new bench; the redrawn column replaces the extracted one | about 0 |
+| a guard flag that sees a used-up guard | its rows on the replica bench's own draws, a cold-from-hot case at ff and ss on the replica fixture, a planted fault | about 5 CPU minutes |
+| the replica and delay line drawn | two analog configurations (DRC, LVS, extraction, a row on each block at five corners on small decks), extracted blocks in every search | about 15 CPU minutes |
+| the periphery drawn and the array assembled | analog configurations of the decoders and write drivers, decoder rows at five corners, extracted decoders in every whole-macro deck | about 20 CPU minutes |
 
-The read deck of sixteen columns took 270 s of analysis at sf with eight runs sharing the machine,
-where the two-column deck had taken 54 s with three, so it runs only where the margin rows bind: ten samples at sf and three
-at ff and fs. The replica bench runs the search alone for the first-pass rows, and the read deck
-ends just after its last sample. The earlier runs: the CI of f1fb0b9 took 21.7 minutes and 155 CPU
-minutes on eight cores with no other run beside it, and a review's clean-clone run of 6ca777b took
-70 minutes and 138 CPU minutes held to two cores.
+With those, CI would need about 260 CPU minutes, about 135 minutes held to two cores: a third over
+the budget, and over CI's two hours. The cuts found so far are not enough. Taken together with the
+converged setting, the plan is therefore not closed, and the queued work waits on it. What remains
+to try, by the room that each could make: one transient for each read-path draw, with the sixteen
+columns read in the search deck at the code found, in place of a second deck that settles from
+power-up again (the read path's 49 minutes, of which the reads are about three quarters); the read
+decks without their idle first cycle, if the first read after power-up is kept elsewhere; and the
+pattern at trtol 0.5 at the corners where it moves no figure by more than 10 ps (ff moved 6 ps,
+ss 17 ps). Fewer corners, samples or rows are not a way to make room.
 
 ## Repository
 
@@ -459,12 +557,12 @@ minutes on eight cores with no other run beside it, and a review's clean-clone r
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `generate.py` types out rw_rdec, rw_wdec, rw_column, rw_replica and the top rw_macro, which say so in their first line |
 | `layout/` | `rw_column.py`, the klayout.db script that draws the column into `build/gds/`, and `plot_column.py`, which renders `doc/rw_column.png` |
-| `benches/` | ngspice decks, the command benches (macro, power, breakdown, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus, and the `logic` bench's runner |
+| `benches/` | ngspice decks, the command benches (macro, power, breakdown, readpath, replica, model, and outside CI activity and inputs) with their shared stimulus and integration setting, and the `logic` bench's runner |
 | `meas/` | raw-file reader, edge and margin measurements, the pattern, the trim search and the SNM calculation |
 | `tests/` | tests of `meas/` and the benches' measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the models one, the 1.5 V mode's and the drawn column's), the locked limits and the pending list |
 | `rtl/` | the trim engine `rw_trim.sv` and the real-number model `rw_macro_model.sv` |
 | `tb/` | the logic bench around the model, the model's read bench and the engine's reset test, for Icarus |
-| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim engine, and `run.py`, which runs it and reads the slack and violations |
-| `sweeps/` | the configurations of the runs outside CI: `crossings.toml` at 1.71 to 1.89 V, `low_power.toml` for the 1.5 V mode |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the trim engine (`constraint.sdc` at 1.8 V, `constraint_lp.sdc` for the 1.5 V mode), and `run.py`, which runs it and reads the slack and violations |
+| `sweeps/` | the configurations of the runs outside CI: `crossings.toml` at 1.71 to 1.89 V, `low_power.toml` for the 1.5 V mode, `duty_cycle.toml` and `duty_cycle_low_power.toml` for short clock phases, `timestep.toml` for the integration study |
 | `doc/` | the datasheet with its plots and their script, the design review and the failure notes |

@@ -11,10 +11,9 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit 6073baf on 2026-12-25, whose
-figures at 1.71 to 1.89 V equal those of commit f6d0224 except where a section says otherwise: the
-read path and replica under mismatch, the energy by block group, and the model's clock to Q at fs
-and sf by 1 ps.
+command that made them; "CI" is the clean-clone CI run of commit 0fe2f36 on 2026-12-25, held to two
+cores. That commit runs every race at the converged integration setting (README, Time steps), which
+moved the searched codes and the timing figures against earlier commits.
 
 ## Pins
 
@@ -42,8 +41,31 @@ ohms with 0.1 ns edges, as in every bench.
 | temperature | -20 C | 85 C |
 | clock frequency | | 100 MHz |
 
-Every bench runs the clock at 10 ns with a 50% duty cycle, and no other duty cycle was simulated.
-The low-power mode's conditions, with its 20 ns clock, are in its own section.
+The clock may depart from a 50% duty cycle within the phases below. Every bench runs at 50%, and
+`make duty-cycle` (commit 0fe2f36, read-path bench, schematic with the drawn column extracted, no
+mismatch) shortened the high phase and then the low phase, in steps of 0.5 ns at 10 ns and 1 ns at
+the low-power mode's 20 ns. The high phase is set by the pass flag: RWLEN closes its latch when CLK
+falls, so the replica's read must be latched by then, and one step shorter than the table's least
+no trim code passed the search, while the sixteen data columns still read right at code 7. No low
+phase that was run failed at 1.8 V, down to the bench's least of 1 ns. In the mode at ss a 1 ns low
+phase let the replica's toggle write run past the next rising edge, and the search settled one code
+higher (6, the last that leaves a guard code).
+
+| | ss_1v71_m20C | ff_1v89_85C | ss_1v425_m20C | ff_1v575_85C |
+|---|---|---|---|---|
+| clock period | 10 ns | 10 ns | 20 ns | 20 ns |
+| at 50%: code used (first pass), capture margin | 4 (3), 1.144 ns | 3 (2), 0.545 ns | 5 (4), 2.38 ns (macro, low-power) | 3 (2), 0.72 ns (macro, low-power) |
+| shortest high phase that works | 3.0 ns | 1.5 ns | 6 ns | 3 ns |
+| code used (first pass), capture margin there | 4 (3), 1.142 ns | 3 (2), 0.546 ns | 5 (4), 2.390 ns | 3 (2), 0.737 ns |
+| one step shorter | 2.5 ns, no code passes | 1.0 ns, no code passes | 5 ns, no code passes | 2 ns, no code passes |
+| shortest low phase run | 1.0 ns | 1.0 ns | 1 ns | 1 ns |
+| code used (first pass), capture margin there | 4 (3), 1.156 ns | 3 (2), 0.546 ns | 6 (5), 2.618 ns | 3 (2), 0.736 ns |
+
+The clock's high phase must therefore be at least 3.5 ns and its low phase at least 1.5 ns at 1.8 V,
+and at least 7 ns and 2 ns in the low-power mode: one step above the shortest working high phase,
+whose pass flag was latched with almost nothing to spare, and above the shortest low phase run. None
+of these phases was run under mismatch, or at sf, fs or typical. The low-power mode's other
+conditions, with its 20 ns clock, are in its own section.
 
 ## Operation
 
@@ -67,7 +89,9 @@ RPASS    ===========================X== pass of read n =======
 
 The rules of use are:
 
-- Inputs must be stable from 1 ns before to 0.4 ns after the rising edge.
+- Inputs must be stable from 1 ns before to 0.4 ns after the rising edge (0.6 ns in the 1.5 V mode).
+- The clock's high phase must be at least 3.5 ns and its low phase at least 1.5 ns (7 ns and 2 ns
+  in the 1.5 V mode; Operating conditions).
 - A read of the row that is written in the same cycle returns undefined data. The model returns X
   on every bit of such a read, and no bench makes one.
 - TRIM may change only in a cycle with RE low. TRIM reaches the delay line without a latch.
@@ -77,22 +101,22 @@ The rules of use are:
 
 | figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
 |---|---|---|---|---|---|---|
-| clock to Q, searched code | 1.71 ns | 2.43 ns | 2.73 ns | 2.82 ns | 3.30 ns | schematic, CI (macro) |
-| code used (first passing code) | 2 (1) | 3 (2) | 3 (2) | 3 (2) | 3 (2) | schematic, CI (macro) |
-| capture margin after trim | 0.43 ns | 0.78 ns | 0.80 ns | 0.88 ns | 1.00 ns | schematic, CI (macro) |
-| capture margin at the untrimmed code 4 | 0.81 ns | 0.95 ns | 0.96 ns | 1.06 ns | 1.27 ns | schematic, CI (macro) |
+| clock to Q, searched code | 1.77 ns | 2.28 ns | 2.54 ns | 2.66 ns | 3.43 ns | schematic, CI (macro) |
+| code used (first passing code) | 3 (2) | 3 (2) | 3 (2) | 3 (2) | 4 (3) | schematic, CI (macro) |
+| capture margin after trim | 0.54 ns | 0.68 ns | 0.71 ns | 0.78 ns | 1.14 ns | schematic, CI (macro) |
+| capture margin at the untrimmed code 4 | 0.70 ns | 0.88 ns | 0.92 ns | 1.04 ns | 1.15 ns | schematic, CI (macro) |
 | RWL to RD, worse direction | 0.44 ns | 0.63 ns | 0.78 ns | 0.80 ns | 1.03 ns | extracted column, CI (column) |
 | delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
-| end of a write to the next write's bitlines | 0.11 ns | 0.17 ns | 0.20 ns | 0.20 ns | 0.24 ns | schematic, CI (macro) |
-| clock to Q on the read-path fixture | 1.67 ns | 2.31 ns | 2.56 ns | 2.67 ns | 3.16 ns | schematic, CI (model bench reference) |
-| clock to Q | 1.61 ns | 2.25 ns | 2.51 ns | 2.60 ns | 3.07 ns | model, CI (model bench) |
+| end of a write to the next write's bitlines | 0.13 ns | 0.19 ns | 0.23 ns | 0.25 ns | 0.29 ns | schematic, CI (macro) |
+| clock to Q on the read-path fixture | 1.78 ns | 2.28 ns | 2.54 ns | 2.64 ns | 3.42 ns | schematic, CI (model bench reference) |
+| clock to Q | 1.73 ns | 2.22 ns | 2.47 ns | 2.58 ns | 3.33 ns | model, CI (model bench) |
 
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
 two columns, which is what the model is compared with.
 
 Setup and hold of the inputs were measured on the control block with its decoders and write drivers
-as load (`make input-timing` on commit f6d0224, schematic, 50 ps steps), with RE, WE, RA0, WA0 and WD0
-moving together. An input that changes after the edge by the setup figure below (negative) is still
+as load (`make input-timing` on commit 0fe2f36, schematic, 50 ps steps, the same figures as on commit
+f6d0224 at ngspice's default integration), with RE, WE, RA0, WA0 and WD0 moving together. An input that changes after the edge by the setup figure below (negative) is still
 taken, and one that changes later than the hold figure after the edge no longer disturbs what was
 taken.
 
@@ -108,6 +132,8 @@ against -0.25 ns on commit 78cdfbb, whose latches were open in every cycle. The 
 
 The hold time is set by the input latches closing after the clock buffer and the latch enable, so
 the rule of use asks for 0.4 ns. The architecture had planned 0.3 ns; see T2 in the design review.
+In the 1.5 V mode the latches close later, and the rule asks for 0.6 ns (its own section, Z1 in the
+design review).
 
 ## Trim procedure
 
@@ -141,7 +167,7 @@ RPASS changes only just after the falling edge of a cycle whose latched RE was h
 through cycles with RE low. It tells whether the replica read of that cycle was captured, so a user
 can watch it during normal reads: the replica reads on every read cycle and carries the data
 columns' allowance, so at the corners it fails before a data column does. Under mismatch a
-data column kept at least 0.38 ns of margin in every draw (see Mismatch).
+data column kept at least 0.49 ns of margin in every draw (see Mismatch).
 
 The rules are:
 
@@ -149,9 +175,9 @@ The rules are:
    run at the untrimmed code 4, which reads right at every corner on the schematic.
 2. Search again after any change of supply.
 3. Search again when RPASS reads 0 after a read. A code found at 85 C read the macro pattern right
-   at -20 C at ff and ss (README, Runs outside CI, commit f6d0224). At ss it was the code found at
-   -20 C; at ff it was one code below it, the first pass at -20 C, so the guard code was used up and
-   RPASS did not show it.
+   at -20 C at ff and ss (README, Runs outside CI, commit f6d0224, at ngspice's default integration,
+   not run again since). At ss it was the code found at -20 C; at ff it was one code below it, the
+   first pass at -20 C, so the guard code was used up and RPASS did not show it.
 4. Do not assert rst_n during a read: TRIM would change inside that read's strobe.
 
 The engine was synthesised and routed by the stock OpenROAD flow on sky130hd at 100 MHz (`python3
@@ -169,15 +195,17 @@ read:
 
 | block group | same word | alternating words |
 |---|---|---|
-| replica column | 0.610 pJ | 0.611 pJ |
-| control, clock and strobe | 0.796 pJ | 0.802 pJ |
+| replica column | 0.611 pJ | 0.611 pJ |
+| control, clock and strobe | 0.792 pJ | 0.802 pJ |
 | read decoder and wordline drivers | 0.662 pJ | 0.662 pJ |
 | strobe delay line | 0.187 pJ | 0.187 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ |
-| data columns | 0.001 pJ | 2.654 pJ |
-| whole macro | 2.256 pJ | 4.916 pJ |
+| data columns | 0.001 pJ | 2.655 pJ |
+| whole macro | 2.254 pJ | 4.917 pJ |
 
-A changed bit costs 166 fJ, and a read of the same word costs 45.9% of a read of alternating words.
+A changed bit costs 166.4 fJ, and a read of the same word costs 45.8% of a read of alternating words.
+The read sweeps run at ngspice's own tolerance with device bypass, and the search that sets their
+code at the converged setting (README, Time steps).
 On commit f6d0224, before the replica's write lines were each driven from TGL (L2 in the design
 review), the replica took 0.618 pJ and the whole macro 2.260 and 4.921 pJ. The project's own bounds
 for the macro, at most 1.6 pJ for the same word and at most 161 fJ a changed bit, are not met; both are open in the pending list, and the failure note on the fixed read energy
@@ -200,7 +228,7 @@ its figures differ from that bench's by a few percent.
 
 ![Read energy against bit activity](read_energy.png)
 
-| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.562 mW (CI, power bench) |
+| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.561 mW (CI, power bench) |
 |---|---|
 
 The column alone spends 17.6% as much on 16 reads of one word as on 16 reads of alternating
@@ -239,22 +267,22 @@ mode's section).
 
 | row | limit | result | source |
 |---|---|---|---|
-| clock to latched output | at most 5.0 ns | 1.71 to 3.30 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| clock to latched output | at most 5.0 ns | 1.77 to 3.43 ns (ss_1v71_m20C) | schematic, CI (macro) |
 | pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
-| capture margin after trim | at least 0.3 ns | 0.43 ns (ff_1v89_85C) to 1.00 ns | schematic, CI (macro) |
+| capture margin after trim | at least 0.3 ns | 0.54 ns (ff_1v89_85C) to 1.14 ns | schematic, CI (macro) |
 | read-bitline access | at most 2.5 ns | 0.44 to 1.03 ns (ss_1v71_m20C) | extracted column, CI (column) |
 | write margin, 50 samples, 1.71 V | at least 200 mV | 504.5 mV (ss, 85 C) | schematic, CI (cell) |
 | read energy, same word over alternating | at most 20% | 17.6% | extracted column, CI (energy) |
-| power, random data | at most 1 mW | 0.562 mW | schematic, CI (power) |
+| power, random data | at most 1 mW | 0.561 mW | schematic, CI (power) |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
-| model against transistors, clock to Q | at most 10% | 2.1 to 3.3% (ff_1v89_85C) | model, CI (model) |
+| model against transistors, clock to Q | at most 10% | 2.5 to 2.8% (fs_1v71_m20C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.380 ns (ff); 0.653 ns at sf | schematic, CI (readpath) |
-| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 2 (ss) | schematic, CI (replica) |
-| strobe peak over VDD, 3 mismatch samples at ff and sf | at least 0.95 | 0.995 | schematic, CI (readpath) |
-| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.26 pJ, missed, open | schematic, CI (breakdown) |
-| whole macro, energy a changed bit (own row) | at most 161 fJ | 166 fJ, missed, open | schematic, CI (breakdown) |
+| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.486 ns (ff); 0.588 ns at sf | schematic, CI (readpath) |
+| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 3 (ss) | schematic, CI (replica) |
+| strobe peak over VDD, 10 mismatch samples at sf and 3 at ff | at least 0.95 | 1.003 | schematic, CI (readpath) |
+| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed, open | schematic, CI (breakdown) |
+| whole macro, energy a changed bit (own row) | at most 161 fJ | 166.4 fJ, missed, open | schematic, CI (breakdown) |
 
 The drawn column is clean in KLayout's and Magic's DRC and matches its schematic in netgen (CI,
 `signoff/rw_column.toml`).
@@ -271,16 +299,17 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v89_85C | 1.669 ns | 1.615 ns | 3.3% | 2 | 2 |
-| tt_1v80_27C | 2.311 ns | 2.253 ns | 2.5% | 3 | 3 |
-| fs_1v71_m20C | 2.560 ns | 2.506 ns | 2.1% | 3 | 3 |
-| sf_1v71_m20C | 2.668 ns | 2.601 ns | 2.5% | 3 | 3 |
-| ss_1v71_m20C | 3.160 ns | 3.073 ns | 2.8% | 3 | 3 |
+| ff_1v89_85C | 1.775 ns | 1.728 ns | 2.6% | 3 | 3 |
+| tt_1v80_27C | 2.279 ns | 2.217 ns | 2.7% | 3 | 3 |
+| fs_1v71_m20C | 2.540 ns | 2.469 ns | 2.8% | 3 | 3 |
+| sf_1v71_m20C | 2.645 ns | 2.580 ns | 2.5% | 3 | 4 |
+| ss_1v71_m20C | 3.420 ns | 3.326 ns | 2.8% | 4 | 4 |
 
-(CI, `model` bench.) The model reads 53 to 87 ps early at every corner. The cause was not isolated;
+(CI, `model` bench, commit 0fe2f36.) The model reads 47 to 94 ps early at every corner. The cause was not isolated;
 one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
-corner. Its energies at tt are 0.42 pJ an idle cycle, 1.59 pJ a read plus 153 fJ a changed bit, and
-1.72 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
+corner but sf, where it finds code 4 against the transistors' 3; why was not looked into. The row
+compares clock to Q at the transistors' code, at which the model runs. Its energies at tt are 0.43 pJ an idle cycle, 1.54 pJ a read plus 153 fJ a changed bit, and
+1.73 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
 activity run (Energy and power). The model's runs leave out the write decoder and the data columns'
 share of the wordline load, so its energies are estimates, below the whole macro's.
 
@@ -293,27 +322,27 @@ macro. Each column reads four cells, two of them with a rising bitline.
 
 | corner | draws | mean margin | sigma | least | mean less four sigma | source |
 |---|---|---|---|---|---|---|
-| sf_1v71_m20C | 10 | 0.720 ns | 0.042 ns | 0.653 ns | 0.55 ns | schematic, CI (readpath) |
-| ff_1v89_85C | 3 | 0.400 ns | 0.017 ns | 0.380 ns | 0.33 ns | schematic, CI (readpath) |
-| fs_1v71_m20C | 3 | 0.668 ns | 0.029 ns | 0.641 ns | 0.55 ns | schematic, CI (readpath) |
+| sf_1v71_m20C | 10 | 0.702 ns | 0.087 ns | 0.588 ns | 0.35 ns | schematic, CI (readpath) |
+| ff_1v89_85C | 3 | 0.502 ns | 0.014 ns | 0.486 ns | 0.45 ns | schematic, CI (readpath) |
+| fs_1v71_m20C | 3 | 0.700 ns | 0.100 ns | 0.632 ns | 0.30 ns | schematic, CI (readpath) |
 
-Three draws give only a rough sigma, so the ff and fs rows are an indication. All three ff draws
-found their first pass at code 1. On commit f6d0224, before the replica's write lines were each
-driven from TGL, one of them had found it at code 2 (0.547 ns against 0.410 and 0.428 ns), and the
-sf draws gave 0.609 ns at the least. The change of the replica's write drivers moved these figures;
-why each draw moved was not looked into. The replica has two
-heavy cells since the read-energy cut, so its first pass at ff falls on code 1 or 2 (replica bench,
-1 in seven of ten draws). The whole macro
-pattern with mismatch (`make pattern-mismatch`, three draws besides the nominal one at ff and sf)
-gave 0.400 to 0.580 ns at ff and 0.702 to 0.752 ns at sf over the three draws, with no bit wrong
-(commit f6d0224, schematic with the extracted column). The write margin and hold SNM are minima over 50 draws (Results).
+Three draws give only a rough sigma, so the ff and fs rows are an indication. At the converged
+integration setting (commit 0fe2f36) the sf draws first pass at code 2 in nine draws and at 3 in
+one (0.885 ns), and one fs draw at 3 (0.815 ns), which sets most of those two sigmas: the draws fall
+on two codes about 0.2 ns apart. All three ff draws first pass at code 2; the replica bench at ff
+gives 1 in four of ten draws and 2 in six. At ngspice's default setting (commit 6073baf) the least
+draws were 0.653 ns at sf and 0.380 ns at ff, with the ff draws at code 1. The whole macro pattern
+with mismatch (`make pattern-mismatch`, three draws besides the nominal one at ff and sf) gave 0.400
+to 0.580 ns at ff and 0.702 to 0.752 ns at sf over the three draws, with no bit wrong (commit
+f6d0224, at ngspice's default setting, not run again since). The write margin and hold SNM are
+minima over 50 draws (Results).
 
 ## 1.5 V low-power mode
 
 The same macro, pins and trim engine run from 1.425 to 1.575 V at half the clock rate. A read cycle
 then costs about two thirds of one at 1.8 V, close to the square of the supply ratio (69%). The
 figures of this section are from the schematic blocks with the drawn column extracted, as at 1.8 V,
-on commit 6073baf: "CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone
+on commit 0fe2f36: "CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone
 CI run of that commit, and "low-power" is `make low-power` on that commit (README, Runs outside CI).
 The mode's rows are the project's own; the specification gives the mode no rows.
 
@@ -337,7 +366,7 @@ To enter the mode, or to leave it:
    1.71 to 1.89 V, then raise CLK to 100 MHz. No other clock rate was simulated in either range.
 3. Start a search (`start` high at a rising edge) with RE still low, and read again once `done` has
    pulsed. This is rule 2 of the trim procedure: the code found at one supply is not the code of the
-   other (ss: code 3 at 1.71 V, 5 at 1.425 V).
+   other (ss: code 4 at 1.71 V, 5 at 1.425 V).
 
 A ramp of VDD between the two ranges was not simulated; the cell's hold SNM at 1.425 V is below,
 and at 1.71 V in Results. No write or read may be made while VDD is outside both ranges.
@@ -346,55 +375,73 @@ Timing at 50 MHz:
 
 | figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C | sf_1v425_m20C | source |
 |---|---|---|---|---|---|
-| clock to Q, searched code | 2.61 ns | 3.63 ns | 6.81 ns | not run | schematic, low-power (macro) |
-| code used (first passing code) | 3 (2) | 3 (2) | 5 (4) | 4 to 5 (3 to 4), three draws | schematic, low-power (macro); CI (readpath) at sf |
-| capture margin after trim | 0.81 ns | 1.08 ns | 2.44 ns | 1.16 to 1.59 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
-| capture margin at the untrimmed code 4 | 1.00 ns | 1.43 ns | 1.97 ns | | schematic, low-power (macro) |
-| delay step, one code | 0.200 to 0.220 ns | 0.308 to 0.329 ns | 0.545 to 0.565 ns | | schematic, low-power (model bench's delay run) |
-| end of a write to the next write's bitlines | 0.17 ns | 0.33 ns | 0.59 ns | | schematic, low-power (macro) |
-| clock to Q on the read-path fixture | 2.48 ns | 3.51 ns | 6.74 ns | | schematic, low-power (model bench reference) |
-| clock to Q | 2.43 ns | 3.43 ns | 6.61 ns | | model, low-power (model bench) |
+| clock to Q, searched code | 2.46 ns | 3.84 ns | 6.76 ns | not run | schematic, low-power (macro) |
+| code used (first passing code) | 3 (2) | 4 (3) | 5 (4) | 4 to 5 (3 to 4), three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin after trim | 0.72 ns | 1.31 ns | 2.38 ns | 1.19 to 1.58 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin at the untrimmed code 4 | 0.95 ns | 1.32 ns | 1.83 ns | | schematic, low-power (macro) |
+| delay step, one code | 0.200 to 0.221 ns | 0.312 to 0.328 ns | 0.545 to 0.566 ns | | schematic, low-power (model bench's delay run) |
+| end of a write to the next write's bitlines | 0.20 ns | 0.33 ns | 0.59 ns | | schematic, low-power (macro) |
+| clock to Q on the read-path fixture | 2.45 ns | 3.83 ns | 6.73 ns | | schematic, low-power (model bench reference) |
+| clock to Q | 2.39 ns | 3.73 ns | 6.57 ns | | model, low-power (model bench) |
 
 The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
 |---|---|---|---|
-| CLK pin to RWLEN | 0.26 ns | 0.32 ns | 0.46 ns |
-| RWLEN to the selected RWL | 0.28 ns | 0.37 ns | 0.58 ns |
-| RWL to the latest RD | 0.67 ns | 1.09 ns | 2.33 ns |
-| latest RD to STB (margin in that read) | 1.18 ns | 1.54 ns | 2.96 ns |
-| STB to Q | 0.22 ns | 0.30 ns | 0.48 ns |
+| CLK pin to RWLEN | 0.25 ns | 0.32 ns | 0.44 ns |
+| RWLEN to the selected RWL | 0.28 ns | 0.37 ns | 0.59 ns |
+| RWL to the latest RD | 0.67 ns | 1.09 ns | 2.32 ns |
+| latest RD to STB (margin in that read) | 1.05 ns | 1.77 ns | 2.94 ns |
+| STB to Q | 0.21 ns | 0.29 ns | 0.47 ns |
+
+The input latches close later at the mode's supply, because the clock buffer and the latch enable
+slow with it (CLK pin to RWLEN 0.44 ns at ss_1v425_m20C against 0.29 ns at ss_1v71_m20C). Setup and
+hold were measured as at 1.8 V (`make input-timing` on commit 0fe2f36, `inputs` bench, 50 ps
+offsets, RE, WE, RA0, WA0 and WD0 moving together). At
+ss_1v425_m20C an input that changes 0.45 ns after the edge still upsets RE, WE and RA0, and from
+0.50 ns none, so the mode's rule of use asks for inputs stable until 0.6 ns after the rising edge.
+The setup part of the rule stays at 1 ns before the edge.
+
+| input | setup, ss_1v425_m20C | hold, ss_1v425_m20C | setup, ff_1v575_85C | hold, ff_1v575_85C |
+|---|---|---|---|---|
+| RE, WE, RA0 | -0.40 ns | 0.50 ns | -0.25 ns | 0.30 ns |
+| WA0, WD0, with WE rising at the same time | 0.10 ns | 0.45 ns | 0.00 ns | 0.30 ns |
+
+The trim engine, as routed for 1.8 V, is timed again by the `flow` bench at the kit's ss_n40C_1v40
+and ff_100C_1v65 libraries, with a 20 ns clock, the mode's 0.6 ns hold on RE and TRIM, and RPASS
+valid by 11.5 ns and held until 10.0 ns (`flow/constraint_lp.sdc`, 5% derate). See the mode's table
+of rows for its slack.
 
 The margin after trim is longer than at 1.8 V because the replica's allowance past the data columns
 is counted in delay steps, and a step at ss_1v425_m20C is twice one at ss_1v71_m20C. That allowance,
-2.96 ns from the latest RD to STB, is what lifts clock to Q at ss above 5 ns: the columns' latest RD
-comes 3.37 ns after the clock.
+2.94 ns from the latest RD to STB, is what lifts clock to Q at ss above 5 ns: the columns' latest RD
+comes 3.35 ns after the clock.
 
 Energy a read at tt_1v50_27C (breakdown bench, the same sweeps as at 1.8 V, low-power), beside the
 1.8 V figures (CI):
 
 | block group | same word, 1.5 V | same word, 1.8 V | alternating, 1.5 V | alternating, 1.8 V |
 |---|---|---|---|---|
-| replica column | 0.414 pJ | 0.610 pJ | 0.414 pJ | 0.611 pJ |
-| control, clock and strobe | 0.529 pJ | 0.796 pJ | 0.533 pJ | 0.802 pJ |
-| read decoder and wordline drivers | 0.456 pJ | 0.662 pJ | 0.455 pJ | 0.662 pJ |
-| strobe delay line | 0.122 pJ | 0.187 pJ | 0.122 pJ | 0.187 pJ |
+| replica column | 0.416 pJ | 0.611 pJ | 0.416 pJ | 0.611 pJ |
+| control, clock and strobe | 0.526 pJ | 0.792 pJ | 0.530 pJ | 0.802 pJ |
+| read decoder and wordline drivers | 0.456 pJ | 0.662 pJ | 0.456 pJ | 0.662 pJ |
+| strobe delay line | 0.120 pJ | 0.187 pJ | 0.120 pJ | 0.187 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ | 0.000 pJ | 0.000 pJ |
-| data columns | 0.001 pJ | 0.001 pJ | 1.819 pJ | 2.654 pJ |
-| whole macro | 1.521 pJ | 2.256 pJ | 3.343 pJ | 4.916 pJ |
+| data columns | 0.001 pJ | 0.001 pJ | 1.812 pJ | 2.655 pJ |
+| whole macro | 1.519 pJ | 2.254 pJ | 3.334 pJ | 4.917 pJ |
 
-At 1.5 V a read of the same word costs 67.4% of one at 1.8 V, a read of alternating words 68.0%,
-and a changed bit 113.9 fJ against 166.2 fJ (68.5%); the square of the supply ratio is 69.4%. The
-same word costs 45.5% of alternating words, against 45.9% at 1.8 V, and no bit was read wrong in
+At 1.5 V a read of the same word costs 67.4% of one at 1.8 V, a read of alternating words 67.8%,
+and a changed bit 113.5 fJ against 166.4 fJ (68.2%); the square of the supply ratio is 69.4%. The
+same word costs 45.6% of alternating words, against 45.8% at 1.8 V, and no bit was read wrong in
 either sweep.
 
 | power, random data, one write and one read every cycle | 1.5 V, 50 MHz, tt_1v50_27C | 1.8 V, 100 MHz, tt_1v80_27C |
 |---|---|---|
-| power | 0.190 mW (CI, power bench) | 0.562 mW (CI, power bench) |
-| energy of a cycle (power times period) | 3.79 pJ | 5.62 pJ |
+| power | 0.189 mW (CI, power bench) | 0.561 mW (CI, power bench) |
+| energy of a cycle (power times period) | 3.78 pJ | 5.61 pJ |
 
 Power falls with the clock as well as with the supply, so the energy of a cycle is the fairer
-comparison: a cycle at 1.5 V costs 67.5% of one at 1.8 V. No bit was read wrong in the 1.5 V power
+comparison: a cycle at 1.5 V costs 67.4% of one at 1.8 V. No bit was read wrong in the 1.5 V power
 run.
 
 Cell at 1.425 V, 50 fixed-seed mismatch draws (cell deck, low-power): the write margin is at least
@@ -406,40 +453,41 @@ runs as at 1.8 V, with the clock period of the corner.
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v575_85C | 2.482 ns | 2.425 ns | 2.3% | 3 | 3 |
-| tt_1v50_27C | 3.512 ns | 3.430 ns | 2.3% | 3 | 3 |
-| ss_1v425_m20C | 6.735 ns | 6.605 ns | 1.9% | 5 | 5 |
+| ff_1v575_85C | 2.455 ns | 2.391 ns | 2.6% | 3 | 3 |
+| tt_1v50_27C | 3.830 ns | 3.733 ns | 2.5% | 4 | 4 |
+| ss_1v425_m20C | 6.731 ns | 6.574 ns | 2.3% | 5 | 5 |
 
 Mismatch: at sf_1v425_m20C the `readpath` bench (sixteen data columns against the
 replica and delay line of each draw, ten fixed-seed draws, low-power) gave a capture margin of
-1.055 to 1.919 ns, mean 1.465 ns and sigma 0.292 ns, with no Q wrong, first passing code 2 in one
-draw, 3 in six and 4 in three, and a strobe peak of 1.012 to 1.017 of VDD. CI runs the first three
-of these draws, which gave 1.158, 1.198 and 1.585 ns. Mean less four sigma is 0.30 ns, but the draws
-fall on three codes about 0.55 ns apart, which sets most of that sigma, so it is no bound on a
-margin whose least draw is 1.055 ns. The `replica` bench at ss_1v425_m20C, the mode's latest first
-pass, gave 3 in five of ten draws and 4 in five, with every read strobed (low-power); at
-ff_1v89_85C, the earliest of both supplies, it gives 1 in seven draws and 2 in three (CI).
+0.932 to 2.196 ns, mean 1.516 ns and sigma 0.365 ns, with no Q wrong, first passing code 3 in five
+draws and 4 in five, and a strobe peak of 1.012 to 1.018 of VDD. CI runs the first three of these
+draws, which gave 1.193, 1.460 and 1.579 ns. The draws fall on two codes about 0.55 ns apart, which
+sets much of that sigma, so mean less four sigma (0.06 ns) is no bound on a margin whose least draw
+is 0.932 ns. The `replica` bench at ss_1v425_m20C, the mode's latest first pass, gave 3 in two of
+ten draws and 4 in eight, with every read strobed (low-power); at ff_1v89_85C, the earliest of both
+supplies, it gives 1 in four draws and 2 in six (CI).
 
 | row of the mode | limit | result | source |
 |---|---|---|---|
 | pattern bit errors, searched code | 0 | 0 at ff_1v575_85C, tt_1v50_27C and ss_1v425_m20C | schematic, low-power (macro) |
-| capture margin after trim | at least 0.3 ns | 0.81 ns (ff_1v575_85C) to 2.43 ns | schematic, low-power (macro) |
-| first passing code | 1 to 6 | 2 (ff, tt) to 4 (ss) | schematic, low-power (macro) |
-| clock to Q | at most 10 ns, half the cycle | 2.61 to 6.81 ns (ss_1v425_m20C) | schematic, low-power (macro) |
+| capture margin after trim | at least 0.3 ns | 0.72 ns (ff_1v575_85C) to 2.38 ns | schematic, low-power (macro) |
+| first passing code | 1 to 6 | 2 (ff) to 4 (ss) | schematic, low-power (macro) |
+| clock to Q | at most 10 ns, half the cycle | 2.46 to 6.76 ns (ss_1v425_m20C) | schematic, low-power (macro) |
 | reads without a strobe, replica powered up out of step | 0 | 0 at all three | schematic, low-power (macro) |
-| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.158 ns | schematic, CI (readpath) |
-| the same, 10 draws | at least 0.3 ns | 1.055 ns | schematic, low-power (readpath) |
+| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.193 ns | schematic, CI (readpath) |
+| the same, 10 draws | at least 0.3 ns | 0.932 ns | schematic, low-power (readpath) |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 in ten draws | schematic, CI and low-power (readpath) |
-| read-path first passing code | 1 to 6 | 3 to 4 in CI's three draws; 2 to 4 in ten | schematic, CI and low-power (readpath) |
+| read-path first passing code | 1 to 6 | 3 to 4 in CI's three draws and in ten | schematic, CI and low-power (readpath) |
 | replica first passing code, 10 draws at ss_1v425_m20C | 1 to 6 | 3 to 4 | schematic, low-power (replica) |
 | write margin, 50 draws, 1.425 V, ss and sf at -20 and 85 C | at least 200 mV | 372.2 mV (ss, 85 C) | schematic, low-power (cell) |
 | hold SNM, 50 draws, 1.425 V, 85 C | printed | 514.9 mV (sf) | schematic, low-power (cell) |
-| whole macro, energy a read of the same word | printed | 1.521 pJ | schematic, low-power (breakdown) |
-| whole macro, energy a changed bit | printed | 113.9 fJ | schematic, low-power (breakdown) |
+| whole macro, energy a read of the same word | printed | 1.519 pJ | schematic, low-power (breakdown) |
+| whole macro, energy a changed bit | printed | 113.5 fJ | schematic, low-power (breakdown) |
 | wrong bits in the energy sweeps | 0 | 0 | schematic, low-power (breakdown) |
-| power, random data, 50 MHz | printed | 0.190 mW | schematic, CI (power) |
+| power, random data, 50 MHz | printed | 0.189 mW | schematic, CI (power) |
 | wrong bits in the power run | 0 | 0 | schematic, CI (power) |
-| model against transistors, clock to Q | at most 10% | 1.9 to 2.3% | model, low-power (model) |
+| model against transistors, clock to Q | at most 10% | 2.3 to 2.6% | model, low-power (model) |
+| trim engine routed, 50 MHz, setup and hold slack | at least 0 | 3.491 and 0.059 ns | OpenROAD, CI (flow) |
 
 Every row of the mode was met; the configuration ends in SIGNOFF PASS in CI. The cold runs of the
 write rows also print the hold SNM at -20 C, which is lower at sf than at 85 C: 477.3 mV at
@@ -448,13 +496,17 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 ## Open items
 
 - Only the column is drawn; the area of the rest of the macro is an estimate.
-- At ff_1v89_85C the first passing code is 1 in seven of ten draws, the lowest that the search
-  accepts. A replica faster by one more delay step there would let code 0 pass.
+- At ff_1v89_85C the first passing code is 1 in four of ten draws, the lowest that the search
+  accepts. Code 0's slack there is about 0.13 ns short of a pass in those draws.
+- CI at the converged integration setting takes 118 minutes held to two cores, over the 100-minute
+  budget (README, CI jobs); the queued work cannot add runs until that is mended.
 - In the low-power mode, a ramp of VDD between the two supply ranges was not simulated, and the
   whole-macro pattern, energy, replica, cell and model rows run outside CI (`make low-power`); CI
   carries the mode's read path at sf_1v425_m20C and its power.
-- The whole macro's read energy misses the project's own bounds: 2.26 pJ for a read of one word in
-  every row against 1.6 pJ, and 166 fJ a changed bit against 161 fJ (Energy and power).
+- The whole macro's read energy misses the project's own bounds: 2.25 pJ for a read of one word in
+  every row against 1.6 pJ, and 166.4 fJ a changed bit against 161 fJ (Energy and power).
+- The crossings, the code found hot and used cold, the pattern under mismatch and the energy against
+  bit activity were last run at ngspice's default integration (commit f6d0224) and not again.
 
 ## Plots
 
