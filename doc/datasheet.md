@@ -518,6 +518,8 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 
 ![The drawn column](rw_column.png)
 
-The plots are made by `python3 doc/plot_datasheet.py SPEC ACTIVITY` from the run folders of the CI
-run (`build/signoff/reuse_window/spec`) and of `make energy-activity`; `doc/rw_column.png` by
-`layout/plot_column.py`.
+The plots are made by `make plots` (`doc/plot_datasheet.py`) from the run folders of the CI run
+(`build/signoff/reuse_window/spec`) and of `make energy-activity`, and `doc/rw_column.png` by
+`layout/plot_column.py`. The clock-to-Q, delay-code and butterfly plots were redrawn from the CI run
+of commit 0fe2f36 (the last two came out unchanged, as their decks did not change); the read-energy
+plot is from `make energy-activity` on commit f6d0224, which was not run again.
