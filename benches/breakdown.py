@@ -44,7 +44,7 @@ def sweep(where, code, kind):
     text = harness.macro_deck(where, f"read energy by block group, {kind} word", kind, code, memory, cycles, metered=True, stop=stop)
     raw = harness.run(text, kind, where, minutes=30)
     time, vdd = raw.scale, where.vdd
-    inside = (time >= start) & (time <= stop)
+    inside = harness.window(raw, start, stop)
 
     def energy(current):
         return vdd * float(np.trapezoid(current[inside], time[inside])) / ROWS

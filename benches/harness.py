@@ -14,9 +14,14 @@ from meas.raw import RawError, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def corner_parameter(name):
+    """A parameter of the corner as signoff hands it to a command bench, or None."""
+    return next((value for key, value in os.environ.items() if key.upper() == f"SIGNOFF_{name.upper()}"), None)
+
+
 def clock_period():
     """The clock period of the corner: its period_ns parameter, else the specification's 10 ns (100 MHz)."""
-    given = next((value for key, value in os.environ.items() if key.upper() == "SIGNOFF_PERIOD_NS"), None)
+    given = corner_parameter("period_ns")
     if given is None:
         return 10e-9
     period = float(given) * 1e-9
@@ -27,7 +32,7 @@ def clock_period():
 
 def high_phase(period):
     """The clock's high time: the corner's high_ns parameter, else half the period."""
-    given = next((value for key, value in os.environ.items() if key.upper() == "SIGNOFF_HIGH_NS"), None)
+    given = corner_parameter("high_ns")
     if given is None:
         return period / 2
     high = float(given) * 1e-9
@@ -266,10 +271,6 @@ PATTERN = {"trtol": 0.25, "max_step": 1e-9, "bypass": True}
 ENERGY = {"trtol": None, "max_step": None, "bypass": True}
 # What the corner parameters of the study (sweeps/timestep.toml) may set instead
 STUDY_PARAMETERS = {"trtol": float, "max_step_ps": float, "bypass": float, "gear": float, "reltol": float, "chgtol": float}
-
-
-def corner_parameter(name):
-    return next((value for key, value in os.environ.items() if key.upper() == f"SIGNOFF_{name.upper()}"), None)
 
 
 def integration(setting=RACE):
@@ -644,7 +645,8 @@ def search_deck(where, heavy=1, early=1, stop=False, extra_saves=(), hold=False)
     """
     read, codes, checks = search_schedule(probes_first=hold)
     # A corner may ask for the search at another temperature than the rest of the bench.
-    temp = next((float(value) for key, value in os.environ.items() if key.upper() == "SIGNOFF_SEARCH_TEMP"), None)
+    given = corner_parameter("search_temp")
+    temp = None if given is None else float(given)
     if temp is not None:
         print(f"search: at {temp:g} C", file=sys.stderr)
     run_lines = ("run",)
@@ -758,6 +760,14 @@ def unstrobed_reads(search, vdd):
         if level:
             missed += edges.crossings(time, strobe, vdd / 2, "rise", edge_time(cycle), edge_time(cycle + 1)).size == 0
     return missed
+
+
+def window(raw, start, stop):
+    """The samples of raw from start to stop; a run that ended before stop fails, so no energy is taken from part of it."""
+    time = raw.scale
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise edges.MeasureError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the window {start:.4g} to {stop:.4g} s")
+    return (time >= start) & (time <= stop)
 
 
 def report(name, value, unit=""):

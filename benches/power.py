@@ -43,7 +43,7 @@ def main():
                               stop=stop)
     raw = harness.run(text, "power", where, minutes=30)
     time = raw.scale
-    inside = (time >= start) & (time <= stop)
+    inside = harness.window(raw, start, stop)
     # The supply's own branch current is negative while it delivers power.
     current = -np.trapezoid(raw["i(vdd)"][inside], time[inside]) / (stop - start)
     report("power_mw", where.vdd * current * 1e3)

@@ -257,3 +257,14 @@ def test_replica_slack_needs_the_latch_input():
     del search.raw.vectors["v(xrep.rdd)"]
     with pytest.raises(KeyError):
         harness.replica_slack(search, VDD)
+
+
+@pytest.mark.parametrize("stop", [8e-9, 12e-9])
+def test_energy_window_must_lie_inside_the_run(stop):
+    raw = Waves(10e-9, **{"i(vdd)": [(0, 0), (10e-9, 0)]})
+    if stop > 10e-9:
+        with pytest.raises(edges.MeasureError):
+            harness.window(raw, 2e-9, stop)
+    else:
+        inside = harness.window(raw, 2e-9, stop)
+        assert raw.scale[inside][0] >= 2e-9 and raw.scale[inside][-1] <= stop
