@@ -190,7 +190,8 @@ generated netlists match `spice/generate.py`, draws the column (`make layout`), 
 each configuration in `signoff/` and prints `signoff/pending`. `make sim` draws the column and
 runs the whole macro at typical, and `make test` only the Python tests. Each target installs what it
 needs on a fresh machine, and a Python test dry-runs every `make` command of this README in a copy of
-the tracked files. `make plots` installs matplotlib (which CI does not) and redraws the datasheet's
+the tracked files. `make test` and `make sim` were run on a fresh `git clone` of commit 16560d1 and
+exited 0 (clock to Q 2.28 ns at tt, every row of the macro bench met). `make plots` installs matplotlib (which CI does not) and redraws the datasheet's
 plots: `doc/rw_column.png` from the built layout, and the others from the run folders of a finished
 `make check` and `make energy-activity` (`PLOT_SPEC` and `PLOT_ACTIVITY` name other folders).
 
@@ -289,7 +290,10 @@ The readpath columns ran with steps to 0.1 ns and no bypass; the macro columns f
 ran with steps to 1 ns and bypass, and its column under trtol 0.1 is trtol 0.125, run at ss only. At steps of 12.5 ps, and at trtol 0.25 and 0.1 with 0.1 ns steps, the
 pattern had not finished after the bench's 30 minutes on the shared machine. The slowest read of the pattern at ss moved
 17 ps between trtol 0.5 and 0.25 (its strobe, 1.498 against 1.481 ns after its latest RD), and by
-under 2 ps from 0.25 to 0.125, so the pattern runs at 0.25.
+under 2 ps from 0.25 to 0.125, so the pattern runs at 0.25. The waveforms show the same: in the
+pattern at ss, between 4.5 and 9.5 ns after each edge, where Q0 has settled, ngspice's default
+steps left Q0 ringing from point to point (170 changes of sign, 11 mV peak to peak), and the
+converged run of the CI of 0fe2f36 none (0.2 mV).
 
 The benches therefore run at trtol 0.5 with steps of up to 1 ns and device bypass, the whole-macro
 pattern at trtol 0.25 (`RACE` and `PATTERN` in `benches/harness.py`), and each deck keeps its own
