@@ -504,10 +504,11 @@ read-energy rows of the project's own, in `signoff/pending`) and SIGNOFF PASS fo
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
 | commit 0fe2f36, converged integration, held to two cores | 117.9 minutes | 224 (13,348 s user, 107 s system) | 0.90 GB |
+| commit 16560d1 (the review's fixes after 0fe2f36), all eight cores, with one `make sim` beside it | 39.8 minutes | 212 (12579 s user, 115 s system) | 0.90 GB |
 | commit 6073baf, ngspice's default integration, held to two cores | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-This is over the 100 minutes that the budget allows, and within 2.1 minutes of the two hours that
+The eight-core run of 16560d1 is the head's own run: it gave the same verdicts, and it is no measure of the budget. The two-core figure of 0fe2f36 is over the 100 minutes that the budget allows, and within 2.1 minutes of the two hours that
 CI has: a two-core machine half again slower would not finish. The budget is not met, and it stays
 the first thing to mend before the queued work adds any run.
 
