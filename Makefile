@@ -92,3 +92,4 @@ timestep-study: $(SETUP) layout
 	signoff sim $(STUDY) replica --corner $(call study_corners,ss_1v71_m20C ff_1v89_85C,$(STUDY_SETTINGS)) --samples 0 -j $(JOBS) --out build/sweeps/timestep/replica
 	signoff sim $(STUDY) readpath --corner $(call study_corners,sf_1v71_m20C,$(STUDY_DECKS)) --samples 0 -j $(JOBS) --out build/sweeps/timestep/readpath
 	signoff sim $(STUDY) macro --corner $(call study_corners,ss_1v71_m20C ff_1v89_85C,$(STUDY_DECKS)) --samples 0 -j $(JOBS) --out build/sweeps/timestep/macro
+	signoff sim $(STUDY) macro --corner $(call study_corners,tt_1v80_27C ss_1v71_m20C ff_1v89_85C sf_1v71_m20C fs_1v71_m20C,p05 p035 p025) --samples 0 -j $(JOBS) --out build/sweeps/timestep/pattern

@@ -152,10 +152,14 @@ Cq_next q_next 0 2f
 * RD and Q low, as after a read of 0
 .ic v(xcol.rbl)={vdd} v(rd)=0 v(xcol.xlat.sb)={vdd} v(xcol.xlat.s)=0
 
+* Integration (README, Time steps): trtol 0.25 with steps up to 1 ns and bypass gave access times
+* within 6 ps of steps bounded to 10 ps at ngspice's own tolerance, in 40% of the time.
+.options trtol=0.25 bypass=1
+
 .control
 set num_threads=1
 save v(vdd) v(stb) v(rd) v(q) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
-tran 10p 163n
+tran 10p 163n 0 1n
 * Quiet the measures, so that only the figures print.
 meas tran supply find v(vdd) at=1n > /dev/null
 let half = supply/2

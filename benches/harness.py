@@ -264,13 +264,28 @@ def run(deck_text, name, where, minutes=30):
 # Integration of every transient here (README, Time steps). ngspice's own truncation tolerance
 # (trtol 7) and 0.1 ns steps moved the search's code and the strobe by up to 150 ps, so races run
 # at trtol 0.5; the step may grow to 1 ns where nothing moves, and bypass skips devices whose
-# terminals stand still. The whole-macro pattern needs trtol 0.25, because its slowest read at ss
-# still moved 17 ps from 0.5 to 0.25. The energy sweeps decide no race and keep ngspice's tolerance.
+# terminals stand still. The whole-macro pattern needs trtol 0.25 at ss, where its slowest read
+# still moved 17 ps from 0.5 to 0.25 (and 13 ps from 0.35 to 0.25), and under 2 ps from 0.25 to
+# 0.125. The energy sweeps decide no race and keep ngspice's tolerance.
 RACE = {"trtol": 0.5, "max_step": 1e-9, "bypass": True}
 PATTERN = {"trtol": 0.25, "max_step": 1e-9, "bypass": True}
 ENERGY = {"trtol": None, "max_step": None, "bypass": True}
-# What the corner parameters of the study (sweeps/timestep.toml) may set instead
-STUDY_PARAMETERS = {"trtol": float, "max_step_ps": float, "bypass": float, "gear": float, "reltol": float, "chgtol": float}
+# The pattern's tolerance at the corners where a looser one moved no time figure of the pattern by
+# more than 10 ps against trtol 0.25 (README, Time steps: at most 8 ps at ff from 0.5, and 3, 4 and
+# 7 ps at tt, sf and fs from 0.35). Any other corner, the 1.5 V mode's and the sweeps' among them,
+# takes PATTERN's. A change to the read path or the self-timing asks for the study again.
+PATTERN_TRTOL = {"ff_1v89_85C": 0.5, "tt_1v80_27C": 0.35, "sf_1v71_m20C": 0.35, "fs_1v71_m20C": 0.35}
+# What the corner parameters of the study (sweeps/timestep.toml) may set instead; pattern_trtol sets
+# the pattern's tolerance alone, so that the search and its code stay as in CI.
+STUDY_PARAMETERS = {"trtol": float, "max_step_ps": float, "bypass": float, "gear": float, "reltol": float, "chgtol": float,
+                    "pattern_trtol": float}
+
+
+def pattern_setting(corner):
+    """The whole-macro pattern's integration at a corner: PATTERN, at the tolerance found for that corner."""
+    given = corner_parameter("pattern_trtol")
+    trtol = float(given) if given is not None else PATTERN_TRTOL.get(corner, PATTERN["trtol"])
+    return dict(PATTERN, trtol=trtol)
 
 
 def integration(setting=RACE):

@@ -39,7 +39,7 @@ def pattern_deck(where, code):
              + [f"v(xm.wwl{row})" for row in range(ROWS)])
     # The run ends just after the last read's sample, which is the last measurement.
     lines += harness.transient(edge_time(len(cycles) - 1) + harness.CYCLE_SAMPLE + 0.2e-9, saves, "pattern",
-                               setting=harness.PATTERN)
+                               setting=harness.pattern_setting(where.corner))
     return "\n".join(lines) + "\n", cycles
 
 
