@@ -267,6 +267,11 @@ def run(deck_text, name, where, minutes=30):
 # terminals stand still. The whole-macro pattern needs trtol 0.25 at ss, where its slowest read
 # still moved 17 ps from 0.5 to 0.25 (and 13 ps from 0.35 to 0.25), and under 2 ps from 0.25 to
 # 0.125. The energy sweeps decide no race and keep ngspice's tolerance.
+#
+# Every transient's operating point starts with gmin stepping (noopiter): the decks' operating
+# points, the pattern's at four corners of five among them, did not converge by plain Newton
+# iteration and went on to gmin stepping after ngspice's 100 iterations, and starting there took a
+# read deck's from 33 to 8 s with the same waveforms within 0.1 mV (README, Time steps).
 RACE = {"trtol": 0.5, "max_step": 1e-9, "bypass": True}
 PATTERN = {"trtol": 0.25, "max_step": 1e-9, "bypass": True}
 ENERGY = {"trtol": None, "max_step": None, "bypass": True}
@@ -300,6 +305,7 @@ def integration(setting=RACE):
     options += [f"chgtol={given['chgtol']:g}"] if given.get("chgtol") else []
     options += ["method=gear"] if given.get("gear") else []
     options += ["bypass=1"] if bypass else []
+    options += ["noopiter"]
     return max_step, options
 
 
@@ -413,6 +419,16 @@ def column_net(where, column, path):
     return f"{column}.{path.replace('.', '_')}" if flat else f"{column}.{path}"
 
 
+def cell_preset(where, column, row, value):
+    """A cell's stored value at power-up, given on Q alone.
+
+    The cell's own inverters set QB from Q in the operating point. Every .ic node adds to the time of
+    each operating-point iteration (ngspice scans the node list for each one), and a read deck with
+    both nodes of its 256 cells preset spent 33 s there against 18 s with Q alone (README, Time steps).
+    """
+    return f".ic v({column_net(where, column, f'xc{row}.q')})={value * where.vdd:g}"
+
+
 def power_up(where, contents=None, heavy=1, early=1):
     """A deliberate power-up state for every bistable node of the macro.
 
@@ -426,8 +442,7 @@ def power_up(where, contents=None, heavy=1, early=1):
     for row in range(ROWS):
         for bit, value in enumerate(bits(contents.get(row, 0), BITS)):
             column = f"xm.xcol{bit}"
-            lines.append(f".ic v({column_net(where, column, f'xc{row}.q')})={value * vdd:g}"
-                         f" v({column_net(where, column, f'xc{row}.qb')})={(1 - value) * vdd:g}")
+            lines.append(cell_preset(where, column, row, value))
     for bit in range(BITS):
         column = f"xm.xcol{bit}"
         lines.append(f".ic v({column}.rbl)={vdd:g} v(xm.rd{bit})=0 v({column_net(where, column, 'xlat.s')})=0"
@@ -642,8 +657,7 @@ def fixture_deck(where, read, codes, name, heavy=1, early=1, columns=0, temp=Non
             lines += next_stage(f"q{index}")
             for row in range(ROWS):
                 value = data[COLUMN_ROWS.index(row)] if row in COLUMN_ROWS else 0
-                lines.append(f".ic v({column_net(where, instance, f'xc{row}.q')})={value * vdd:g}"
-                             f" v({column_net(where, instance, f'xc{row}.qb')})={(1 - value) * vdd:g}")
+                lines.append(cell_preset(where, instance, row, value))
             # RD and Q start at the opposite of the first datum read, so that read moves them too
             lines.append(f".ic v({instance}.rbl)={first * vdd:g} v(rd{index})={(1 - first) * vdd:g}"
                          f" v({column_net(where, instance, 'xlat.s')})={(1 - first) * vdd:g}"

@@ -240,8 +240,7 @@ def column_deck(where):
     # contents, and RD and Q as after a read of 0
     for row in range(ROWS):
         value = COLUMN_READ_DATA[row] if row < reads else 0
-        lines.append(f".ic v({harness.column_net(where, 'xcol', f'xc{row}.q')})={value * vdd:g}"
-                     f" v({harness.column_net(where, 'xcol', f'xc{row}.qb')})={(1 - value) * vdd:g}")
+        lines.append(harness.cell_preset(where, "xcol", row, value))
     lines.append(f".ic v(xcol.rbl)={vdd:g} v(rd)=0 v({harness.column_net(where, 'xcol', 'xlat.s')})=0"
                  f" v({harness.column_net(where, 'xcol', 'xlat.sb')})={vdd:g}")
 

@@ -295,16 +295,102 @@ pattern at ss, between 4.5 and 9.5 ns after each edge, where Q0 has settled, ngs
 steps left Q0 ringing from point to point (170 changes of sign, 11 mV peak to peak), and the
 converged run of the CI of 0fe2f36 none (0.2 mV).
 
-The benches therefore run at trtol 0.5 with steps of up to 1 ns and device bypass, the whole-macro
-pattern at trtol 0.25 (`RACE` and `PATTERN` in `benches/harness.py`), and each deck keeps its own
-tighter bound where it has one (the model bench's 10 and 20 ps block runs, the inputs bench's
-50 ps). The read deck's 40 ps bound, which had been set for the strobe's peak at the old tolerance,
-was dropped after commit 0fe2f36: at sf_1v71_m20C, nominal, it moved the margin by 0.7 ps and the
-strobe peak by 0.0003 of VDD, and took 23% fewer iterations. The energy sweeps (`power`, `breakdown`, `activity`) decide no race and keep
+The benches therefore run at trtol 0.5 with steps of up to 1 ns and device bypass, and the whole-macro
+pattern at trtol 0.25 where it needs that (`RACE`, `PATTERN` and `PATTERN_TRTOL` in
+`benches/harness.py`, below), and each deck keeps its own tighter bound where it has one (the model
+bench's 10 and 20 ps block runs, the inputs bench's 50 ps). The read deck's 40 ps bound, which had
+been set for the strobe's peak at the old tolerance, was dropped after commit 0fe2f36: at
+sf_1v71_m20C, nominal, it moved the margin by 0.7 ps and the strobe peak by 0.0003 of VDD, and took
+23% fewer iterations. The energy sweeps (`power`, `breakdown`, `activity`) decide no race and keep
 ngspice's tolerance with bypass: the power bench at tt gave 0.561 mW there and 0.555 mW at trtol
-0.5, 1.2% apart. The deck benches set their own steps: the `column` deck at 10 ps and the `delay`
-deck at 20 ps gave, at ss_1v71_m20C and ff_1v89_85C, figures within 0.1 ps and 3 ps (delays within
-7 ps) of runs at half those steps, so they are unchanged.
+0.5, 1.2% apart. The `delay` deck keeps its 20 ps steps, which gave, at ss_1v71_m20C and
+ff_1v89_85C, figures within 3 ps (delays within 7 ps) of runs at half those steps.
+
+**The pattern at each corner.** The pattern is the dearest run of CI (five runs of 17 to 21 CPU
+minutes each), and trtol 0.25 is what ss needs. The pattern decks that the CI run of 0fe2f36 wrote,
+each at the code that its search had found, were run again on 2026-12-25 with only their tolerance
+changed (scratch runs, five at a time on the shared machine; the rows at 0.5 for ss and ff are the
+study's runs above, on the same circuit, whose runs at 0.25 took 78985 and 65019 iterations). Times are the pattern's own figures, in ns; the largest
+move is against trtol 0.25:
+
+| corner | trtol | clock to Q | margin | margin at code 4 | RD to STB, slowest read | largest move | iterations |
+|---|---|---|---|---|---|---|---|
+| ss_1v71_m20C | 0.25 | 3.426 | 1.141 | 1.146 | 1.481 | | 78487 |
+| ss_1v71_m20C | 0.35 | 3.436 | 1.143 | 1.147 | 1.494 | 13 ps | 70852 |
+| ss_1v71_m20C | 0.5 | 3.442 | 1.143 | 1.149 | 1.498 | 17 ps | 63440 |
+| sf_1v71_m20C | 0.25 | 2.663 | 0.778 | 1.038 | 1.069 | | 78500 |
+| sf_1v71_m20C | 0.35 | 2.668 | 0.779 | 1.040 | 1.073 | 4 ps | 70408 |
+| sf_1v71_m20C | 0.5 | 2.677 | 0.781 | 1.036 | 1.081 | 14 ps | 61939 |
+| fs_1v71_m20C | 0.25 | 2.543 | 0.706 | 0.922 | 1.007 | | 72381 |
+| fs_1v71_m20C | 0.35 | 2.541 | 0.706 | 0.929 | 1.004 | 7 ps | 65977 |
+| fs_1v71_m20C | 0.5 | 2.553 | 0.711 | 0.929 | 1.016 | 11 ps | 59088 |
+| tt_1v80_27C | 0.25 | 2.281 | 0.678 | 0.879 | 0.959 | | 69430 |
+| tt_1v80_27C | 0.35 | 2.282 | 0.680 | 0.882 | 0.962 | 3 ps | 62606 |
+| tt_1v80_27C | 0.5 | 2.291 | 0.684 | 0.882 | 0.968 | 10 ps | 56424 |
+| ff_1v89_85C | 0.25 | 1.775 | 0.539 | 0.696 | 0.763 | | 64713 |
+| ff_1v89_85C | 0.35 | 1.777 | 0.541 | 0.697 | 0.766 | 3 ps | 58862 |
+| ff_1v89_85C | 0.5 | 1.780 | 0.541 | 0.704 | not printed then | 8 ps | 52208 |
+
+The write gap moved by at most 1 ps and no bit was read wrong in any of them. The pattern therefore
+runs at 0.5 at ff_1v89_85C, at 0.35 at tt_1v80_27C, sf_1v71_m20C and fs_1v71_m20C, and at 0.25 at
+ss_1v71_m20C and at every corner outside this table (the 1.5 V mode's and the sweeps'). That takes
+9 to 19% off the iterations at four corners, about 9 CPU minutes of CI. tt at 0.5 moved clock to Q by
+9.7 ps, too near the tolerance to use. `make timestep-study` repeats these runs through the bench
+(`pattern_trtol`, with the search as in CI); a change to the read path or the self-timing asks for it
+again before the table is trusted.
+
+**The column deck.** The `column` deck ran with steps of at most 10 ps at ngspice's tolerance, which
+the study had found converged (half those steps moved its figures by 0.1 ps), and took 48 to 50 s a
+corner, ten runs in CI with those of `signoff/rw_column.toml`. Run again at trtol 0.25 with steps up
+to 1 ns and bypass (scratch copies of the CI decks of 0fe2f36), its access time moved by 5 ps at
+ss_1v71_m20C (1.030 to 1.025 ns), 5 ps at sf_1v71_m20C and 0.3 ps at ff_1v89_85C against the 10 ps
+run, with no Q error, in 17 to 19 s; at trtol 0.5 it moved by up to 11 ps. The deck now runs at
+trtol 0.25 with steps up to 1 ns and bypass.
+
+**The operating point.** The decks that start from preset states spent much of their run before the
+first time step: in the CI run of 0fe2f36 the read deck of sf sample 2 took 36 of its 139 s there,
+and the whole-macro energy decks about 40 s each, while the same read deck's `.op` alone took 1.6 s.
+In the operating point of a transient, ngspice's CKTload holds every `.ic` node by walking the
+circuit's whole node list for it in each iteration (read in ngspice's source), and these decks did
+not converge by plain Newton iteration, so they spent ngspice's 100 iterations before falling back to
+gmin stepping. Run to 2 ps on 2026-12-25 (scratch copies of that read deck):
+
+| read deck, operating point | iterations | time |
+|---|---|---|
+| `.ic` on Q and QB of every cell, as in CI | 220 | 32.7 s |
+| the same, with the option noopiter (straight to gmin stepping) | 119 | 14.0 s |
+| `.ic` on Q alone | 219 | 18.4 s |
+| `.ic` on Q alone, with noopiter | 118 | 8.1 s |
+| `.nodeset` in place of `.ic`, with noopiter | 145 | 2.4 s, but the presets were lost: RD0 and RDR high, 47 wrong bits |
+
+Run through, the deck with Q alone and noopiter gave the same margin (0.5976 ns), strobe peak and
+errors, the same 7206 transient iterations, and no saved waveform more than 0.08 mV from the run with
+both nodes preset. The pattern's operating point converged by plain Newton iteration at ss_1v71_m20C alone
+(in 54 iterations in the CI run of 131de1b, 85 to 2 ps): with Q alone it took 6.8 s against 11.3 s,
+and with noopiter 11.1 s. At the other four corners it fell back to gmin stepping after 199 to 311
+iterations and spent 39 to 62 s before its first step (that CI run). So every bench presets a cell
+on Q alone and lets its own inverters set QB (`harness.cell_preset`), and every transient of the
+command benches runs with noopiter (`harness.integration`), which costs the pattern at ss a few
+seconds and saves the rest tens of seconds each. Through signoff at one corner each,
+the read path at sf_1v71_m20C (samples 1 and 2) gave margins of 0.6481 and 0.5976 ns with its read
+deck in 88 to 90 s, against 139 s in the CI run of 0fe2f36 (with the 40 ps bound, where those two samples gave
+0.6558 and 0.5878 ns: dropping the bound moved them by 8 and 10 ps, not the 0.7 ps of the nominal
+run; the same deck at trtol 0.25 gave 0.5912 ns for sample 2), and the power bench
+at tt_1v80_27C gave 0.56147 mW, as in that CI run, its macro deck in 194 s against 252 s.
+
+**Tried for the budget and not kept** (scratch runs on 2026-12-25, the first twelve cycles of the
+pattern deck at ss_1v71_m20C, or the read deck of the CI run's sf sample 2 at its code):
+
+| change | what it gave |
+|---|---|
+| the read deck without its idle first cycle | the same margin and strobe peak, and no time saved (136 against 127 s on the shared machine) |
+| the read deck at trtol 1 or 2 | margin 14 and 8 ps above trtol 0.5, which was 6 ps from 0.25: 0.5 stays |
+| pattern with vntol 10 uV, or with abstol 10 pA too | the same iterations (24577 and 24292 against 24848) |
+| pattern with reltol 2e-3 | the figures and iterations of trtol 0.5 (the truncation tolerance scales with reltol) |
+| pattern with trapezoidal xmu 0.4 | 25 ps from trtol 0.25 and 30 ps from 0.125, at the iterations of 0.5 |
+| pattern with gear integration at trtol 0.5 or 1 | 16 and 28 ps from 0.125, with more iterations than trapezoidal at 0.5 |
+| pattern without device bypass | 16% more time (414 against 358 s, both beside other runs), the same iterations, figures within 10 ps |
+| the column's energy deck at trtol 0.25 with steps to 1 ns | the ratio of same-word to alternating read energy moved from 17.61 to 17.80%; it keeps its 10 ps steps, 53 s once a run |
 
 ## Power-up states
 
