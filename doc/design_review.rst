@@ -415,9 +415,11 @@ with the drawn column extracted, nominal draws.
        untrimmed code 4 at ss from 1.27 to 1.15 ns at the same code.
      - serious
      - Every transient of the command benches runs at trtol 0.5 with steps of up to 1 ns and
-       device bypass, and the whole-macro pattern at trtol 0.25. Halving either moves no figure by
-       more than 10 ps. The search prints the replica's slack at its first pass and at the code below
-       (failure note *Races decided by the integrator's step*).
+       device bypass, and the whole-macro pattern at trtol 0.25 at ss_1v71_m20C, 0.35 at tt, sf and
+       fs and 0.5 at ff, the largest at which it moved no time figure by more than 10 ps against
+       0.25 (0.25 against 0.125 moved none by more than 2 ps at ss). The search prints the replica's
+       slack at its first pass and at the code below (failure note *Races decided by the
+       integrator's step*).
      - ``make timestep-study`` (``sweeps/timestep.toml``; the README's Time steps), and every race
        row in CI at the converged setting
    * - Q1
@@ -428,8 +430,13 @@ with the drawn column extracted, nominal draws.
      - The time-step study came first, with the cost of each setting in Newton iterations. Room was
        made by cheaper benches (the macro's search ends as the engine's does, the fixture lost the
        write drivers' idle latch enables, bypass, transients that end after their last measurement,
-       the energy sweeps at ngspice's tolerance, the read deck without its 40 ps bound), not by fewer
-       corners, samples or rows. Not closed: the two-core run of commit 0fe2f36 took 117.9 minutes.
+       the energy sweeps at ngspice's tolerance, the read deck without its 40 ps bound, the long runs
+       queued first, the pattern at the tolerance found for each corner, the column deck at trtol
+       0.25, each deck's operating point with cells preset on Q alone and gmin stepping from the
+       start), not by fewer corners, samples or rows. The two-core runs of commits 131de1b and
+       579ebbc took 89.3 and 85.6 minutes (0fe2f36: 117.9). The budget plan for the queued work holds
+       only with four further cuts, by a margin smaller than the spread of its estimates, and it bars
+       the queued work from adding a whole-macro run, a sixteen-column sample or a search to CI.
      - The README's CI jobs, with its CPU minutes by bench and the budget plan for the queued work
    * - Z1
      - At ss_1v425_m20C (20 ns) an input that changes 0.40 ns after the rising edge upsets RE, WE,

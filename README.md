@@ -56,7 +56,7 @@ configuration of rows (`signoff/low_power.toml`). The datasheet, for whoever pla
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit 0fe2f36 recorded under
+and the model and logic rows. They come from the clean-clone CI run of commit 579ebbc recorded under
 CI jobs, every race at the converged integration setting (Time steps), and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
 samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
 ss). Two rows of the project's own, on the whole macro's read energy, are missed and open in
@@ -71,8 +71,8 @@ ss). Two rows of the project's own, on the whole macro's read energy, are missed
 | first passing trim code | 1 to 6 | 2 | 2 to 3 (ss) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.588 ns (sf) | readpath |
-| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.486 ns (ff); 0.632 at fs | readpath |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.598 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.485 ns (ff); 0.632 at fs | readpath |
 | read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
 | strobe peak over VDD, 10 samples at sf and 3 at ff | at least 0.95 | | 1.003 (ff); 1.009 at sf | readpath |
 | replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 3 (ss) | replica |
@@ -83,12 +83,12 @@ ss). Two rows of the project's own, on the whole macro's read energy, are missed
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
 | whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed (pending) | tt only | breakdown |
 | whole macro, energy a changed bit (own row) | at most 161 fJ | 166.4 fJ, missed (pending) | tt only | breakdown |
-| whole macro, same word over alternating words | printed | 45.8% | tt only | breakdown |
+| whole macro, same word over alternating words | printed | 45.9% | tt only | breakdown |
 | wrong bits in the energy sweeps | 0 | 0 | tt only | breakdown |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.7% | 2.8% (fs_1v71_m20C) | model |
+| model against transistors, clock to Q | at most 10% | 2.8% | 2.9% (sf_1v71_m20C) | model |
 | model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
@@ -102,7 +102,7 @@ made stronger, and its RBL wire is 21.4 fF in the extraction (`signoff extract`)
 of wire that the schematic had estimated before the column was drawn. The macro bench prints
 `write_gap_ns`, the time from a write wordline falling through half supply to WBL0 leaving its rail
 by a tenth of the supply for the next write: 0.13 ns at ff_1v89_85C, 0.19 at tt, 0.23 at fs, 0.25
-at sf and 0.29 at ss (CI of 0fe2f36, the run that the datasheet also gives). It is positive
+at sf and 0.29 at ss (CI of 579ebbc, the run that the datasheet also gives). It is positive
 everywhere, so no write reaches into the next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
@@ -121,7 +121,7 @@ stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, an
 built of the same cells and receivers, moved with it. At the converged integration setting the
 nominal first pass is 2 at every corner but ss, where it is 3, one code above what ngspice's
 default setting had given at ff and ss (Time steps). Under mismatch the replica bench's first pass is
-1 in four of ten draws and 2 in six at ff, and 2 in two and 3 in eight at ss (CI of 0fe2f36). Code 1 is the lowest that the search
+1 in four of ten draws and 2 in six at ff, and 2 in two and 3 in eight at ss (CI of 579ebbc). Code 1 is the lowest that the search
 accepts. In the four ff draws that first pass at 1, code 0's slack was 32 to 45 ps below zero,
 about 0.13 ns short of a pass, so no draw came near letting code 0 pass. The replica's dummy row is a data row at half scale, its drivers, cells
 and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
@@ -134,13 +134,13 @@ own, are in `signoff/low_power.toml`, which does not include the locked limits, 
 named by their supply. At 100 MHz it did not work at ss_1v425_m20C: the replica's pass flag was
 sampled before its latch moved, so no code passed, and a read there needs 6.76 ns from clock to Q
 (L1 in the design review). At sf_1v425_m20C the replica stopped toggling until its write lines were
-each driven from TGL (L2). CI runs the mode's read path and power (commit 0fe2f36, SIGNOFF PASS for
+each driven from TGL (L2). CI runs the mode's read path and power (commit 579ebbc, SIGNOFF PASS for
 `signoff/low_power.toml`), and the `flow` bench of `signoff/reuse_window.toml` times the trim
 engine at the mode's libraries:
 
 | row of the mode | limit | result | bench |
 |---|---|---|---|
-| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.193 ns (1.193 to 1.579) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.171 ns (1.171 to 1.564) | readpath |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 | readpath |
 | read-path first passing code | 1 to 6 | 3 to 4 | readpath |
 | power, random data, 50 MHz, tt_1v50_27C | printed | 0.189 mW (0.561 mW at 1.8 V and 100 MHz) | power |
@@ -170,7 +170,7 @@ The rule of use is:
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch every data column kept at least 0.49 ns in CI of 0fe2f36, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.48 ns in CI of 579ebbc, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
 With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.38
@@ -378,6 +378,16 @@ deck in 88 to 90 s, against 139 s in the CI run of 0fe2f36 (with the 40 ps bound
 run; the same deck at trtol 0.25 gave 0.5912 ns for sample 2), and the power bench
 at tt_1v80_27C gave 0.56147 mW, as in that CI run, its macro deck in 194 s against 252 s.
 
+One figure moved by more than the presets should explain. Between the CI runs of 131de1b (`.ic` on
+both cell nodes, plain Newton first) and 579ebbc, the 1.5 V mode's read path at sf_1v425_m20C draw 2
+went from 1.471 to 1.429 ns, and the model bench's transistor clock to Q at ss_1v71_m20C from 3.416
+to 3.424 ns; every other figure of both runs moved by under 2 ps (the first three digits that the
+README and datasheet print are the same but for those). In that draw RPASS, which no bench presets,
+started at 1.425 V in the first run and at 0 V in the second, and the Q outputs part from the first
+read on. Why the pass flag's power-up level moves a data read by 42 ps was not looked into; it is
+within the row's room (the limit is 0.3 ns, the draw 1.43 ns) but it is a state that the benches do
+not fix, and the next piece of work on the self-timing presets RPASS or shows why it does not matter.
+
 **Tried for the budget and not kept** (scratch runs on 2026-12-25, the first twelve cycles of the
 pattern deck at ss_1v71_m20C, or the read deck of the CI run's sf sample 2 at its code):
 
@@ -578,70 +588,97 @@ give them.
 
 ## CI jobs
 
-The clean-clone run of commit 0fe2f36 was timed on 2026-12-25: `git clone` of main into an empty
-folder with a copy of `shared/` beside it, `bash .ci/run` with an empty HOME and CI set, under
-`/usr/bin/time`, held to two cores (`taskset -c 0,1`). The other six cores ran `make low-power`,
-`make duty-cycle`, `make sim` on a fresh clone and runs of the study meanwhile, so the run shared the
-machine's memory and caches for most of its length. It ended with exit 0, SIGNOFF PASS for the 1.5 V
-mode's `signoff/low_power.toml`, SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two
-read-energy rows of the project's own, in `signoff/pending`) and SIGNOFF PASS for
-`signoff/rw_column.toml`.
+Each clean-clone run below is `git clone` of main into an empty folder with a copy of `shared/`
+beside it, then `bash .ci/run` with an empty HOME and CI set, under `/usr/bin/time`, held to two
+cores (`taskset -c 0,1`) unless the table says otherwise. The runs of 131de1b and 579ebbc were made
+on 2026-12-25 on the eight-core machine with the other six cores otherwise idle, but for up to two
+scratch runs of one core each beside the run of 131de1b for half an hour (the operating-point runs of
+Time steps). Both ended with exit 0, SIGNOFF PASS for the 1.5 V mode's `signoff/low_power.toml`,
+SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two read-energy rows of the project's own, in
+`signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`.
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
-| commit 0fe2f36, converged integration, held to two cores | 117.9 minutes | 224 (13,348 s user, 107 s system) | 0.90 GB |
-| commit 16560d1 (the review's fixes after 0fe2f36), all eight cores, with one `make sim` beside it | 39.8 minutes | 212 (12579 s user, 115 s system) | 0.90 GB |
-| commit 6073baf, ngspice's default integration, held to two cores | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
+| commit 579ebbc: cells preset on Q alone, every operating point from gmin stepping | 85.6 minutes | 167 (9,926 s user, 90 s system) | 0.90 GB |
+| commit 131de1b: long runs queued first, the column deck and the pattern at the tolerance found for them | 89.3 minutes | 174 (10,357 s user, 92 s system) | 0.90 GB |
+| commit 0fe2f36, converged integration, six busy cores beside it | 117.9 minutes | 224 (13,348 s user, 107 s system) | 0.90 GB |
+| commit 16560d1, all eight cores, with one `make sim` beside it | 39.8 minutes | 212 (12,579 s user, 115 s system) | 0.90 GB |
+| commit 6073baf, ngspice's default integration | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-The eight-core run of 16560d1 is the head's own run: it gave the same verdicts, and it is no measure of the budget. The two-core figure of 0fe2f36 is over the 100 minutes that the budget allows, and within 2.1 minutes of the two hours that
-CI has: a two-core machine half again slower would not finish. The budget is not met, and it stays
-the first thing to mend before the queued work adds any run.
+The head's two-core run took 85.6 minutes, inside the 100 minutes that the budget allows and
+34.4 minutes inside CI's two hours. A two-core machine half again slower than this one would take
+about 128 minutes, over CI's two hours; the budget's 100 minutes on this machine hold a machine a fifth slower. The same search deck of the 1.5 V mode took 25 s of load time in the
+run of 131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the
+project's running, so this machine's own speed moves by a third from run to run; the two figures
+are single runs.
 
-The ngspice time by bench, summed from each run's log (its elapsed time, one run a core), against
-the two-core run of 6073baf. The deck benches, the Python tests, Icarus, OpenROAD and the column's
-DRC, LVS and extraction print no time of their own; they are the rest of the CPU minutes.
+What took 0fe2f36's 118 minutes to 131de1b's 89:
 
-| job | runs | ngspice minutes, 0fe2f36 | 6073baf |
-|---|---|---|---|
-| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 98.7 | 52.9 |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 49.3 | 40.8 |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.5 | 9.2 |
-| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 11.9 | 13.3 |
-| model: search, delay, latch, column and read runs | 5 corners | 7.4 | 7.5 |
-| breakdown: search to the first pass, and the two read sweeps | tt | 7.3 | 7.5 |
-| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 6.8 | 7.7 |
-| power: own search and 20 random cycles | tt | 4.8 | 6.0 |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 1.9 | 2.3 |
-| cell, column, energy, delay decks, logic, flow, rw_column checks, Python tests | | about 24 (not split) | about 26 |
+- signoff queues a bench's runs in the order in which its rows first appear. The breakdown's rows
+  had come last, so its 7-minute run started after every other and ran alone with the other core
+  idle; the project's own rows now put it and the read path's samples before the short runs, and
+  the last runs to start are replica searches and delay decks of under a minute.
+- The pattern runs at the tolerance found for each corner (Time steps): 71 ngspice minutes in place
+  of 94.
+- The read deck lost its 40 ps bound, and the column deck its 10 ps steps (Time steps).
+- The other six cores were idle: six whole-macro runs beside the run of 0fe2f36 had slowed it, as
+  the same twelve pattern cycles at ss took 358 s beside six other runs and 335 s alone.
 
-The pattern decides clock to Q and the capture margin on the whole macro, and at the tolerance it
-needs it takes three times the Newton iterations of the old setting: the macro bench is now 44% of
-CI. The commit after 0fe2f36 drops the read deck's 40 ps bound (Time steps), which takes 23% off the
-read deck's iterations, about 6 CPU minutes over the 19 read decks of both read-path benches. That commit has no
-two-core run of its own.
+What took 131de1b's 89 minutes to 579ebbc's 85.6: each deck's operating point, where ngspice
+had spent up to a minute on its `.ic` presets (Time steps). The read path's ngspice time fell from
+40.3 to 32.1 minutes; the macro's rose from 73.8 to 77.8 with the same iterations, as the machine
+ran slower, which hid part of the cut.
+
+The ngspice time by bench, summed from each run's log (its elapsed time, one run a core). The deck
+benches, the Python tests, Icarus, OpenROAD and the column's DRC, LVS and extraction print no time
+of their own; they are the rest of the CPU minutes.
+
+| job | runs | 579ebbc | 131de1b | 0fe2f36 |
+|---|---|---|---|---|
+| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 77.8 | 73.8 | 98.7 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 32.1 | 40.3 | 49.3 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.2 | 12.3 | 12.5 |
+| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 7.9 | 7.8 | 11.9 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 5.9 | 7.0 | 7.3 |
+| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 5.4 | 5.5 | 6.8 |
+| model: search, delay, latch, column and read runs | 5 corners | 5.8 | 5.2 | 7.4 |
+| power: own search and 20 random cycles | tt | 3.5 | 4.2 | 4.8 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 1.4 | 2.0 | 1.9 |
+| all ngspice runs of the command benches | 107 | 151.9 | 158.2 | 200.6 |
+| cell, column, energy and delay decks, logic, flow, rw_column checks, Python tests, installs | | about 15 | about 16 | about 24 |
+
+The pattern is still the largest job: five runs of 11 to 17 ngspice minutes, about two fifths of CI.
 
 ### Budget plan for the queued work
 
-The queued work adds drawn blocks, each with DRC, LVS and extraction and a row at every corner:
+The queued work adds drawn blocks, each with DRC, LVS and extraction and rows at every corner of both
+supply ranges, and a guard flag that lengthens every search. Its cost, estimated from the runs above
+(a search costs 28 to 42 s, a small block deck 5 to 15 s, a whole-macro deck 3 to 17 minutes):
 
-| work | what it adds to CI | estimate |
+| work | what it adds to CI | estimate, CPU minutes |
 |---|---|---|
 | the column made final (STB edge to edge, a cheaper changed bit) | no new bench; the redrawn column replaces the extracted one | about 0 |
-| a guard flag that sees a used-up guard | its rows on the replica bench's own draws, a cold-from-hot case at ff and ss on the replica fixture, a planted fault | about 5 CPU minutes |
-| the replica and delay line drawn | two analog configurations (DRC, LVS, extraction, a row on each block at five corners on small decks), extracted blocks in every search | about 15 CPU minutes |
-| the periphery drawn and the array assembled | analog configurations of the decoders and write drivers, decoder rows at five corners, extracted decoders in every whole-macro deck | about 20 CPU minutes |
+| a guard flag that sees a used-up guard | every search reads the applied code four times more before it ends (about a quarter more on some 55 searches, 33 CPU minutes now), the extra hold's row on a small deck at nine corners, a planted fault on that deck | about 9 |
+| the replica and delay line drawn | one analog configuration (DRC, LVS, extraction), rows on each block at nine corners on small decks, the extracted replica in every search, its heavy line's extra load drawn as read-port devices and wire (Z3), which adds about a tenth to the fixture | about 8 |
+| the periphery drawn and the array assembled | one analog configuration with the array's DRC and LVS (about 4,000 devices), rows on three blocks at nine corners on small decks, the extracted decoders and write drivers in every deck, about a twentieth more on each | about 18 |
 
-With those, CI would need about 260 CPU minutes, about 135 minutes held to two cores: a third over
-the budget, and over CI's two hours. The cuts found so far are not enough. Taken together with the
-converged setting, the plan is therefore not closed, and the queued work waits on it. What remains
-to try, by the room that each could make: one transient for each read-path draw, with the sixteen
-columns read in the search deck at the code found, in place of a second deck that settles from
-power-up again (the read path's 49 minutes, of which the reads are about three quarters); the read
-decks without their idle first cycle, if the first read after power-up is kept elsewhere; and the
-pattern at trtol 0.5 at the corners where it moves no figure by more than 10 ps (ff moved 6 ps,
-ss 17 ps). Fewer corners, samples or rows are not a way to make room.
+That is about 35 CPU minutes, 17 to 18 minutes held to two cores, which takes the head's
+85.6 minutes to about 103. The plan therefore holds only with the cuts below,
+which each piece makes before it lands, and each piece records its own two-core run against the
+budget:
 
+| cut | room, CPU minutes | cost |
+|---|---|---|
+| the energy sweeps (power, breakdown, activity) with steps of up to 1 ns where nothing moves, as the races already have | about 1.5 | the energy figures re-run and re-stated |
+| no untrimmed reads in the pattern where the searched code is already the untrimmed code 4 (ss_1v71_m20C today); their margin is then the trimmed reads' | about 2 | one bench branch |
+| the search's warm-up cut from three cycles to the one idle cycle, if the two warm-up reads guard nothing that the search's own reads at code 0 do not | about 3 | a review of what the warm-up reads were for; not yet read |
+| the column's energy deck at trtol 0.25 (Time steps: the ratio moved from 17.61 to 17.80%) | under 1 | a locked row's figure moves by 0.2 points |
+
+With them the estimate is about 100 minutes: at the budget, with no margin that these
+estimates could show, so the plan holds only as far as the estimates do. The queued work must therefore not add a whole-macro run, a
+mismatch sample on the sixteen-column deck, or a new search in CI; its cross-temperature and
+cross-supply runs go to make targets. Fewer corners, samples or rows are not a way to make room.
 ## Repository
 
 | folder | contents |

@@ -11,9 +11,11 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit 0fe2f36 on 2026-12-25, held to two
-cores. That commit runs every race at the converged integration setting (README, Time steps), which
-moved the searched codes and the timing figures against earlier commits.
+command that made them; "CI" is the clean-clone CI run of commit 579ebbc on 2026-12-25, held to two
+cores. Since commit 0fe2f36 every race runs at the converged integration setting (README, Time
+steps), which moved the searched codes and the timing figures against earlier commits; 579ebbc runs
+the pattern at the tolerance found for each corner and the read deck without its 40 ps bound, which
+moved clock to Q and the margins by up to 10 ps against 0fe2f36.
 
 ## Pins
 
@@ -101,14 +103,14 @@ The rules of use are:
 
 | figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
 |---|---|---|---|---|---|---|
-| clock to Q, searched code | 1.77 ns | 2.28 ns | 2.54 ns | 2.66 ns | 3.43 ns | schematic, CI (macro) |
+| clock to Q, searched code | 1.78 ns | 2.28 ns | 2.54 ns | 2.67 ns | 3.43 ns | schematic, CI (macro) |
 | code used (first passing code) | 3 (2) | 3 (2) | 3 (2) | 3 (2) | 4 (3) | schematic, CI (macro) |
 | capture margin after trim | 0.54 ns | 0.68 ns | 0.71 ns | 0.78 ns | 1.14 ns | schematic, CI (macro) |
-| capture margin at the untrimmed code 4 | 0.70 ns | 0.88 ns | 0.92 ns | 1.04 ns | 1.15 ns | schematic, CI (macro) |
-| RWL to RD, worse direction | 0.44 ns | 0.63 ns | 0.78 ns | 0.80 ns | 1.03 ns | extracted column, CI (column) |
+| capture margin at the untrimmed code 4 | 0.70 ns | 0.88 ns | 0.93 ns | 1.04 ns | 1.15 ns | schematic, CI (macro) |
+| RWL to RD, worse direction | 0.44 ns | 0.63 ns | 0.78 ns | 0.79 ns | 1.03 ns | extracted column, CI (column) |
 | delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
 | end of a write to the next write's bitlines | 0.13 ns | 0.19 ns | 0.23 ns | 0.25 ns | 0.29 ns | schematic, CI (macro) |
-| clock to Q on the read-path fixture | 1.78 ns | 2.28 ns | 2.54 ns | 2.64 ns | 3.42 ns | schematic, CI (model bench reference) |
+| clock to Q on the read-path fixture | 1.77 ns | 2.28 ns | 2.54 ns | 2.66 ns | 3.42 ns | schematic, CI (model bench reference) |
 | clock to Q | 1.73 ns | 2.22 ns | 2.47 ns | 2.58 ns | 3.33 ns | model, CI (model bench) |
 
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
@@ -196,14 +198,14 @@ read:
 | block group | same word | alternating words |
 |---|---|---|
 | replica column | 0.611 pJ | 0.611 pJ |
-| control, clock and strobe | 0.792 pJ | 0.802 pJ |
+| control, clock and strobe | 0.793 pJ | 0.802 pJ |
 | read decoder and wordline drivers | 0.662 pJ | 0.662 pJ |
 | strobe delay line | 0.187 pJ | 0.187 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ |
 | data columns | 0.001 pJ | 2.655 pJ |
 | whole macro | 2.254 pJ | 4.917 pJ |
 
-A changed bit costs 166.4 fJ, and a read of the same word costs 45.8% of a read of alternating words.
+A changed bit costs 166.4 fJ, and a read of the same word costs 45.9% of a read of alternating words.
 The read sweeps run at ngspice's own tolerance with device bypass, and the search that sets their
 code at the converged setting (README, Time steps).
 On commit f6d0224, before the replica's write lines were each driven from TGL (L2 in the design
@@ -267,7 +269,7 @@ mode's section).
 
 | row | limit | result | source |
 |---|---|---|---|
-| clock to latched output | at most 5.0 ns | 1.77 to 3.43 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| clock to latched output | at most 5.0 ns | 1.78 to 3.43 ns (ss_1v71_m20C) | schematic, CI (macro) |
 | pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
 | capture margin after trim | at least 0.3 ns | 0.54 ns (ff_1v89_85C) to 1.14 ns | schematic, CI (macro) |
 | read-bitline access | at most 2.5 ns | 0.44 to 1.03 ns (ss_1v71_m20C) | extracted column, CI (column) |
@@ -275,10 +277,10 @@ mode's section).
 | read energy, same word over alternating | at most 20% | 17.6% | extracted column, CI (energy) |
 | power, random data | at most 1 mW | 0.561 mW | schematic, CI (power) |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
-| model against transistors, clock to Q | at most 10% | 2.5 to 2.8% (fs_1v71_m20C) | model, CI (model) |
+| model against transistors, clock to Q | at most 10% | 2.6 to 2.9% (sf_1v71_m20C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.486 ns (ff); 0.588 ns at sf | schematic, CI (readpath) |
+| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.485 ns (ff); 0.598 ns at sf | schematic, CI (readpath) |
 | first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 3 (ss) | schematic, CI (replica) |
 | strobe peak over VDD, 10 mismatch samples at sf and 3 at ff | at least 0.95 | 1.003 | schematic, CI (readpath) |
 | whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed, open | schematic, CI (breakdown) |
@@ -299,13 +301,13 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v89_85C | 1.775 ns | 1.728 ns | 2.6% | 3 | 3 |
-| tt_1v80_27C | 2.279 ns | 2.217 ns | 2.7% | 3 | 3 |
-| fs_1v71_m20C | 2.540 ns | 2.469 ns | 2.8% | 3 | 3 |
-| sf_1v71_m20C | 2.645 ns | 2.580 ns | 2.5% | 3 | 4 |
-| ss_1v71_m20C | 3.420 ns | 3.326 ns | 2.8% | 4 | 4 |
+| ff_1v89_85C | 1.774 ns | 1.728 ns | 2.6% | 3 | 3 |
+| tt_1v80_27C | 2.281 ns | 2.217 ns | 2.8% | 3 | 3 |
+| fs_1v71_m20C | 2.541 ns | 2.469 ns | 2.9% | 3 | 3 |
+| sf_1v71_m20C | 2.657 ns | 2.580 ns | 2.9% | 3 | 4 |
+| ss_1v71_m20C | 3.424 ns | 3.326 ns | 2.9% | 4 | 4 |
 
-(CI, `model` bench, commit 0fe2f36.) The model reads 47 to 94 ps early at every corner. The cause was not isolated;
+(CI, `model` bench, commit 579ebbc.) The model reads 46 to 99 ps early at every corner. The cause was not isolated;
 one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
 corner but sf, where it finds code 4 against the transistors' 3; why was not looked into. The row
 compares clock to Q at the transistors' code, at which the model runs. Its energies at tt are 0.43 pJ an idle cycle, 1.54 pJ a read plus 153 fJ a changed bit, and
@@ -322,13 +324,13 @@ macro. Each column reads four cells, two of them with a rising bitline.
 
 | corner | draws | mean margin | sigma | least | mean less four sigma | source |
 |---|---|---|---|---|---|---|
-| sf_1v71_m20C | 10 | 0.702 ns | 0.087 ns | 0.588 ns | 0.35 ns | schematic, CI (readpath) |
-| ff_1v89_85C | 3 | 0.502 ns | 0.014 ns | 0.486 ns | 0.45 ns | schematic, CI (readpath) |
-| fs_1v71_m20C | 3 | 0.700 ns | 0.100 ns | 0.632 ns | 0.30 ns | schematic, CI (readpath) |
+| sf_1v71_m20C | 10 | 0.700 ns | 0.084 ns | 0.598 ns | 0.37 ns | schematic, CI (readpath) |
+| ff_1v89_85C | 3 | 0.501 ns | 0.014 ns | 0.485 ns | 0.45 ns | schematic, CI (readpath) |
+| fs_1v71_m20C | 3 | 0.701 ns | 0.096 ns | 0.632 ns | 0.32 ns | schematic, CI (readpath) |
 
 Three draws give only a rough sigma, so the ff and fs rows are an indication. At the converged
-integration setting (commit 0fe2f36) the sf draws first pass at code 2 in nine draws and at 3 in
-one (0.885 ns), and one fs draw at 3 (0.815 ns), which sets most of those two sigmas: the draws fall
+integration setting (commit 579ebbc) the sf draws first pass at code 2 in nine draws and at 3 in
+one (0.877 ns), and one fs draw at 3 (0.811 ns), which sets most of those two sigmas: the draws fall
 on two codes about 0.2 ns apart. All three ff draws first pass at code 2; the replica bench at ff
 gives 1 in four of ten draws and 2 in six. At ngspice's default setting (commit 6073baf) the least
 draws were 0.653 ns at sf and 0.380 ns at ff, with the ff draws at code 1. The whole macro pattern
@@ -341,9 +343,11 @@ minima over 50 draws (Results).
 
 The same macro, pins and trim engine run from 1.425 to 1.575 V at half the clock rate. A read cycle
 then costs about two thirds of one at 1.8 V, close to the square of the supply ratio (69%). The
-figures of this section are from the schematic blocks with the drawn column extracted, as at 1.8 V,
-on commit 0fe2f36: "CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone
-CI run of that commit, and "low-power" is `make low-power` on that commit (README, Runs outside CI).
+figures of this section are from the schematic blocks with the drawn column extracted, as at 1.8 V:
+"CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone CI run
+of commit 579ebbc, and "low-power" is `make low-power` on commit 0fe2f36 (README, Runs outside CI),
+whose read decks still had their 40 ps bound; the mode's corners take the pattern's tolerance of
+0fe2f36, so its other figures stand.
 The mode's rows are the project's own; the specification gives the mode no rows.
 
 | quantity | min | max |
@@ -377,7 +381,7 @@ Timing at 50 MHz:
 |---|---|---|---|---|---|
 | clock to Q, searched code | 2.46 ns | 3.84 ns | 6.76 ns | not run | schematic, low-power (macro) |
 | code used (first passing code) | 3 (2) | 4 (3) | 5 (4) | 4 to 5 (3 to 4), three draws | schematic, low-power (macro); CI (readpath) at sf |
-| capture margin after trim | 0.72 ns | 1.31 ns | 2.38 ns | 1.19 to 1.58 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin after trim | 0.72 ns | 1.31 ns | 2.38 ns | 1.17 to 1.56 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
 | capture margin at the untrimmed code 4 | 0.95 ns | 1.32 ns | 1.83 ns | | schematic, low-power (macro) |
 | delay step, one code | 0.200 to 0.221 ns | 0.312 to 0.328 ns | 0.545 to 0.566 ns | | schematic, low-power (model bench's delay run) |
 | end of a write to the next write's bitlines | 0.20 ns | 0.33 ns | 0.59 ns | | schematic, low-power (macro) |
@@ -423,7 +427,7 @@ Energy a read at tt_1v50_27C (breakdown bench, the same sweeps as at 1.8 V, low-
 | block group | same word, 1.5 V | same word, 1.8 V | alternating, 1.5 V | alternating, 1.8 V |
 |---|---|---|---|---|
 | replica column | 0.416 pJ | 0.611 pJ | 0.416 pJ | 0.611 pJ |
-| control, clock and strobe | 0.526 pJ | 0.792 pJ | 0.530 pJ | 0.802 pJ |
+| control, clock and strobe | 0.526 pJ | 0.793 pJ | 0.530 pJ | 0.802 pJ |
 | read decoder and wordline drivers | 0.456 pJ | 0.662 pJ | 0.456 pJ | 0.662 pJ |
 | strobe delay line | 0.120 pJ | 0.187 pJ | 0.120 pJ | 0.187 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ | 0.000 pJ | 0.000 pJ |
@@ -432,7 +436,7 @@ Energy a read at tt_1v50_27C (breakdown bench, the same sweeps as at 1.8 V, low-
 
 At 1.5 V a read of the same word costs 67.4% of one at 1.8 V, a read of alternating words 67.8%,
 and a changed bit 113.5 fJ against 166.4 fJ (68.2%); the square of the supply ratio is 69.4%. The
-same word costs 45.6% of alternating words, against 45.8% at 1.8 V, and no bit was read wrong in
+same word costs 45.6% of alternating words, against 45.9% at 1.8 V, and no bit was read wrong in
 either sweep.
 
 | power, random data, one write and one read every cycle | 1.5 V, 50 MHz, tt_1v50_27C | 1.8 V, 100 MHz, tt_1v80_27C |
@@ -461,7 +465,8 @@ Mismatch: at sf_1v425_m20C the `readpath` bench (sixteen data columns against th
 replica and delay line of each draw, ten fixed-seed draws, low-power) gave a capture margin of
 0.932 to 2.196 ns, mean 1.516 ns and sigma 0.365 ns, with no Q wrong, first passing code 3 in five
 draws and 4 in five, and a strobe peak of 1.012 to 1.018 of VDD. CI runs the first three of these
-draws, which gave 1.193, 1.460 and 1.579 ns. The draws fall on two codes about 0.55 ns apart, which
+draws, which gave 1.171, 1.429 and 1.564 ns without the bound (1.193, 1.460 and 1.579 ns with it;
+the second moved 42 ps between the CI runs of 131de1b and 579ebbc, README, Time steps). The draws fall on two codes about 0.55 ns apart, which
 sets much of that sigma, so mean less four sigma (0.06 ns) is no bound on a margin whose least draw
 is 0.932 ns. The `replica` bench at ss_1v425_m20C, the mode's latest first pass, gave 3 in two of
 ten draws and 4 in eight, with every read strobed (low-power); at ff_1v89_85C, the earliest of both
@@ -474,7 +479,7 @@ supplies, it gives 1 in four draws and 2 in six (CI).
 | first passing code | 1 to 6 | 2 (ff) to 4 (ss) | schematic, low-power (macro) |
 | clock to Q | at most 10 ns, half the cycle | 2.46 to 6.76 ns (ss_1v425_m20C) | schematic, low-power (macro) |
 | reads without a strobe, replica powered up out of step | 0 | 0 at all three | schematic, low-power (macro) |
-| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.193 ns | schematic, CI (readpath) |
+| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.171 ns | schematic, CI (readpath) |
 | the same, 10 draws | at least 0.3 ns | 0.932 ns | schematic, low-power (readpath) |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 in ten draws | schematic, CI and low-power (readpath) |
 | read-path first passing code | 1 to 6 | 3 to 4 in CI's three draws and in ten | schematic, CI and low-power (readpath) |
@@ -498,8 +503,9 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 - Only the column is drawn; the area of the rest of the macro is an estimate.
 - At ff_1v89_85C the first passing code is 1 in four of ten draws, the lowest that the search
   accepts. Code 0's slack there is about 0.13 ns short of a pass in those draws.
-- CI at the converged integration setting takes 118 minutes held to two cores, over the 100-minute
-  budget (README, CI jobs); the queued work cannot add runs until that is mended.
+- CI at the converged integration setting takes 85.6 minutes held to two cores, inside the
+  100-minute budget; the queued work fits it only with the cuts and limits of the README's budget
+  plan (CI jobs).
 - In the low-power mode, a ramp of VDD between the two supply ranges was not simulated, and the
   whole-macro pattern, energy, replica, cell and model rows run outside CI (`make low-power`); CI
   carries the mode's read path at sf_1v425_m20C and its power.

@@ -17,16 +17,21 @@ settings and figures are in the README, Time steps). The first of them was the `
 ss_1v71_m20C, nominal, at the default and at 12.5 ps, which gave first passing codes 2 and 3.
 
 Fix: every transient of the command benches now runs at trtol 0.5, with steps that may grow to 1 ns
-where nothing moves and ngspice's device bypass. The whole-macro pattern runs at trtol 0.25, because
-its slowest read at ss still moved 17 ps between 0.5 and 0.25. Halving either setting moved no
+where nothing moves and ngspice's device bypass. The whole-macro pattern runs at trtol 0.25 at ss,
+because its slowest read there still moved 17 ps between 0.5 and 0.25 (13 ps from 0.35), and at the
+largest tolerance that moved no time figure by more than 10 ps at the other corners (0.35 at tt, sf
+and fs, 0.5 at ff; README, Time steps). Halving either setting moved no
 figure of the search, read path or pattern by more than 10 ps (the README gives each). A search
 takes about twice the Newton iterations that it did and a pattern three times. Cheaper benches took
 part of that back: the macro's search ends as the engine's does, in the idle cycle
 after its first pass, the search fixture no longer carries the write drivers' idle latch enables,
 and the energy sweeps, which decide no race, keep ngspice's tolerance (1.2% on the power figure at
 tt). The deck benches already ran at 10 and 20 ps, and halving those moved no figure by more than
-7 ps. The clean-clone CI of commit 0fe2f36 still took 117.9 minutes held to two cores, over the
-100-minute budget (README, CI jobs), and the budget stays open.
+7 ps; the column deck later went to trtol 0.25 with steps to 1 ns, within 6 ps of its 10 ps run. The
+clean-clone CI of commit 0fe2f36 still took 117.9 minutes held to two cores, over the 100-minute
+budget. With the long runs queued first, the pattern's tolerance per corner and the operating point
+made cheap (cells preset on Q alone, gmin stepping from the start), the runs of 131de1b and 579ebbc
+came inside it (README, CI jobs).
 
 Two settings that were tried do not converge at their cost: gear integration at the default step
 (first pass 3 at ss, but the slacks 50 to 110 ps off) and a tighter charge tolerance alone (chgtol
