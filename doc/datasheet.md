@@ -527,5 +527,6 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 The plots are made by `make plots` (`doc/plot_datasheet.py`) from the run folders of the CI run
 (`build/signoff/reuse_window/spec`) and of `make energy-activity`, and `doc/rw_column.png` by
 `layout/plot_column.py`. The clock-to-Q, delay-code and butterfly plots were redrawn from the CI run
-of commit 0fe2f36 (the last two came out unchanged, as their decks did not change); the read-energy
+of commit 0fe2f36, and again from that of 579ebbc by the script's own three functions, which wrote
+the same files byte for byte (the moves of a few ps are under a pixel); the read-energy
 plot is from `make energy-activity` on commit f6d0224, which was not run again.
