@@ -413,7 +413,8 @@ the starts that were run:
 | heavy and early replica bitlines (keeper latches) | high and high: power, activity, the read-path read deck | heavy low and early high: the macro bench's search; heavy high and early low: the macro pattern and the replica, read-path and model searches, all in CI; both low, with the replica latch preset high, once outside CI (below) |
 | replica latch RQ | low | high, in the run with both lines low |
 | data column RBL, RD and output latch | RBL high, RD and Q low: macro, power, activity, column deck | RD and Q opposite to the first datum read: the read-path read deck (CI); RD already at the first datum with Q opposite, so that the latch must take it without an RD edge: the column deck, once outside CI (below) |
-| cell contents | written by the pattern before each read; seeded random for power | the pattern writes every row before reading it, so no read depends on them |
+| cell contents, on Q alone since commit 579ebbc (QB set by the cell's own inverters) | written by the pattern before each read; seeded random for power; the read decks' four rows | the pattern writes every row before reading it, so no read depends on them; the power and breakdown runs and the read decks read the preset words back with no bit wrong in the CI run of 579ebbc, as with both nodes preset in that of 131de1b |
+| RPASS (not preset) | found by the operating point | low at power-up in every search and read deck of the CI runs of 131de1b and 579ebbc but one: the 1.5 V mode's read deck of draw 2 in the run of 131de1b started high, read right, and gave a margin 42 ps larger than the same draw started low (Time steps) |
 | strobe-load latches of the fixture | low | none; they only load STB |
 
 In the 1.5 V mode the benches preset the same states, and the starts of the table ran at the mode's
@@ -654,7 +655,7 @@ The pattern is still the largest job: five runs of 11 to 17 ngspice minutes, abo
 
 The queued work adds drawn blocks, each with DRC, LVS and extraction and rows at every corner of both
 supply ranges, and a guard flag that lengthens every search. Its cost, estimated from the runs above
-(a search costs 28 to 42 s, a small block deck 5 to 15 s, a whole-macro deck 3 to 17 minutes):
+(a search costs 28 to 42 s, a small block deck 3 to 6 s, a whole-macro deck 3 to 17 minutes):
 
 | work | what it adds to CI | estimate, CPU minutes |
 |---|---|---|
