@@ -601,13 +601,14 @@ SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two read-energy rows of t
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
 | commit 579ebbc: cells preset on Q alone, every operating point from gmin stepping | 85.6 minutes | 167 (9,926 s user, 90 s system) | 0.90 GB |
+| commit 6a3ddd8 (code of 579ebbc; only documents changed after it), all eight cores, alone but for one `make sim` on a fresh clone for its first 19 minutes | 26.5 minutes | 166 (9,837 s user, 102 s system) | 0.90 GB |
 | commit 131de1b: long runs queued first, the column deck and the pattern at the tolerance found for them | 89.3 minutes | 174 (10,357 s user, 92 s system) | 0.90 GB |
 | commit 0fe2f36, converged integration, six busy cores beside it | 117.9 minutes | 224 (13,348 s user, 107 s system) | 0.90 GB |
 | commit 16560d1, all eight cores, with one `make sim` beside it | 39.8 minutes | 212 (12,579 s user, 115 s system) | 0.90 GB |
 | commit 6073baf, ngspice's default integration | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-The head's two-core run took 85.6 minutes, inside the 100 minutes that the budget allows and
+The eight-core run of 6a3ddd8 gave the same verdicts and exit 0; it is no measure of the budget. The head's two-core run (its code, commit 579ebbc) took 85.6 minutes, inside the 100 minutes that the budget allows and
 34.4 minutes inside CI's two hours. A two-core machine half again slower than this one would take
 about 128 minutes, over CI's two hours; the budget's 100 minutes on this machine hold a machine a fifth slower. The same search deck of the 1.5 V mode took 25 s of load time in the
 run of 131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the
