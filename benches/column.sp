@@ -22,7 +22,7 @@ XMNX XB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMPB RWLB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the decoder's RWLB driver
 XMNB RWLB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 * wire of the other 15 columns, from the extracted column; this column brings its own
-CRWL RWL VSS 28f
+CRWL RWL VSS 26f
 CRWLB RWLB VSS 23f
 XMLN VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ read-gate nfets of the other 15 columns
 XMLP VDD RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ read-gate pfets of the other 15 columns
@@ -122,9 +122,10 @@ Vdly dly_src 0 PWL(0 0 5.3n 0 5.4n {vdd} 8n {vdd} 8.1n 0 15.3n 0 15.4n {vdd} 18n
 Rdly dly_src dly 200
 xstrobe dly stb vdd 0 strobe_pulse
 
-* the other 15 column latches, the replica latch and the wire
+* the other 15 column latches, the replica latch and the wire: the other columns' extracted STB
+* (1.39 fF each) and the undrawn 2 fF of rw_ctrl
 XMLS 0 stb 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ strobe devices of 16 other latches
-Cstb stb 0 10f
+Cstb stb 0 23f
 
 * next stage on Q
 XMPQ q_next q vload vload sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -234,6 +235,44 @@ let q_errors = q_errors + (abs(q14 - 0) gt 0.1*supply)
 meas tran q15 find v(q) at=161.5n > /dev/null
 let q_errors = q_errors + (abs(q15 - supply) gt 0.1*supply)
 print q_errors
+
+* Q as STB starts to rise, still the datum of the cycle before: the latch takes nothing ahead of its
+* strobe. At a tenth of the supply the strobe devices are still off.
+let tenth = supply/10
+let q_early = 0
+meas tran qs0 find v(q) when v(stb)=$&tenth rise=1 > /dev/null
+let q_early = q_early + (abs(qs0 - 0) gt 0.1*supply)
+meas tran qs1 find v(q) when v(stb)=$&tenth rise=2 > /dev/null
+let q_early = q_early + (abs(qs1 - supply) gt 0.1*supply)
+meas tran qs2 find v(q) when v(stb)=$&tenth rise=3 > /dev/null
+let q_early = q_early + (abs(qs2 - 0) gt 0.1*supply)
+meas tran qs3 find v(q) when v(stb)=$&tenth rise=4 > /dev/null
+let q_early = q_early + (abs(qs3 - supply) gt 0.1*supply)
+meas tran qs4 find v(q) when v(stb)=$&tenth rise=5 > /dev/null
+let q_early = q_early + (abs(qs4 - supply) gt 0.1*supply)
+meas tran qs5 find v(q) when v(stb)=$&tenth rise=6 > /dev/null
+let q_early = q_early + (abs(qs5 - 0) gt 0.1*supply)
+meas tran qs6 find v(q) when v(stb)=$&tenth rise=7 > /dev/null
+let q_early = q_early + (abs(qs6 - supply) gt 0.1*supply)
+meas tran qs7 find v(q) when v(stb)=$&tenth rise=8 > /dev/null
+let q_early = q_early + (abs(qs7 - 0) gt 0.1*supply)
+meas tran qs8 find v(q) when v(stb)=$&tenth rise=9 > /dev/null
+let q_early = q_early + (abs(qs8 - 0) gt 0.1*supply)
+meas tran qs9 find v(q) when v(stb)=$&tenth rise=10 > /dev/null
+let q_early = q_early + (abs(qs9 - supply) gt 0.1*supply)
+meas tran qs10 find v(q) when v(stb)=$&tenth rise=11 > /dev/null
+let q_early = q_early + (abs(qs10 - 0) gt 0.1*supply)
+meas tran qs11 find v(q) when v(stb)=$&tenth rise=12 > /dev/null
+let q_early = q_early + (abs(qs11 - supply) gt 0.1*supply)
+meas tran qs12 find v(q) when v(stb)=$&tenth rise=13 > /dev/null
+let q_early = q_early + (abs(qs12 - 0) gt 0.1*supply)
+meas tran qs13 find v(q) when v(stb)=$&tenth rise=14 > /dev/null
+let q_early = q_early + (abs(qs13 - supply) gt 0.1*supply)
+meas tran qs14 find v(q) when v(stb)=$&tenth rise=15 > /dev/null
+let q_early = q_early + (abs(qs14 - supply) gt 0.1*supply)
+meas tran qs15 find v(q) when v(stb)=$&tenth rise=16 > /dev/null
+let q_early = q_early + (abs(qs15 - 0) gt 0.1*supply)
+print q_early
 .endc
 
 .end

@@ -108,7 +108,8 @@ Vrowb15 b15_src 0 PWL(0 0 152.05n 0 152.15n {vdd} 156.55n {vdd} 156.65n 0)
 Rrowb15 b15_src b15 200
 xrow15 nb15 b15 rwl15 rwlb15 vrwl vrwlb 0 row_share
 
-* strobe, the column's share of the driver and wire
+* strobe, the column's share of the driver and of the undrawn wire (2 fF over 17 latches); the column's
+* own STB track comes with its extraction
 Vstb stbn_src 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 7.5n 0 7.6n {vdd} 15n {vdd} 15.1n 0 17.5n 0 17.6n {vdd} 25n {vdd}
 + 25.1n 0 27.5n 0 27.6n {vdd} 35n {vdd} 35.1n 0 37.5n 0 37.6n {vdd} 45n {vdd} 45.1n 0 47.5n 0 47.6n {vdd}
 + 55n {vdd} 55.1n 0 57.5n 0 57.6n {vdd} 65n {vdd} 65.1n 0 67.5n 0 67.6n {vdd} 75n {vdd} 75.1n 0 77.5n 0
@@ -119,7 +120,7 @@ Vstb stbn_src 0 PWL(0 {vdd} 5n {vdd} 5.1n 0 7.5n 0 7.6n {vdd} 15n {vdd} 15.1n 0 
 Rstb stbn_src stbn 200
 XMPS stb stbn vstrobe vstrobe sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMNS stb stbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Cstb stb 0 0.6f
+Cstb stb 0 0.12f
 
 * next stage on Q
 XMPQ q_next q vload vload sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -179,7 +179,7 @@ def row_driver(name, gate, rwl, rwlb):
             # the other 15 columns: their read gates, and their wire from the extracted column
             f"XL{name}N 0 {rwl} 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18",
             f"XL{name}P vdd {rwlb} vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58",
-            f"C{name}W {rwl} 0 28f", f"C{name}B {rwlb} 0 23f"]
+            f"C{name}W {rwl} 0 26f", f"C{name}B {rwlb} 0 23f"]
 
 
 def pulses(cycles, open_at, close_at, vdd, active_low=True):
@@ -220,7 +220,7 @@ def column_deck(where):
               "XPS stb stbn vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98",
               "XNS stb stbn 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78",
               "XLS 0 stb 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02",
-              "Cstb stb 0 10f"]
+              "Cstb stb 0 23f"]  # the other columns' extracted STB wire and the undrawn 2 fF
 
     # write: bitline drivers on their own supply, a one into the cell that holds a zero
     write = reads

@@ -12,7 +12,9 @@ H = 3815          # cell pitch in nm, VSS rail to VDD rail
 LEFT = -200       # column edges
 RIGHT = 4760
 STRAPS = {"VSS": 1900, "VDD": 2700}
-WORD_LINES = {"WWL": 650, "RWL": 1280, "RWLB": 1950}
+# RWLB sits 1.4 um above RWL: the two swing against each other on every read, so the charge of the
+# coupling between them counts twice in both drivers (0.61 fF a cell at 0.34 um apart).
+WORD_LINES = {"WWL": 650, "RWL": 1280, "RWLB": 2700}
 BIT_LINES = {"WBL": (15, 275), "RBL": (3430, 3690), "WBLB": (4320, 4580)}
 
 LAYERS = {
@@ -170,8 +172,8 @@ def draw_cell():
     # bitlines run in the second metal, drawn by the column; word lines in the third
     box(cell, "met2", 1190, 315, 1490, 1515)       # WWL
     box(cell, "met2", 3830, 1015, 4130, 1490)      # RWL
-    box(cell, "met2", 3830, 1660, 4130, 2135)      # RWLB
-    for x, y in [(1340, 650), (3990, 1280), (3990, 1950)]:
+    box(cell, "met2", 3830, 1660, 4130, 2885)      # RWLB
+    for x, y in [(1340, 650), (3990, 1280), (3990, 2700)]:
         cut(cell, "via2", x, y)
     for y in WORD_LINES.values():
         box(cell, "met3", LEFT, y - 165, RIGHT, y + 165)
@@ -246,84 +248,91 @@ def draw_foot_read():
 
 
 FOOT_LATCH_H = 4945
+STB_TRACK = 680   # STB in the third metal, latch row
 
 
 def draw_foot_latch():
-    """Capture stacks, storage pair and output driver of rw_latch."""
+    """Capture stacks, storage pair and output driver of rw_latch, with STB across the column."""
     cell = layout.create_cell("rw_foot_latch")
     top = FOOT_LATCH_H
     rails(cell, top)
     box(cell, "nwell", LEFT, 2700, RIGHT, top + 325)
-    box(cell, "nsdm", -125, 290, 4135, 1800)
-    box(cell, "psdm", -125, 3145, 3135, 4665)
+    box(cell, "nsdm", -125, 890, 3915, 1780)
+    box(cell, "psdm", -125, 3145, 3915, 4665)
     box(cell, "nsdm", -125, 4665, 4205, top)
-    box(cell, "npc", 0, 1765, 4010, 3135)
+    box(cell, "npc", 0, 1750, 4190, 3180)
 
-    # MN5, MN2, MN3, MN6, MN7 in one strip, MN4 apart
-    box(cell, "diff", 0, 1255, 530, 1675)
-    box(cell, "diff", 530, 415, 1970, 1675)
-    box(cell, "diff", 1970, 1255, 2300, 1675)
-    box(cell, "diff", 2300, 1035, 3010, 1675)
-    box(cell, "diff", 3280, 835, 4010, 1675)
-    # MP5; MP6 and MP7
-    box(cell, "diff", 0, 3270, 730, 3870)
-    box(cell, "diff", 1700, 3270, 2300, 3690)
-    box(cell, "diff", 2300, 3270, 3010, 4530)
+    # One nfet strip, raised 0.6 um so that the two strobe gates reach contacts below it:
+    # Q | MN7 | VSS | MN3 (D) | SM | MN2 (STB) | SB | MN5 | VSS | MN6 | S | MN4 (STB) | RM | MN8 (DB) | VSS
+    # MN7 is 0.64 um wide; the strip narrows 0.26 um past its gate, as in the cell.
+    box(cell, "diff", 0, 1015, 695, 1655)
+    box(cell, "diff", 695, 1015, 3790, 1435)
+    # pfets: Q | MP7 | VDD | MP8 (D) | PU | MP5 (S) | SB, then S | MP6 (SB) | RU | MP9 (DB) | VDD
+    box(cell, "diff", 0, 3270, 695, 4530)
+    box(cell, "diff", 695, 3690, 1990, 4530)
+    box(cell, "diff", 2280, 4110, 3790, 4530)
 
-    box(cell, "poly", 290, 1125, 440, 4000)        # S
-    box(cell, "poly", 800, 285, 950, 2085)         # D
-    box(cell, "poly", 1550, 285, 1700, 2085)       # DB
-    box(cell, "poly", 2060, 1125, 2210, 3820)      # SB, storage
-    box(cell, "poly", 2570, 905, 2720, 4660)       # SB, output
-    box(cell, "poly", 2060, 2315, 2720, 2585)
-    box(cell, "poly", 3570, 705, 3720, 2085)       # STB
-    gate_contact(cell, 235, 2950)
-    gate_contact(cell, 925, 1950)
-    gate_contact(cell, 1485, 1950)
-    gate_contact(cell, 2390, 2450)
-    gate_contact(cell, 3645, 1950)
+    # gates shared by an nfet and a pfet run the full height; the strobe gates stop at the nfets
+    for x in [285, 785, 1575, 2565, 3355]:          # SB (MN7, MP7), D, S, SB (MN6, MP6), DB
+        box(cell, "poly", x, 885, x + 150, 4660)
+    for x in [1145, 2995]:                          # STB, down to its contact under the strip
+        box(cell, "poly", x, 480, x + 150, 1565)
+    for x, y in [(1220, 480), (3070, 480)]:
+        gate_contact(cell, x, y)
+        box(cell, "npc", x - 185, y - 185, x + 185, y + 185)
+    # contacts on poly in the band between the strips, each pad on the side away from its neighbour
+    for x, y in [(285, 2450), (1015, 1950), (1810, 2000), (2480, 2600), (3570, 2420)]:
+        gate_contact(cell, x, y)
 
-    for x, y in [(145, 1385), (585, 1485), (1250, 985), (1845, 1485), (2425, 1385), (2865, 1485),
-                 (3425, 985), (3865, 985),
-                 (145, 3585), (585, 3435), (1845, 3435), (2425, 4185), (2865, 3435)]:
+    for x, y in [(145, 1335), (575, 1225), (1435, 1225), (1865, 1225), (2855, 1225), (3645, 1225),
+                 (145, 3900), (575, 4110), (1865, 4110), (2425, 4320), (3645, 4320)]:
         cut(cell, "licon", x, y)
-    box(cell, "li", 60, -85, 230, 1550)
-    box(cell, "li", 2340, -85, 2510, 1550)
-    box(cell, "li", 3780, -85, 3950, 1150)
-    box(cell, "li", 60, 3420, 230, top)
-    box(cell, "li", 2340, 4020, 2510, top)
-    box(cell, "li", 500, 1320, 670, 3600)          # SB
-    box(cell, "li", 1760, 1320, 1930, 3600)        # S
-    box(cell, "li", 2780, 1320, 2950, 3600)        # Q
-    box(cell, "li", 1165, 820, 1335, 1150)         # TAIL
-    box(cell, "li", 3340, 820, 3510, 1150)
+    for x in [575, 1865, 3645]:                     # VSS of MN7 and MN3, MN5 and MN6, MN8
+        box(cell, "li", x - 85, -85, x + 85, 1390)
+    box(cell, "li", 490, 3945, 660, top)            # VDD of MP7 and MP8
+    box(cell, "li", 3560, 4155, 3730, top)          # VDD of MP9
 
-    # TAIL between the stacks and MN4
-    cut(cell, "mcon", 1250, 985)
-    cut(cell, "mcon", 3425, 985)
-    box(cell, "met1", 1105, 870, 3570, 1100)
+    # SB: the nfet drain up to the pfet drain, with both SB gates
+    box(cell, "li", 1350, 1060, 1520, 3385)
+    box(cell, "li", 1350, 3215, 1950, 3385)
+    box(cell, "li", 1780, 3215, 1950, 4275)
+    box(cell, "li", 200, 2365, 1520, 2535)          # from the MN7/MP7 gate
+    cut(cell, "mcon", 1435, 2600)
+    cut(cell, "mcon", 2480, 2600)
+    box(cell, "met1", 1290, 2485, 2625, 2715)       # over S to the MN6/MP6 gate
+    # S: the nfet drain up to the pfet drain, with the MN5/MP5 gate
+    box(cell, "li", 1725, 1915, 2940, 2085)
+    box(cell, "li", 2770, 1060, 2940, 4085)
+    box(cell, "li", 2340, 3915, 2940, 4085)
+    box(cell, "li", 2340, 3915, 2510, 4485)
 
-    # cross coupling, SB on the lower track and S on the upper
-    cut(cell, "mcon", 585, 2450)
-    cut(cell, "mcon", 2390, 2450)
-    box(cell, "met1", 440, 2335, 2535, 2565)
-    cut(cell, "mcon", 1845, 2950)
-    cut(cell, "mcon", 235, 2950)
-    box(cell, "met1", 90, 2835, 1990, 3065)
+    # Q on the first metal at the left
+    box(cell, "li", 60, 1170, 230, 1500)
+    box(cell, "li", 60, 3735, 230, 4065)
+    cut(cell, "mcon", 145, 1335)
+    cut(cell, "mcon", 145, 3900)
+    box(cell, "met1", 0, 1190, 290, 4045)
 
-    # D and DB from the read row, STB and Q pins
-    via_stack(cell, 925, 1950)
-    via_stack(cell, 1485, 1950)
-    box(cell, "met2", 795, 1790, 1055, 4230)
-    box(cell, "met2", 795, 3970, 3360, 4230)
-    box(cell, "met2", 3100, 3970, 3360, top)
-    box(cell, "met2", 1355, 1790, 1615, 3730)
-    box(cell, "met2", 1355, 3470, 4065, 3730)
-    box(cell, "met2", 3805, 3470, 4065, top)
-    cut(cell, "mcon", 3645, 1950)
-    box(cell, "met1", 3500, 1790, 3790, 2110)
-    cut(cell, "mcon", 2865, 2950)
-    box(cell, "met1", 2720, 2790, 3010, 3110)
+    # D and DB come down from the read row in the second metal
+    cut(cell, "mcon", 1015, 1950)
+    box(cell, "met1", 870, 1780, 3375, 2120)
+    cut(cell, "via", 3230, 1950)
+    box(cell, "met2", 3100, 1790, 3360, top)
+    cut(cell, "mcon", 3570, 2420)
+    box(cell, "met1", 3455, 2260, 4120, 2580)
+    cut(cell, "via", 3965, 2420)
+    box(cell, "met2", 3835, 2260, 4095, top)
+
+    # STB runs edge to edge in the third metal, where the next column's STB meets it, and each strobe
+    # gate reaches it through its own stack of vias: a joining line in the first metal would run
+    # beside the rail and cost more than both stacks.
+    for x in [1220, 3070]:
+        cut(cell, "mcon", x, 480)
+        box(cell, "met1", x - 160, 350, x + 160, 640)
+        cut(cell, "via", x, 480)
+        box(cell, "met2", x - 185, 350, x + 185, 865)
+        cut(cell, "via2", x, STB_TRACK)
+    box(cell, "met3", LEFT, STB_TRACK - 165, RIGHT, STB_TRACK + 165)
     return cell
 
 
@@ -348,10 +357,11 @@ def main():
     top.insert(db.CellInstArray(draw_foot_read().cell_index(), read_row))
     top.insert(db.CellInstArray(draw_foot_latch().cell_index(), latch_row))
     bottom = -FOOT_READ_H - FOOT_LATCH_H
-    for name, row, (x, y) in [("RD", read_row, (3230, 1110)), ("STB", latch_row, (3645, 1950)),
-                              ("Q", latch_row, (2865, 2950))]:
+    for name, row, (x, y), metal in [("RD", read_row, (3230, 1110), "met1"),
+                                     ("STB", latch_row, (LEFT + 100, STB_TRACK), "met3"),
+                                     ("Q", latch_row, (145, 2600), "met1")]:
         point = row.trans(db.Point(x, y))
-        label(top, "met1", point.x, point.y, name)
+        label(top, metal, point.x, point.y, name)
 
     # bitlines and supply straps
     for name, (x1, x2) in BIT_LINES.items():

@@ -96,9 +96,12 @@ XMN18 STBN DLY SB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMN19 SB1 ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 
 * strobe driver
-XMP20 STB STBN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 17 latch tails and 70 um of wire at full swing
+XMP20 STB STBN VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 34 strobe gates and 24 fF of wire at full swing
 XMN20 STB STBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ half the pfet
-CSTB STB VSS 10f $ STB wire between the columns and to the replica
+* The drawn columns bring STB's wire across the array (1.39 fF a column, extracted); what stays
+* undrawn is the wire from this driver to the first column and from the last to the replica latch,
+* about 15 um of the third metal at the drawn track's 0.115 fF/um.
+CSTB STB VSS 2f $ STB wire outside the drawn columns
 
 * pass flag: RQ equal to TGL, sampled at the end of a read cycle only
 XMP21 RQB RQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -1,22 +1,28 @@
-* rw_latch: output latch that captures only a changed datum
+* rw_latch: output latch that captures only a changed datum, with no fight
 .subckt rw_latch D STB Q VDD VSS
 
 * data complement
 XMP1 DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches only when the datum changes
 XMN1 DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* capture stacks on one strobe device
-* With D equal to the stored value, the stack that STB opens pulls down a node that is already low,
-* so a read that keeps its datum moves no node here and STB sees a single gate.
-XMN2 SB D TAIL VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ with the tail, twice the pull-up it overpowers
-XMN3 S DB TAIL VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as the set side
-XMN4 TAIL STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the only STB load, flips the pair within a 0.2 ns pulse
+* capture stacks, the strobe device on top of each
+* Each storage pull-up is gated by the datum that would pull its node down, so the node that STB
+* clears is no longer held up: the stack discharges it alone, with no pull-up to overpower. With D
+* equal to the stored value the open stack pulls down a node that is already low, so a read that keeps
+* its datum moves no node here. The strobe device sits at the storage node so that the node left
+* floating while a changed datum waits for STB shares no charge with the stack below it.
+XMN2 SB STB SM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of two STB loads
+XMN3 SM D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, nothing to overpower
+XMN4 S STB RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN2
+XMN8 RM DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN3
 
-* storage pair
+* storage pair, each pull-up in series with a device on the datum
 * The SB pull-up is the wider one because a cleared Q waits on SB rising through it.
-XMP5 SB S VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ speeds the clear, still loses to a capture stack
+XMP5 SB S PU VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, a cleared Q at the old speed
+XMP8 PU D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP5, off while D waits to clear SB
 XMN5 SB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMP6 S SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loses to a capture stack
+XMP6 S SB RU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, S drives only the pair
+XMP9 RU DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while DB waits to clear S
 XMN6 S SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * output driver
