@@ -458,3 +458,63 @@ with the drawn column extracted, nominal draws.
      - Each figure of the README and the datasheet comes from the run that the text names; both
        now give the write gap from the same clean-clone CI run.
      - Read against the CI run's ``values.csv`` when the docs were rewritten
+
+Review of the column for the array
+----------------------------------
+
+The column was read once more before the array is assembled around it: its edges, its latch and the
+read energy that its own row and the macro's rows split between them. Each finding was shown by the
+run named in its row before it was mended; the energy figures are energy a read at tt_1v80_27C on
+the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - STB was a first-metal pad on the latch's strobe gate, so sixteen abutted columns would have
+       sixteen STB nets. ``tests/test_abutment.py`` run on the layout script of 5ce27ec: "STB on
+       met1: the shape spans x 3500 to 3790, not -200 to 4760". Drawing the track also showed
+       rw_ctrl's 10 fF estimate of the strobe's wire light: the columns carry 22 fF of it.
+     - serious
+     - STB runs edge to edge in the third metal at one height in every column, each strobe gate
+       with its own stack of vias; rw_ctrl keeps only the undrawn 2 fF (failure note *STB drawn as a
+       pad, and its wire estimated light*).
+     - ``tests/test_abutment.py`` (STB, every wordline and every rail, edge to edge at one height),
+       and the ``rw_column`` LVS in CI
+   * - A2
+     - A changed bit cost 166.4 fJ at the macro against the own row's 161 fJ (CI of 579ebbc). A
+       metered scratch copy of the energy deck put 41.6 fJ of the column's 161 fJ in the output
+       latch's storage pair, about 30 fJ of it the fight while a capture stack overpowered a
+       pull-up.
+     - moderate
+     - rw_latch gates each storage pull-up with the datum that clears its node, so the cleared node
+       is not held up; each capture stack has its own strobe device on top (A3). The changed bit
+       fell to 142.6 fJ (``breakdown`` at tt on the design).
+     - ``breakdown`` row ``macro_energy_changed_bit`` in CI, and the attempts in the failure note
+       *Fixed read energy of the macro*
+   * - A3
+     - The first fight-free latch kept one strobe device under both capture stacks. A floating
+       storage node then shares its charge with that tail through the datum's open device: in a
+       scratch energy deck Q moved 2.3 ns before STB in every changed read. No row of the project
+       could fail on it, since Q was right at the end of each cycle.
+     - serious
+     - The strobe device sits on top of each stack, at the storage node (failure note *Output
+       latch flipped by its own tail*).
+     - row ``column_q_early`` (Q as STB starts to rise, every corner, drawn column), and the
+       planted ``tests/faults/latch_shared_tail.patch``, which the model bench's capture deck fails
+   * - A4
+     - The ratio row binds both ways: with S at 34.4 fJ, cutting A by more than about 23 fJ fails
+       ``read_energy_ratio`` (20%). The latch's cut alone took A to 172.8 fJ (19.6%) and the drawn
+       strobe track took S to 36.1 fJ (20.5%). RWL and RWLB swing against each other on every read,
+       0.61 fF apart a cell, so their coupling counted twice in both drivers.
+     - moderate
+     - RWLB moved 1.4 um above RWL in the cell (0.37 fF left), STB in the third metal and not beside
+       the rail: S 34.6 fJ, A 174.9 fJ, 19.79% (attempt 6 of the failure note). The margin to the row
+       is 0.21 points.
+     - ``energy`` row ``read_energy_ratio`` at every landing

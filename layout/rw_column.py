@@ -247,7 +247,7 @@ def draw_foot_read():
     return cell
 
 
-FOOT_LATCH_H = 4945
+FOOT_LATCH_H = 6355
 STB_TRACK = 680   # STB in the third metal, latch row
 
 
@@ -259,7 +259,7 @@ def draw_foot_latch():
     box(cell, "nwell", LEFT, 2700, RIGHT, top + 325)
     box(cell, "nsdm", -125, 890, 3915, 1780)
     box(cell, "psdm", -125, 3145, 3915, 4665)
-    box(cell, "nsdm", -125, 4665, 4205, top)
+    box(cell, "nsdm", -125, top - 280, 4205, top)
     box(cell, "npc", 0, 1750, 4190, 3180)
 
     # One nfet strip, raised 0.6 um so that the two strobe gates reach contacts below it:
@@ -271,10 +271,26 @@ def draw_foot_latch():
     box(cell, "diff", 0, 3270, 695, 4530)
     box(cell, "diff", 695, 3690, 1990, 4530)
     box(cell, "diff", 2280, 4110, 3790, 4530)
+    # the two weak always-on pfets (l = 0.5) under the rail: PU | MP10 | VDD | MP11 | RU
+    box(cell, "diff", 1110, 5000, 3000, 5420)
+    box(cell, "psdm", 985, 4665, 3125, 5545)
 
     # gates shared by an nfet and a pfet run the full height; the strobe gates stop at the nfets
     for x in [285, 785, 1575, 2565, 3355]:          # SB (MN7, MP7), D, S, SB (MN6, MP6), DB
         box(cell, "poly", x, 885, x + 150, 4660)
+    # MP10 and MP11 gates, joined above the strip and tied to VSS from the strap in the fourth metal
+    box(cell, "poly", 1395, 4870, 1895, 5820)
+    box(cell, "poly", 2215, 4870, 2715, 5820)
+    box(cell, "poly", 1395, 5670, 2715, 5820)
+    gate_contact(cell, 1480, 5745)
+    box(cell, "npc", 1295, 5560, 1665, 5930)
+    cut(cell, "mcon", 1480, 5745)
+    box(cell, "met1", 1330, 5085, 2060, 5910)
+    cut(cell, "via", 1900, 5250)
+    box(cell, "met2", 1715, 5065, 2085, 5435)
+    cut(cell, "via2", 1900, 5250)
+    box(cell, "met3", 1710, 4930, 2090, 5570)
+    cut(cell, "via3", 1900, 5250)
     for x in [1145, 2995]:                          # STB, down to its contact under the strip
         box(cell, "poly", x, 480, x + 150, 1565)
     for x, y in [(1220, 480), (3070, 480)]:
@@ -285,12 +301,16 @@ def draw_foot_latch():
         gate_contact(cell, x, y)
 
     for x, y in [(145, 1335), (575, 1225), (1435, 1225), (1865, 1225), (2855, 1225), (3645, 1225),
-                 (145, 3900), (575, 4110), (1865, 4110), (2425, 4320), (3645, 4320)]:
+                 (145, 3900), (575, 4110), (1865, 4110), (2425, 4320), (3645, 4320),
+                 (1255, 4110), (2855, 4320), (1255, 5210), (2035, 5210), (2855, 5210)]:
         cut(cell, "licon", x, y)
     for x in [575, 1865, 3645]:                     # VSS of MN7 and MN3, MN5 and MN6, MN8
         box(cell, "li", x - 85, -85, x + 85, 1390)
     box(cell, "li", 490, 3945, 660, top)            # VDD of MP7 and MP8
     box(cell, "li", 3560, 4155, 3730, top)          # VDD of MP9
+    box(cell, "li", 1950, 5045, 2120, top)          # VDD of MP10 and MP11
+    box(cell, "li", 1170, 3945, 1340, 5375)         # PU, to MP10
+    box(cell, "li", 2770, 4155, 2940, 5375)         # RU, to MP11
 
     # SB: the nfet drain up to the pfet drain, with both SB gates
     box(cell, "li", 1350, 1060, 1520, 3385)
@@ -302,9 +322,9 @@ def draw_foot_latch():
     box(cell, "met1", 1290, 2485, 2625, 2715)       # over S to the MN6/MP6 gate
     # S: the nfet drain up to the pfet drain, with the MN5/MP5 gate
     box(cell, "li", 1725, 1915, 2940, 2085)
-    box(cell, "li", 2770, 1060, 2940, 4085)
-    box(cell, "li", 2340, 3915, 2940, 4085)
-    box(cell, "li", 2340, 3915, 2510, 4485)
+    box(cell, "li", 2770, 1060, 2940, 3815)
+    box(cell, "li", 2340, 3645, 2940, 3815)
+    box(cell, "li", 2340, 3645, 2510, 4485)
 
     # Q on the first metal at the left
     box(cell, "li", 60, 1170, 230, 1500)

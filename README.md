@@ -438,7 +438,10 @@ changed) the replica search started with both replica lines low and RQ high gave
 strobe at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C, with codes 3, 3 and 2 as in CI. The same run on
 the replica of two heavy cells (a scratch copy of commit f6d0224 with the same preset change) again
 gave no read without a strobe and codes 3, 3 and 2, as in CI. The column deck start was not repeated
-on either.
+on either. It was repeated on the fight-free latch (a scratch copy of commit 0e8894e with RBL low, RD
+high and Q low before a first read of 1), where the latch's SB node floats from power-up until the
+first strobe: at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C no Q was wrong and none had
+moved before STB (`q_early` 0).
 
 ## Runs outside CI
 

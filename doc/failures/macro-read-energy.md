@@ -117,11 +117,63 @@ not taken:
 
 ## The changed bit
 
-A changed bit costs 166 fJ, all in the data column (RBL, receiver, keeper, output latch and Q), and
-none of the attempts above touched the column. It was 161 fJ on commit 6ca777b; the stronger
-read port (a wider read inverter pfet and transmission-gate pfet on every cell's RBL junction) raised
-it. Per device in the alternating sweep, a column spends about 74 fJ a read on RBL through the cells'
-read inverter pfets, 45 fJ in the output latch's storage pair as the capture stack overpowers it,
-26 fJ in the receiver pfet and 8 fJ on Q. Cutting it means redrawing the column's latch or receiver,
-which was not attempted in this work, so `macro_energy_changed_bit` stays in `signoff/pending`
-with 166.3 fJ.
+A changed bit cost 166 fJ at the macro (166.4 fJ in CI of 579ebbc), all in the data column, and none
+of the attempts above touched the column. It was 161 fJ on commit 6ca777b; the stronger read port (a
+wider read inverter pfet and transmission-gate pfet on every cell's RBL junction) raised it. The
+column's own row binds the other way: `read_energy_ratio` (at most 20%) is the energy deck's
+same-word read S over its alternating read A, 34.4 over 195.3 fJ (17.6%) on commit 5ce27ec, so A may
+fall by about 23 fJ before the locked row fails unless S falls with it.
+
+### Where it went
+
+A scratch copy of the energy deck on the extracted column of 5ce27ec, each kit pfet's VDD terminal
+behind its own 0 V source (a script outside the repository, tt_1v80_27C, both halves of the deck), put
+the column's 161.0 fJ of an alternating read here, energy a read:
+
+| device | alternating read | what it charges |
+|---|---|---|
+| the cells' read inverter pfets | 73.9 fJ | RBL, 22 fF of wire and 16 gate pairs' drains, on every other read |
+| latch SB pull-up (XMP5) | 27.6 fJ | SB, and the fight while a capture stack overpowers it |
+| receiver pfet | 25.9 fJ | RD: the keeper's long gates (l = 1 and 2 um), the latch input, its wire |
+| latch S pull-up (XMP6) | 14.0 fJ | S, and the same fight |
+| latch input inverter | 7.5 fJ | DB |
+| output driver | 7.0 fJ | Q and the next stage |
+| keeper pfet | 5.1 fJ | RBL while it holds against a rising line |
+
+The storage pair took 41.6 fJ, of which its nodes' own charge is about 12 fJ; the rest is the fight.
+The receiver's share is mostly RD's charge, not a crowbar current: RD carries 1.26 um2 of keeper gate.
+
+### Attempts on the column
+
+Each was run on the energy deck at tt_1v80_27C first; the scratch ones edit the extracted netlist of
+5ce27ec, the drawn ones run `signoff sim signoff/reuse_window.toml energy --corner tt_1v80_27C` on
+the working tree. S and A are energy a read; the split is the column's supply by device in the
+alternating half.
+
+| | change | S (RWL, RWLB, STB) | A | ratio | column split in A | kept |
+|---|---|---|---|---|---|---|
+| 0 | 5ce27ec as landed | 34.41 (12.54, 12.34, 9.51) | 195.34 | 17.61% | as above | |
+| 1 | each storage pull-up in series with a pfet on the datum that clears its node, one shared strobe device (scratch) | 34.41 | 213.90 | 16.09% | cells 74.0, output driver 35.8, receiver 27.0, S pull-up 16.8, SB pull-up 12.6, input inverter 8.3, keeper 5.1 | no: Q moved 2.3 ns before STB in every changed read |
+| 2 | keeper nfet l = 2 to 1 um (scratch) | 34.41 | 200.55 | 17.16% | cells 82.4, SB pull-up 27.5, receiver 22.6, S pull-up 14.0 | no: the falling RD came 76 ps later (645 against 569 ps) and A rose |
+| 3 | attempt 1 with the strobe device on top of each capture stack; stacks of 0.42 um; SB pull-ups 0.84 + 0.84 um, S pull-ups 0.42 + 0.42 um (scratch) | 33.82 (12.54, 12.34, 8.80) | 172.81 | 19.57% | cells 73.8, receiver 25.3, SB pull-up 14.0, S pull-up 8.5, output driver 7.0, input inverter 6.1, keeper 5.1 | yes, the latch |
+| 4 | attempt 3 drawn: STB edge to edge in the first metal beside the rail, RWLB in the cell 1.4 um above RWL; the deck's undrawn STB wire still 0.6 fF | 36.06 (11.15, 12.35, 12.49) | 176.16 | 20.47% | not metered | no: the ratio missed |
+| 5 | STB in the third metal, the two strobe gates joined in the first; the deck's undrawn STB wire 0.18 fF | 35.52 (11.15, 12.35, 11.95) | 175.80 | 20.20% | not metered | no: the ratio missed |
+| 6 | each strobe gate with its own stack of vias to the track (34.79 and 175.06 fJ, 19.87%, with 0.18 fF); the deck's undrawn STB wire 0.12 fF, rw_ctrl's 2 fF over 17 latches | 34.61 (11.15, 12.35, 11.04) | 174.88 | 19.79% | cells 75.9, receiver 25.4, SB pull-up 13.7, S pull-up 8.0, output driver 7.2, input inverter 5.6, keeper 5.1 | yes, the column as drawn |
+| 7 | attempt 6 with RWLB at 1.0 um above RWL | 34.93 (11.64, 12.18, 11.04) | 174.30 | 20.04% | not metered | no: RWL gained more than RWLB lost |
+| 8 | attempt 6 with the read gate pfet 0.84 um in place of 1.0 (scratch, gates only) | 34.00 (11.15, 11.74, 11.04) | 174.27 | 19.51% | not metered | no: 0.3 points for a weaker read port |
+
+Attempt 1 found a fault of the fight-free latch (failure note *Output latch flipped by its own
+tail*). Attempts 4 to 7 are layout only; the devices of the column are those of attempt 3, so their
+split moves only by the drawn wire. The read path at sf_1v71_m20C was run on attempt 6 alone
+(`signoff sim signoff/reuse_window.toml readpath --corner sf_1v71_m20C`, ten samples): 0.696 ns
+lowest margin over sixteen columns, against 0.598 ns in CI of 579ebbc, with no Q wrong. The column
+deck at tt gave 0.637 ns of RBL access and no Q wrong, and the macro bench at tt 2.35 ns from clock to
+Q (2.28 in CI of 579ebbc), STB to Q 0.26 ns (0.20), a 0.70 ns margin at code 3.
+
+What attempt 6 costs and gives, at the macro (`signoff sim signoff/reuse_window.toml breakdown
+--corner tt_1v80_27C`, working tree of the design): a changed bit 142.6 fJ against 166.4 fJ, the same
+word 2.227 pJ against 2.254 pJ (the wordline pair's coupling and the dummy row's wire fell; the STB wire
+that the columns now draw is 24 fF in all against the 10 fF that rw_ctrl had estimated). The ratio
+keeps 0.21 points to its limit: S is now 11.2 fJ of RWL, 12.3 of RWLB and 11.0 of STB, and a
+cheaper changed bit would have to take S down with it. `macro_energy_changed_bit` left the pending
+list.
