@@ -505,9 +505,10 @@ the extracted column.
        could fail on it, since Q was right at the end of each cycle.
      - serious
      - The strobe device sits on top of each stack, at the storage node (failure note *Output
-       latch flipped by its own tail*).
-     - row ``column_q_early`` (Q as STB starts to rise, every corner, drawn column), and the
-       planted ``tests/faults/latch_shared_tail.patch``, which the model bench's capture deck fails
+       latch flipped by its own tail*). The column deck counts 7 early reads of 16 with the attempt's
+       latch and none with this one.
+     - row ``column_q_early`` (Q as STB starts to rise, every corner, drawn column); no planted
+       case, since a patch of the latch's schematic alone fails the column's LVS first
    * - A4
      - The ratio row binds both ways: with S at 34.4 fJ, cutting A by more than about 23 fJ fails
        ``read_energy_ratio`` (20%). The latch's cut alone took A to 172.8 fJ (19.6%) and the drawn
@@ -515,6 +516,17 @@ the extracted column.
        0.61 fF apart a cell, so their coupling counted twice in both drivers.
      - moderate
      - RWLB moved 1.4 um above RWL in the cell (0.37 fF left), STB in the third metal and not beside
-       the rail: S 34.6 fJ, A 174.9 fJ, 19.79% (attempt 6 of the failure note). The margin to the row
-       is 0.21 points.
+       the rail: S 34.6 fJ, A 174.9 fJ, 19.79% (attempt 6 of the failure note); with A5's weak
+       pull-ups A is 179.3 fJ and the ratio 19.30% (attempt 9).
      - ``energy`` row ``read_energy_ratio`` at every landing
+   * - A5
+     - The fight-free latch cut off the pull-up of the node that it waits to clear, so that node had
+       only a pull-down gated by the other node. A datum that arrives as STB closes can leave it
+       partway down with nothing to restore it: the model bench's capture deck at ff_1v575_85C
+       (``make low-power`` on 0e8894e) ended a latch with Q at 0.495 V, 2.7 ns after its datum.
+     - serious
+     - Weak always-on pfets (0.42/0.5 um, gates on VSS) feed each gated pull-up's middle node, so the
+       pair is bistable again; A rose by 4.4 fJ and the ratio is 19.30% (failure note *Output latch
+       left partway by a late datum*).
+     - the model bench's capture deck at every corner in CI and at the mode's three in ``make
+       low-power``

@@ -17,12 +17,17 @@ Q at the end of the cycle, and sooner.
 
 Fix: each capture stack has its own strobe device, on top, at the storage node, with the data device
 below it to VSS. The floating node then meets nothing while STB is low; once the strobe opens, the
-open stack discharges it, and the node stays low even if the strobe ends before the other side has
-risen, since its pull-up is off. STB still sees two gates of 0.42 um, the width of the one 0.84 um
-tail before.
+open stack discharges it. STB still sees two gates of 0.42 um, the width of the one 0.84 um tail
+before. A later fault of the same latch (failure note *Output latch left partway by a late datum*)
+gave each storage node a weak always-on pull-up; with those, the shared tail of attempt 1 no longer
+moved Q early at tt either, so the strobe devices on top are now a margin, kept because they cost no
+strobe load.
 
 Covered by: the column deck's `q_early`, Q as STB reaches a tenth of the supply against the datum of
-the cycle before (row `column_q_early`, every corner, on the drawn column), and the planted
-`tests/faults/latch_shared_tail.patch`, which puts the shared tail back in the schematic latch: the
-model bench's capture deck then ends with a latch's Q at 0.967 V at ss_1v71_m20C and the bench fails
-(`signoff sim signoff/reuse_window.toml model --corner ss_1v71_m20C` on a patched copy).
+the cycle before (row `column_q_early`, every corner, on the drawn column). Run by hand at
+tt_1v80_27C on that deck with the extracted column of 5ce27ec edited in scratch, it counts 7 of 16
+reads with attempt 1's latch and 0 with the latch of 5ce27ec, and 0 with attempt 1's latch given
+the weak pull-ups; `q_errors` is 0 in all three. No planted fault guards it: a patch of the latch's
+schematic alone fails the drawn column's LVS, and every extracted-column deck with it, before any
+check of the latch's behaviour, so a planted case would have to redraw the latch as well. That was
+not built.

@@ -161,9 +161,11 @@ alternating half.
 | 6 | each strobe gate with its own stack of vias to the track (34.79 and 175.06 fJ, 19.87%, with 0.18 fF); the deck's undrawn STB wire 0.12 fF, rw_ctrl's 2 fF over 17 latches | 34.61 (11.15, 12.35, 11.04) | 174.88 | 19.79% | cells 75.9, receiver 25.4, SB pull-up 13.7, S pull-up 8.0, output driver 7.2, input inverter 5.6, keeper 5.1 | yes, the column as drawn |
 | 7 | attempt 6 with RWLB at 1.0 um above RWL | 34.93 (11.64, 12.18, 11.04) | 174.30 | 20.04% | not metered | no: RWL gained more than RWLB lost |
 | 8 | attempt 6 with the read gate pfet 0.84 um in place of 1.0 (scratch, gates only) | 34.00 (11.15, 11.74, 11.04) | 174.27 | 19.51% | not metered | no: 0.3 points for a weaker read port |
+| 9 | attempt 6 with a weak always-on pfet (0.42/0.5 um) beside each gated pull-up, drawn under the latch's rail | 34.61 (11.15, 12.35, 11.04) | 179.32 | 19.30% | cells 75.9, receiver 25.4, SB pull-up 16.0, S pull-up 9.5, output driver 7.2, input inverter 5.6, keeper 5.1 (scratch, same devices, 144.7 fJ of the drawn 145.45) | yes, the design |
 
 Attempt 1 found a fault of the fight-free latch (failure note *Output latch flipped by its own
-tail*). Attempts 4 to 7 are layout only; the devices of the column are those of attempt 3, so their
+tail*), and attempt 6 another, found only by the model bench at the 1.5 V mode's fast corner (failure
+note *Output latch left partway by a late datum*), which attempt 9 mends. Attempts 4 to 7 are layout only; the devices of the column are those of attempt 3, so their
 split moves only by the drawn wire. The read path at sf_1v71_m20C was run on attempt 6 alone
 (`signoff sim signoff/reuse_window.toml readpath --corner sf_1v71_m20C`, ten samples): 0.696 ns
 lowest margin over sixteen columns, against 0.598 ns in CI of 579ebbc, with no Q wrong. The column
@@ -174,6 +176,6 @@ What attempt 6 costs and gives, at the macro (`signoff sim signoff/reuse_window.
 --corner tt_1v80_27C`, working tree of the design): a changed bit 142.6 fJ against 166.4 fJ, the same
 word 2.227 pJ against 2.254 pJ (the wordline pair's coupling and the dummy row's wire fell; the STB wire
 that the columns now draw is 24 fF in all against the 10 fF that rw_ctrl had estimated). The ratio
-keeps 0.21 points to its limit: S is now 11.2 fJ of RWL, 12.3 of RWLB and 11.0 of STB, and a
+keeps 0.7 points to its limit: S is now 11.2 fJ of RWL, 12.3 of RWLB and 11.0 of STB, and a
 cheaper changed bit would have to take S down with it. `macro_energy_changed_bit` left the pending
 list.
