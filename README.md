@@ -96,10 +96,33 @@ ss). Two rows of the project's own, on the whole macro's read energy, are missed
 | trim engine routed, violations | 0 | | 0 | flow |
 | trim engine routed, 1.5 V mode at 50 MHz, setup and hold slack | at least 0 | | 3.491 and 0.059 ns | flow |
 
-The drawn column is 4.96 um wide and 70.06 um high (347.5 um2 from the LVS run of
-`signoff/rw_column.toml`). The cell is 3.815 um high, 0.42 um more than before its read port was
-made stronger, and its RBL wire is 21.4 fF in the extraction (`signoff extract`), against the 9 fF
-of wire that the schematic had estimated before the column was drawn. The macro bench prints
+The drawn column is 4.96 um wide and 71.47 um high (354.5 um2 from the LVS run of
+`signoff/rw_column.toml`; 70.06 um before the output latch's weak pull-ups took a row of their own).
+The cell is 3.815 um high, 0.42 um more than before its read port was made stronger, and its RBL
+wire is 22.0 fF in the extraction (`signoff extract`), against the 9 fF of wire that the schematic
+had estimated before the column was drawn. STB, every wordline and the rails run from the column's
+left edge to its right at one height, so sixteen columns abutted join them
+(`tests/test_abutment.py`); STB is a 0.33 um track in the third metal in the latch row.
+
+### The column for the array
+
+The column was drawn for the last time before the array, with a fight-free output latch. Each
+storage pull-up is in series with a pfet on the datum that would clear its node, so the node that the
+strobe clears is no longer held up; each capture stack has its own strobe device on top, and a weak
+always-on pfet (0.42/0.5 um) beside each gated pull-up keeps the pair bistable when a datum arrives as
+the strobe closes (design review A2 to A5). RWLB sits 1.4 um above RWL in the cell, since the two swing
+against each other on every read. Energy a read at tt_1v80_27C, extracted column, energy deck (S, A)
+and breakdown bench (whole macro):
+
+| | S: same word (RWL, RWLB, STB) | A: alternating words | S over A | changed bit, whole macro | same word, whole macro |
+|---|---|---|---|---|---|
+| commit 5ce27ec (CI of 579ebbc) | 34.4 fJ (12.5, 12.3, 9.5) | 195.3 fJ | 17.6% | 166.4 fJ | 2.25 pJ |
+| this column | 34.6 fJ (11.2, 12.3, 11.0) | 179.3 fJ | 19.3% | 147.7 fJ | 2.23 pJ |
+
+In a metered scratch copy of the deck the latch's storage pair took 41.6 fJ of A and takes 25.5 fJ; the strobe's share of S rose, as the
+column now draws its part of the STB wire (1.39 fF a column), while the wordline pair's fell. A
+cheaper changed bit is bounded by the ratio row: with S unchanged, A may fall about 6 fJ more. The
+attempts, with S, A and the split by device of each, are in `doc/failures/macro-read-energy.md`. The macro bench prints
 `write_gap_ns`, the time from a write wordline falling through half supply to WBL0 leaving its rail
 by a tenth of the supply for the next write: 0.13 ns at ff_1v89_85C, 0.19 at tt, 0.23 at fs, 0.25
 at sf and 0.29 at ss (CI of 579ebbc, the run that the datasheet also gives). It is positive
@@ -339,6 +362,16 @@ ss_1v71_m20C and at every corner outside this table (the 1.5 V mode's and the sw
 (`pattern_trtol`, with the search as in CI); a change to the read path or the self-timing asks for it
 again before the table is trusted.
 
+The fight-free output latch changed the read path, so the pattern part of the study was run again on
+commit 0e8894e (`signoff sim sweeps/timestep.toml macro` at the fifteen `_p05`, `_p035` and `_p025`
+corners, the fourth line of `make timestep-study`; the replica, read-path and macro parts of the study
+were not run again). It is the latch before its weak pull-ups of e296805, which the study has not seen.
+At the tolerance that each corner uses, against 0.25, the largest move of clock to Q, the trimmed and
+untrimmed margins and the margin in the slowest read was 8.2 ps at sf_1v71_m20C (0.35; margin in the
+slowest read 1.114 against 1.106 ns), 7.8 ps at ff_1v89_85C (0.5; clock to Q 1.832 against 1.824 ns),
+6.1 ps at tt_1v80_27C (0.35; untrimmed margin 0.906 against 0.900 ns) and 3.4 ps at fs_1v71_m20C, with the same codes (3 at ff, tt and sf, 4 at ss and fs) and no
+bit wrong, so the table's choice stands. At 0.5, tt moved by 12 ps and ss by 17 ps.
+
 **The column deck.** The `column` deck ran with steps of at most 10 ps at ngspice's tolerance, which
 the study had found converged (half those steps moved its figures by 0.1 ps), and took 48 to 50 s a
 corner, ten runs in CI with those of `signoff/rw_column.toml`. Run again at trtol 0.25 with steps up
@@ -438,10 +471,11 @@ changed) the replica search started with both replica lines low and RQ high gave
 strobe at tt_1v80_27C, ss_1v71_m20C and ff_1v89_85C, with codes 3, 3 and 2 as in CI. The same run on
 the replica of two heavy cells (a scratch copy of commit f6d0224 with the same preset change) again
 gave no read without a strobe and codes 3, 3 and 2, as in CI. The column deck start was not repeated
-on either. It was repeated on the fight-free latch (a scratch copy of commit 0e8894e with RBL low, RD
-high and Q low before a first read of 1), where the latch's SB node floats from power-up until the
-first strobe: at tt_1v80_27C, ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C no Q was wrong and none had
-moved before STB (`q_early` 0).
+on either. It was repeated on the fight-free latch (scratch copies of commits 0e8894e and ea8d37a
+with RBL low, RD high and Q low before a first read of 1), where the latch's SB node has only its
+weak pull-up, or none before e296805, from power-up until the first strobe: at tt_1v80_27C,
+ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C no Q was wrong and none had moved before STB (`q_early`
+0) on either.
 
 ## Runs outside CI
 

@@ -166,16 +166,17 @@ alternating half.
 Attempt 1 found a fault of the fight-free latch (failure note *Output latch flipped by its own
 tail*), and attempt 6 another, found only by the model bench at the 1.5 V mode's fast corner (failure
 note *Output latch left partway by a late datum*), which attempt 9 mends. Attempts 4 to 7 are layout only; the devices of the column are those of attempt 3, so their
-split moves only by the drawn wire. The read path at sf_1v71_m20C was run on attempt 6 alone
-(`signoff sim signoff/reuse_window.toml readpath --corner sf_1v71_m20C`, ten samples): 0.696 ns
-lowest margin over sixteen columns, against 0.598 ns in CI of 579ebbc, with no Q wrong. The column
-deck at tt gave 0.637 ns of RBL access and no Q wrong, and the macro bench at tt 2.35 ns from clock to
-Q (2.28 in CI of 579ebbc), STB to Q 0.26 ns (0.20), a 0.70 ns margin at code 3.
+split moves only by the drawn wire. The read path at sf_1v71_m20C was run on attempt 6 and on
+attempt 9 (`signoff sim signoff/reuse_window.toml readpath --corner sf_1v71_m20C`, ten samples):
+0.696 and 0.661 ns lowest margin over sixteen columns, against 0.598 ns in CI of 579ebbc, with no Q
+wrong. On attempt 9 the column deck at tt gave 0.638 ns of RBL access and no Q wrong or early, and
+the macro bench at tt 2.35 ns from clock to Q (2.28 in CI of 579ebbc), STB to Q 0.26 ns (0.20) and
+a 0.70 ns margin at code 3.
 
-What attempt 6 costs and gives, at the macro (`signoff sim signoff/reuse_window.toml breakdown
---corner tt_1v80_27C`, working tree of the design): a changed bit 142.6 fJ against 166.4 fJ, the same
-word 2.227 pJ against 2.254 pJ (the wordline pair's coupling and the dummy row's wire fell; the STB wire
-that the columns now draw is 24 fF in all against the 10 fF that rw_ctrl had estimated). The ratio
-keeps 0.7 points to its limit: S is now 11.2 fJ of RWL, 12.3 of RWLB and 11.0 of STB, and a
-cheaper changed bit would have to take S down with it. `macro_energy_changed_bit` left the pending
+What attempt 9 gives at the macro (`signoff sim signoff/reuse_window.toml breakdown --corner
+tt_1v80_27C` on commit e296805): a changed bit 147.7 fJ against 166.4 fJ, the same word 2.230 pJ
+against 2.254 pJ (the wordline pair's coupling and the dummy row's wire fell; the STB wire that the
+columns now draw is 22 fF across sixteen, against the 10 fF that rw_ctrl had estimated for all of
+it). The ratio keeps 0.7 points to its limit: S is 11.2 fJ of RWL, 12.3 of RWLB and 11.0 of STB, and
+a cheaper changed bit would have to take S down with it. `macro_energy_changed_bit` left the pending
 list.
