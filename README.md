@@ -452,7 +452,7 @@ the starts that were run:
 
 In the 1.5 V mode the benches preset the same states, and the starts of the table ran at the mode's
 corners as well: the macro bench's search with the heavy line low and the early line high at
-tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 0fe2f36) and the read-path
+tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C (`make low-power` on 0fe2f36 and on ea8d37a) and the read-path
 search with the heavy line high and the early line low (CI), with no read without a strobe in
 either, and the power run with both lines high (CI), with no bit read wrong. The starts run once outside CI at 1.8 V (both lines low; RD already at the datum)
 were not run in the mode.
@@ -482,12 +482,13 @@ ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C no Q was wrong and none had moved bef
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
 adds corners, except the 1.5 V mode's on `sweeps/low_power.toml`, the duty cycle's on
 `sweeps/duty_cycle*.toml` and the integration study's on `sweeps/timestep.toml`; each leaves its
-table under `build/sweeps/`. The input timing, duty cycle and 1.5 V mode ran on commit 0fe2f36 at the
-converged integration setting (Time steps). The crossings, the code found hot, the pattern under
-mismatch and the read energy against bit activity ran on commit f6d0224, at ngspice's default
-integration, and were not run again at the converged setting: their codes and timing figures are
-those of the old setting, which moved the code by one at ss and ff and the strobe by up to 150 ps,
-so they stand as a record of that commit only. The earlier runs of the pattern under mismatch are
+table under `build/sweeps/`. The input timing and duty cycle ran on commit 0fe2f36 at the
+converged integration setting (Time steps), and the 1.5 V mode and the read energy against bit
+activity on commit ea8d37a, the column made final, at that setting. The crossings, the code found hot
+and the pattern under mismatch ran on commit f6d0224, at ngspice's default integration, and were not
+run again at the converged setting or on the final column: their codes and timing figures are those
+of the old setting, which moved the code by one at ss and ff and the strobe by up to 150 ps, so they
+stand as a record of that commit only. The earlier runs of the pattern under mismatch are
 named in its section. Their figures are not in CI's log.
 
 **Crossings** (`make crossings`, no mismatch samples): the column, delay, readpath and macro benches
@@ -559,6 +560,7 @@ bits, three reads each, followed by idle cycles and writes. All reads returned t
 
 | bits changed | 0 | 4 | 8 | 16 | fixed part | per changed bit | idle cycle | write cycle |
 |---|---|---|---|---|---|---|---|---|
+| energy, commit ea8d37a (fight-free latch) | 2.27 pJ | 2.83 pJ | 3.46 pJ | 4.55 pJ | 2.28 pJ | 143 fJ | 0.82 pJ | 1.88 pJ |
 | energy, commit f6d0224 | 2.29 pJ | 2.97 pJ | 3.62 pJ | 4.85 pJ | 2.31 pJ | 160 fJ | 0.81 pJ | 1.87 pJ |
 | energy, commit 78cdfbb | 3.35 pJ | 3.95 pJ | 4.69 pJ | 5.83 pJ | 3.36 pJ | 156 fJ | 0.95 pJ | 2.21 pJ |
 
@@ -588,34 +590,40 @@ The datasheet gives the table and the rules of use (high phase at least 3.5 ns, 
 **The 1.5 V mode** (`make low-power`, `sweeps/low_power.toml`, 20 ns cycle): the macro and model
 benches at tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C, the breakdown bench at tt_1v50_27C, the
 read path at sf_1v425_m20C with ten samples, the replica search at ss_1v425_m20C with ten samples,
-and the cell at 1.425 V with fifty. It ran on 2026-12-25 on a clone of commit 0fe2f36, schematic
-blocks with the drawn column extracted, on four cores beside the two-core CI run of the same commit,
-and exited 0; every row was met and no row failed.
+and the cell at 1.425 V with fifty. It ran on 2026-12-25 on commit ea8d37a (the column made final;
+its code is that of e296805), schematic blocks with the drawn column extracted, on three cores beside
+this work's other runs for its first 20 minutes and then beside the two-core CI run of the same code,
+and exited 0; every row was met and no row failed. The earlier run, on a clone of commit 0fe2f36
+before the column was made final, is in brackets where a figure moved.
 
 | bench | figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
 |---|---|---|---|---|
 | macro | code used (first pass) | 3 (2) | 4 (3) | 5 (4) |
-| macro | clock to Q, at most 10 ns | 2.46 ns | 3.84 ns | 6.76 ns |
-| macro | capture margin after trim, at least 0.3 ns | 0.721 ns | 1.312 ns | 2.375 ns |
-| macro | capture margin at the untrimmed code 4 | 0.948 ns | 1.316 ns | 1.832 ns |
+| macro | clock to Q, at most 10 ns | 2.52 ns (2.46) | 3.94 ns (3.84) | 6.93 ns (6.76) |
+| macro | capture margin after trim, at least 0.3 ns | 0.745 ns (0.721) | 1.336 ns (1.312) | 2.404 ns (2.375) |
+| macro | capture margin at the untrimmed code 4 | 0.970 ns (0.948) | 1.344 ns (1.316) | 1.869 ns (1.832) |
 | macro | pattern bit errors; reads without a strobe; RPASS idle flips | 0; 0; 0 | 0; 0; 0 | 0; 0; 0 |
 | macro | end of a write to the next write's bitlines | 0.20 ns | 0.33 ns | 0.59 ns |
-| model | model against transistors, clock to Q, at most 10% | 2.6% | 2.5% | 2.3% |
+| model | model against transistors, clock to Q, at most 10% | 2.4% (2.6) | 2.1% (2.5) | 1.2% (2.3) |
 | model | code, transistors and model | 3 and 3 | 4 and 4 | 5 and 5 |
 | model | delay step | 0.200 to 0.221 ns | 0.312 to 0.328 ns | 0.545 to 0.566 ns |
 
 | bench | figure | result |
 |---|---|---|
-| breakdown, tt_1v50_27C | energy a read, same word; alternating words | 1.519 pJ; 3.334 pJ |
-| breakdown, tt_1v50_27C | energy a changed bit; same over alternating | 113.5 fJ; 45.6% |
+| breakdown, tt_1v50_27C | energy a read, same word; alternating words | 1.501 pJ; 3.122 pJ (1.519; 3.334) |
+| breakdown, tt_1v50_27C | energy a changed bit; same over alternating | 101.3 fJ; 48.1% (113.5 fJ; 45.6%) |
 | breakdown, tt_1v50_27C | wrong bits in the two sweeps | 0 |
-| readpath, sf_1v425_m20C, 10 samples | capture margin, slowest of 16 columns, at least 0.3 ns | 0.932 to 2.196 ns (mean 1.516, sigma 0.365) |
-| readpath, sf_1v425_m20C, 10 samples | Q errors; reads without a strobe; first pass | 0; 0; 3 in five, 4 in five |
-| replica, ss_1v425_m20C, 10 samples | first passing code, 1 to 6; reads without a strobe | 3 in two, 4 in eight; 0 |
+| readpath, sf_1v425_m20C, 10 samples | capture margin, slowest of 16 columns, at least 0.3 ns | 1.144 to 2.135 ns, mean 1.552, sigma 0.349 (0.932 to 2.196) |
+| readpath, sf_1v425_m20C, 10 samples | Q errors; reads without a strobe; first pass | 0; 0; 3 in four, 4 in six (3 in five, 4 in five) |
+| replica, ss_1v425_m20C, 10 samples | first passing code, 1 to 6; reads without a strobe | 4 in all ten (3 in two, 4 in eight); 0 |
 | cell, 50 samples, 1.425 V | write margin, ss and sf at -20 and 85 C, at least 200 mV | 372.2 mV (ss, 85 C) |
 | cell, 50 samples, 1.425 V | hold SNM at 85 C, printed | 514.9 mV lowest |
 
-Against the same run on commit 6073baf, at ngspice's default integration, the codes rose by one at tt
+The model bench of the first run on the fight-free latch (commit 0e8894e, before its weak pull-ups)
+stopped at ff_1v575_85C with a latch of its capture deck at mid-supply (A5 in the design review);
+that run is not the one above.
+
+The run on 0fe2f36, against the same run on commit 6073baf at ngspice's default integration: the codes rose by one at tt
 and by up to one under mismatch, and the macro's margins moved by up to 0.24 ns (the margin after
 trim at tt, where the code rose). The cell rows are DC sweeps that the integration setting does not touch, and they
 gave the figures of that run. Before the mode was decided, the replica bench at ss_1v425_m20C with a

@@ -220,11 +220,13 @@ rows in turn so that 0, 25, 50 and 100% of the bits change:
 
 | bits changed | 0% | 25% | 50% | 100% |
 |---|---|---|---|---|
-| energy of a read cycle | 2.29 pJ | 2.97 pJ | 3.62 pJ | 4.85 pJ |
+| energy of a read cycle | 2.27 pJ | 2.83 pJ | 3.46 pJ | 4.55 pJ |
 
-A straight line through all twelve reads gives 2.31 pJ a read cycle plus 160 fJ a changed bit (commit
-f6d0224). An idle cycle costs 0.81 pJ and a write cycle with RE low 1.87 pJ. On commit 78cdfbb,
-before the cut, the same run gave 3.36 pJ plus 156 fJ, 0.95 pJ idle and 2.21 pJ a write. The line
+A straight line through all twelve reads gives 2.28 pJ a read cycle plus 143 fJ a changed bit (commit
+ea8d37a, the fight-free output latch). An idle cycle costs 0.82 pJ and a write cycle with RE low
+1.88 pJ. On commit f6d0224, before the column was made final, the same run gave 2.29, 2.97, 3.62 and
+4.85 pJ, 2.31 pJ plus 160 fJ, 0.81 pJ idle and 1.87 pJ a write; on commit 78cdfbb, before the cut of
+the fixed part, 3.36 pJ plus 156 fJ, 0.95 pJ idle and 2.21 pJ a write. The line
 through reads that change different bits of different rows is not the breakdown bench's sweep, so
 its figures differ from that bench's by a few percent.
 
