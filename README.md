@@ -56,40 +56,42 @@ configuration of rows (`signoff/low_power.toml`). The datasheet, for whoever pla
 
 Every figure below is from the schematic of the control, decoder, replica and delay blocks with the
 drawn column extracted (capacitance only), except the cell rows, which are on the cell's schematic,
-and the model and logic rows. They come from the clean-clone CI run of commit 579ebbc recorded under
-CI jobs, every race at the converged integration setting (Time steps), and the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed
-samples at sf and three at ff and fs) and `replica` bench (the search alone, ten samples at ff and
-ss). Two rows of the project's own, on the whole macro's read energy, are missed and open in
-`signoff/pending`, so CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/datasheet.md`, gives the figures per corner.
+and the model and logic rows. They come from the clean-clone CI run of commit ea8d37a (the column
+made final) recorded under CI jobs, every race at the converged integration setting (Time steps), and
+the mismatch figures from its `readpath` bench (sixteen data columns, ten fixed-seed samples at sf and
+three at ff and fs) and `replica` bench (the search alone, ten samples at ff and ss). One row of the
+project's own, the whole macro's same-word read energy, is missed and open in `signoff/pending`, so
+CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/datasheet.md`, gives the figures per corner.
 
 | row | limit | tt_1v80_27C | worst corner | bench |
 |---|---|---|---|---|
-| clock edge to latched output | at most 5.0 ns | 2.28 ns | 3.43 ns (ss_1v71_m20C) | macro |
+| clock edge to latched output | at most 5.0 ns | 2.35 ns | 3.53 ns (ss_1v71_m20C) | macro |
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
-| capture margin after trim | at least 0.3 ns | 0.68 ns | 0.54 ns (ff_1v89_85C) | macro |
-| capture margin at the untrimmed code 4 | printed | 0.88 ns | 0.70 ns (ff_1v89_85C) | macro |
-| first passing trim code | 1 to 6 | 2 | 2 to 3 (ss) | macro |
+| capture margin after trim | at least 0.3 ns | 0.70 ns | 0.56 ns (ff_1v89_85C) | macro |
+| capture margin at the untrimmed code 4 | printed | 0.90 ns | 0.72 ns (ff_1v89_85C) | macro |
+| first passing trim code | 1 to 6 | 2 | 2 (ff) to 3 (ss, sf, fs) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
-| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.598 ns (sf) | readpath |
-| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.485 ns (ff); 0.632 at fs | readpath |
+| read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.661 ns (sf) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at ff and fs | at least 0.3 ns | | 0.492 ns (ff); 0.837 at fs | readpath |
 | read-path Q errors, 16 columns | 0 | | 0 at ff, sf and fs | readpath |
-| strobe peak over VDD, 10 samples at sf and 3 at ff | at least 0.95 | | 1.003 (ff); 1.009 at sf | readpath |
-| replica first passing code, 10 samples | 1 to 6 | 2 | 1 (ff) to 3 (ss) | replica |
+| strobe peak over VDD, 10 samples at sf and 3 at ff | at least 0.95 | | 1.026 (ff); 1.037 at sf | readpath |
+| replica first passing code, 10 samples | 1 to 6 | 2 | 2 (ff) to 3 (ss) | replica |
 | replica reads without a strobe, out of step | 0 | 0 | tt only | replica |
-| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.63 ns | 1.03 ns (ss_1v71_m20C) | column |
-| read energy, same word over alternating, extracted | at most 20% | 17.6% | tt only | energy |
-| power, random data | at most 1 mW | 0.56 mW | tt only | power |
+| read-bitline access, worse polarity, extracted | at most 2.5 ns | 0.64 ns | 1.04 ns (ss_1v71_m20C) | column |
+| latched Q moved before STB, extracted (own row) | 0 | 0 | 0 at all five | column |
+| read energy, same word over alternating, extracted | at most 20% | 19.3% | tt only | energy |
+| power, random data | at most 1 mW | 0.55 mW | tt only | power |
 | delay step, one trim code | 0.10 to 0.30 ns | 0.186 to 0.198 ns | 0.138 (ff) to 0.280 ns (ss) | delay |
-| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed (pending) | tt only | breakdown |
-| whole macro, energy a changed bit (own row) | at most 161 fJ | 166.4 fJ, missed (pending) | tt only | breakdown |
-| whole macro, same word over alternating words | printed | 45.9% | tt only | breakdown |
+| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.23 pJ, missed (pending) | tt only | breakdown |
+| whole macro, energy a changed bit (own row) | at most 161 fJ | 147.7 fJ | tt only | breakdown |
+| whole macro, same word over alternating words | printed | 48.6% | tt only | breakdown |
 | wrong bits in the energy sweeps | 0 | 0 | tt only | breakdown |
 | write margin, 50 samples, 1.71 V | at least 200 mV | | 504.5 mV (ss, 85 C) | cell |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | | 596.1 mV (ff) | cell |
 | drawn column: KLayout and Magic DRC, netgen LVS | clean | | clean | rw_column |
-| model against transistors, clock to Q | at most 10% | 2.8% | 2.9% (sf_1v71_m20C) | model |
-| model's delay steps | 0.10 to 0.30 ns | | 0.138 (ff) and 0.280 ns (ss) | model |
+| model against transistors, clock to Q | at most 10% | 2.2% | 2.6% (sf_1v71_m20C) | model |
+| model's delay steps | 0.10 to 0.30 ns | | 0.137 (ff) and 0.280 ns (ss) | model |
 | trim engine around the model, failures | 0 | 0 | no corners | logic |
 | trim engine after reset, unknown outputs | 0 | 0 | no corners | logic |
 | trim engine routed, setup and hold slack | at least 0 | | 0.962 and 0.135 ns | flow |
@@ -125,7 +127,7 @@ cheaper changed bit is bounded by the ratio row: with S unchanged, A may fall ab
 attempts, with S, A and the split by device of each, are in `doc/failures/macro-read-energy.md`. The macro bench prints
 `write_gap_ns`, the time from a write wordline falling through half supply to WBL0 leaving its rail
 by a tenth of the supply for the next write: 0.13 ns at ff_1v89_85C, 0.19 at tt, 0.23 at fs, 0.25
-at sf and 0.29 at ss (CI of 579ebbc, the run that the datasheet also gives). It is positive
+at sf and 0.29 at ss (CI of ea8d37a, the run that the datasheet also gives). It is positive
 everywhere, so no write reaches into the next cycle's data, but at ff it is short.
 
 The clock-to-Q budget of the slowest read (macro bench):
@@ -133,20 +135,24 @@ The clock-to-Q budget of the slowest read (macro bench):
 | segment | tt_1v80_27C | ss_1v71_m20C |
 |---|---|---|
 | CLK pin to RWLEN | 0.23 ns | 0.29 ns |
-| RWLEN to the selected RWL | 0.25 ns | 0.33 ns |
-| RWL to the latest RD | 0.64 ns | 1.05 ns |
-| latest RD to STB (margin in that read) | 0.96 ns | 1.48 ns |
-| STB to Q | 0.20 ns | 0.27 ns |
+| RWLEN to the selected RWL | 0.23 ns | 0.30 ns |
+| RWL to the latest RD | 0.65 ns | 1.06 ns |
+| latest RD to STB (margin in that read) | 0.98 ns | 1.51 ns |
+| STB to Q | 0.26 ns | 0.36 ns |
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
-trimmed margin is about three delay steps: 0.54 ns at ff, 0.68 ns at tt and 1.14 ns at ss. The
+trimmed margin is about three delay steps: 0.56 ns at ff, 0.70 ns at tt and 1.17 ns at ss. The
 stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
-built of the same cells and receivers, moved with it. At the converged integration setting the
-nominal first pass is 2 at every corner but ss, where it is 3, one code above what ngspice's
-default setting had given at ff and ss (Time steps). Under mismatch the replica bench's first pass is
-1 in four of ten draws and 2 in six at ff, and 2 in two and 3 in eight at ss (CI of 579ebbc). Code 1 is the lowest that the search
-accepts. In the four ff draws that first pass at 1, code 0's slack was 32 to 45 ps below zero,
-about 0.13 ns short of a pass, so no draw came near letting code 0 pass. The replica's dummy row is a data row at half scale, its drivers, cells
+built of the same cells and receivers, moved with it. With the column made final the nominal first
+pass is 2 at ff and tt and 3 at ss, sf and fs, and under mismatch the replica bench's first pass is 2
+in all ten draws at ff and 3 in all ten at ss (CI of ea8d37a); in CI of 579ebbc it was 2 at every
+corner but ss, and 1 or 2 at ff and 2 or 3 at ss under mismatch. The replica reads into the same
+output latch, whose clear is slower, and STB carries the drawn wire; which of the two moved the code
+was not separated. At ff the code below the first pass now fails with 33 to 78 ps of slack, where in
+CI of 579ebbc code 0 failed at 32 to 45 ps below zero. The codes used, 3 at ff and tt and 4 at ss, sf
+and fs, keep three codes above them at 1.8 V; the STB-to-Q segment grew by 0.06 ns at tt and 0.09 ns
+at ss, and sf and fs now read at code 4, so clock to Q there rose from 2.67 to 2.99 ns and from 2.54
+to 2.85 ns. The replica's dummy row is a data row at half scale, its drivers, cells
 and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
 replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
 
@@ -641,10 +647,14 @@ on 2026-12-25 on the eight-core machine with the other six cores otherwise idle,
 scratch runs of one core each beside the run of 131de1b for half an hour (the operating-point runs of
 Time steps). Both ended with exit 0, SIGNOFF PASS for the 1.5 V mode's `signoff/low_power.toml`,
 SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two read-energy rows of the project's own, in
-`signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`.
+`signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`. The run of ea8d37a, the column made
+final, was made the same way with `make low-power` (three jobs, pinned to cores 2 to 7) beside it
+for its first 26 minutes; it ended with exit 0 and the same verdicts, with one read-energy row, the
+same-word read, left in `signoff/pending`.
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
+| commit ea8d37a: the column made final (fight-free latch, STB edge to edge), `make low-power` on cores 2 to 7 for its first 26 minutes | 79.0 minutes | 154 (9,172 s user, 85 s system) | 0.96 GB |
 | commit 579ebbc: cells preset on Q alone, every operating point from gmin stepping | 85.6 minutes | 167 (9,926 s user, 90 s system) | 0.90 GB |
 | commit 6a3ddd8 (code of 579ebbc; only documents changed after it), all eight cores, alone but for one `make sim` on a fresh clone for its first 19 minutes | 26.5 minutes | 166 (9,837 s user, 102 s system) | 0.90 GB |
 | commit 131de1b: long runs queued first, the column deck and the pattern at the tolerance found for them | 89.3 minutes | 174 (10,357 s user, 92 s system) | 0.90 GB |
@@ -653,9 +663,11 @@ SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two read-energy rows of t
 | commit 6073baf, ngspice's default integration | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-The eight-core run of 6a3ddd8 gave the same verdicts and exit 0; it is no measure of the budget. The head's two-core run (its code, commit 579ebbc) took 85.6 minutes, inside the 100 minutes that the budget allows and
-34.4 minutes inside CI's two hours. A two-core machine half again slower than this one would take
-about 128 minutes, over CI's two hours; the budget's 100 minutes on this machine hold a machine a fifth slower. The same search deck of the 1.5 V mode took 25 s of load time in the
+The eight-core run of 6a3ddd8 gave the same verdicts and exit 0; it is no measure of the budget. The head's two-core run (its code, commit ea8d37a) took 79.0 minutes, inside the 100 minutes that the budget allows and
+41 minutes inside CI's two hours, with 13 fewer CPU minutes than that of 579ebbc (85.6 minutes); the
+column's change added no bench, so most of that difference is this machine's own speed (below). A
+two-core machine half again slower than this one would take about 119 minutes, at CI's two hours;
+the budget's 100 minutes on this machine hold a machine a fifth slower. The same search deck of the 1.5 V mode took 25 s of load time in the
 run of 131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the
 project's running, so this machine's own speed moves by a third from run to run; the two figures
 are single runs.
@@ -681,19 +693,19 @@ The ngspice time by bench, summed from each run's log (its elapsed time, one run
 benches, the Python tests, Icarus, OpenROAD and the column's DRC, LVS and extraction print no time
 of their own; they are the rest of the CPU minutes.
 
-| job | runs | 579ebbc | 131de1b | 0fe2f36 |
-|---|---|---|---|---|
-| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 77.8 | 73.8 | 98.7 |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 32.1 | 40.3 | 49.3 |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 12.2 | 12.3 | 12.5 |
-| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 7.9 | 7.8 | 11.9 |
-| breakdown: search to the first pass, and the two read sweeps | tt | 5.9 | 7.0 | 7.3 |
-| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 5.4 | 5.5 | 6.8 |
-| model: search, delay, latch, column and read runs | 5 corners | 5.8 | 5.2 | 7.4 |
-| power: own search and 20 random cycles | tt | 3.5 | 4.2 | 4.8 |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 1.4 | 2.0 | 1.9 |
-| all ngspice runs of the command benches | 107 | 151.9 | 158.2 | 200.6 |
-| cell, column, energy and delay decks, logic, flow, rw_column checks, Python tests, installs | | about 15 | about 16 | about 24 |
+| job | runs | ea8d37a | 579ebbc | 131de1b | 0fe2f36 |
+|---|---|---|---|---|---|
+| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 68.9 | 77.8 | 73.8 | 98.7 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 29.9 | 32.1 | 40.3 | 49.3 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 11.3 | 12.2 | 12.3 | 12.5 |
+| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 7.3 | 7.9 | 7.8 | 11.9 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 5.6 | 5.9 | 7.0 | 7.3 |
+| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 4.9 | 5.4 | 5.5 | 6.8 |
+| model: search, delay, latch, column and read runs | 5 corners | 6.1 | 5.8 | 5.2 | 7.4 |
+| power: own search and 20 random cycles | tt | 3.6 | 3.5 | 4.2 | 4.8 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 1.8 | 1.4 | 2.0 | 1.9 |
+| all ngspice runs of the command benches | 107 | 139.5 | 151.9 | 158.2 | 200.6 |
+| cell, column, energy and delay decks, logic, flow, rw_column checks, Python tests, installs | | about 15 | about 15 | about 16 | about 24 |
 
 The pattern is still the largest job: five runs of 11 to 17 ngspice minutes, about two fifths of CI.
 
@@ -705,13 +717,14 @@ supply ranges, and a guard flag that lengthens every search. Its cost, estimated
 
 | work | what it adds to CI | estimate, CPU minutes |
 |---|---|---|
-| the column made final (STB edge to edge, a cheaper changed bit) | no new bench; the redrawn column replaces the extracted one | about 0 |
+| the column made final (STB edge to edge, a cheaper changed bit): done in ea8d37a | no new bench; `q_early` in the column deck, `tests/test_abutment.py` (under a second) | about 0: 154 CPU minutes against 167, within this machine's run-to-run speed |
 | a guard flag that sees a used-up guard | every search reads the applied code four times more before it ends (about a quarter more on some 55 searches, 33 CPU minutes now), the extra hold's row on a small deck at nine corners, a planted fault on that deck | about 9 |
 | the replica and delay line drawn | one analog configuration (DRC, LVS, extraction), rows on each block at nine corners on small decks, the extracted replica in every search, its heavy line's extra load drawn as read-port devices and wire (Z3), which adds about a tenth to the fixture | about 8 |
 | the periphery drawn and the array assembled | one analog configuration with the array's DRC and LVS (about 4,000 devices), rows on three blocks at nine corners on small decks, the extracted decoders and write drivers in every deck, about a twentieth more on each | about 18 |
 
 That is about 35 CPU minutes, 17 to 18 minutes held to two cores, which takes the head's
-85.6 minutes to about 103. The plan therefore holds only with the cuts below,
+79.0 minutes to about 97, or 85.6 minutes (the run of 579ebbc, on a slower day of this machine) to
+about 103. The plan therefore holds only with the cuts below,
 which each piece makes before it lands, and each piece records its own two-core run against the
 budget:
 
@@ -720,10 +733,10 @@ budget:
 | the energy sweeps (power, breakdown, activity) with steps of up to 1 ns where nothing moves, as the races already have | about 1.5 | the energy figures re-run and re-stated |
 | no untrimmed reads in the pattern where the searched code is already the untrimmed code 4 (ss_1v71_m20C today); their margin is then the trimmed reads' | about 2 | one bench branch |
 | the search's warm-up cut from three cycles to the one idle cycle, if the two warm-up reads guard nothing that the search's own reads at code 0 do not | about 3 | a review of what the warm-up reads were for; not yet read |
-| the column's energy deck at trtol 0.25 (Time steps: the ratio moved from 17.61 to 17.80%) | under 1 | a locked row's figure moves by 0.2 points |
+| the column's energy deck at trtol 0.25 (Time steps: the ratio moved from 17.61 to 17.80%) | under 1 | a locked row's figure moves by 0.2 points, and since ea8d37a that row has 0.7 points to its limit |
 
-With them the estimate is about 100 minutes: at the budget, with no margin that these
-estimates could show, so the plan holds only as far as the estimates do. The queued work must therefore not add a whole-macro run, a
+With them the estimate is about 94 minutes from the run of ea8d37a and about 100 from that of
+579ebbc: at or near the budget, with no margin that these estimates could show, so the plan holds only as far as the estimates do. The queued work must therefore not add a whole-macro run, a
 mismatch sample on the sixteen-column deck, or a new search in CI; its cross-temperature and
 cross-supply runs go to make targets. Fewer corners, samples or rows are not a way to make room.
 ## Repository
