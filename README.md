@@ -163,16 +163,16 @@ own, are in `signoff/low_power.toml`, which does not include the locked limits, 
 named by their supply. At 100 MHz it did not work at ss_1v425_m20C: the replica's pass flag was
 sampled before its latch moved, so no code passed, and a read there needs 6.76 ns from clock to Q
 (L1 in the design review). At sf_1v425_m20C the replica stopped toggling until its write lines were
-each driven from TGL (L2). CI runs the mode's read path and power (commit 579ebbc, SIGNOFF PASS for
+each driven from TGL (L2). CI runs the mode's read path and power (commit ea8d37a, SIGNOFF PASS for
 `signoff/low_power.toml`), and the `flow` bench of `signoff/reuse_window.toml` times the trim
 engine at the mode's libraries:
 
 | row of the mode | limit | result | bench |
 |---|---|---|---|
-| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.171 ns (1.171 to 1.564) | readpath |
+| read-path margin, slowest of 16 columns, 3 samples at sf_1v425_m20C | at least 0.3 ns | 1.333 ns (1.333 to 1.766) | readpath |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 | readpath |
 | read-path first passing code | 1 to 6 | 3 to 4 | readpath |
-| power, random data, 50 MHz, tt_1v50_27C | printed | 0.189 mW (0.561 mW at 1.8 V and 100 MHz) | power |
+| power, random data, 50 MHz, tt_1v50_27C | printed | 0.184 mW (0.546 mW at 1.8 V and 100 MHz) | power |
 | wrong bits in the power run | 0 | 0 | power |
 | trim engine routed, 50 MHz, setup and hold slack (rows in `signoff/reuse_window.toml`) | at least 0 | 3.491 and 0.059 ns | flow |
 
@@ -199,7 +199,7 @@ The rule of use is:
 - Search after power-up and after any change of supply.
 - Watch RPASS after every read. The replica reads on every cycle with RE high, and at the corners
   it fails before a data column does, because it carries the data columns' allowance (under
-  mismatch every data column kept at least 0.48 ns in CI of 579ebbc, V7). A 0 means that the code has become too short
+  mismatch every data column kept at least 0.49 ns in CI of ea8d37a, V7). A 0 means that the code has become too short
   for the replica, and the search must be run again.
 
 With a code found at 85 C and used at -20 C the macro pattern read right at ff and ss, with 0.38

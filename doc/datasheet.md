@@ -11,11 +11,13 @@ column through a delay with a 3-bit trim code, which the trim engine `rw_trim` f
 Every figure below says where it comes from. "Schematic" means the transistor netlists of the
 control, decoder, replica and delay blocks with the drawn column extracted (capacitance only), as
 CI simulates them. "Model" means the real-number SystemVerilog model. The runs are named by the
-command that made them; "CI" is the clean-clone CI run of commit 579ebbc on 2026-12-25, held to two
-cores. Since commit 0fe2f36 every race runs at the converged integration setting (README, Time
-steps), which moved the searched codes and the timing figures against earlier commits; 579ebbc runs
-the pattern at the tolerance found for each corner and the read deck without its 40 ps bound, which
-moved clock to Q and the margins by up to 10 ps against 0fe2f36.
+command that made them; "CI" is the clean-clone CI run of commit ea8d37a on 2026-12-25, held to two
+cores, with the column made final (fight-free output latch, STB edge to edge). Since commit 0fe2f36
+every race runs at the converged integration setting (README, Time steps), which moved the searched
+codes and the timing figures against earlier commits; 579ebbc runs the pattern at the tolerance
+found for each corner and the read deck without its 40 ps bound, which moved clock to Q and the
+margins by up to 10 ps against 0fe2f36. The column made final moved the codes by one at ff, sf and fs
+and clock to Q by up to 0.32 ns (sf, at the higher code) against 579ebbc.
 
 ## Pins
 
@@ -103,15 +105,15 @@ The rules of use are:
 
 | figure | ff_1v89_85C | tt_1v80_27C | fs_1v71_m20C | sf_1v71_m20C | ss_1v71_m20C | source |
 |---|---|---|---|---|---|---|
-| clock to Q, searched code | 1.78 ns | 2.28 ns | 2.54 ns | 2.67 ns | 3.43 ns | schematic, CI (macro) |
-| code used (first passing code) | 3 (2) | 3 (2) | 3 (2) | 3 (2) | 4 (3) | schematic, CI (macro) |
-| capture margin after trim | 0.54 ns | 0.68 ns | 0.71 ns | 0.78 ns | 1.14 ns | schematic, CI (macro) |
-| capture margin at the untrimmed code 4 | 0.70 ns | 0.88 ns | 0.93 ns | 1.04 ns | 1.15 ns | schematic, CI (macro) |
-| RWL to RD, worse direction | 0.44 ns | 0.63 ns | 0.78 ns | 0.79 ns | 1.03 ns | extracted column, CI (column) |
+| clock to Q, searched code | 1.83 ns | 2.35 ns | 2.85 ns | 2.99 ns | 3.53 ns | schematic, CI (macro) |
+| code used (first passing code) | 3 (2) | 3 (2) | 4 (3) | 4 (3) | 4 (3) | schematic, CI (macro) |
+| capture margin after trim | 0.56 ns | 0.70 ns | 0.93 ns | 1.07 ns | 1.17 ns | schematic, CI (macro) |
+| capture margin at the untrimmed code 4 | 0.72 ns | 0.90 ns | 0.94 ns | 1.07 ns | 1.17 ns | schematic, CI (macro) |
+| RWL to RD, worse direction | 0.45 ns | 0.64 ns | 0.79 ns | 0.80 ns | 1.04 ns | extracted column, CI (column) |
 | delay step, one code | 0.138 to 0.157 ns | 0.186 to 0.198 ns | 0.209 to 0.214 ns | 0.232 to 0.253 ns | 0.270 to 0.280 ns | schematic, CI (delay) |
 | end of a write to the next write's bitlines | 0.13 ns | 0.19 ns | 0.23 ns | 0.25 ns | 0.29 ns | schematic, CI (macro) |
-| clock to Q on the read-path fixture | 1.77 ns | 2.28 ns | 2.54 ns | 2.66 ns | 3.42 ns | schematic, CI (model bench reference) |
-| clock to Q | 1.73 ns | 2.22 ns | 2.47 ns | 2.58 ns | 3.33 ns | model, CI (model bench) |
+| clock to Q on the read-path fixture | 1.80 ns | 2.32 ns | 2.79 ns | 2.95 ns | 3.47 ns | schematic, CI (model bench reference) |
+| clock to Q | 1.76 ns | 2.26 ns | 2.75 ns | 2.87 ns | 3.39 ns | model, CI (model bench) |
 
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
 two columns, which is what the model is compared with.
@@ -197,21 +199,25 @@ read:
 
 | block group | same word | alternating words |
 |---|---|---|
-| replica column | 0.611 pJ | 0.611 pJ |
-| control, clock and strobe | 0.793 pJ | 0.802 pJ |
-| read decoder and wordline drivers | 0.662 pJ | 0.662 pJ |
-| strobe delay line | 0.187 pJ | 0.187 pJ |
+| replica column | 0.599 pJ | 0.599 pJ |
+| control, clock and strobe | 0.817 pJ | 0.825 pJ |
+| read decoder and wordline drivers | 0.626 pJ | 0.625 pJ |
+| strobe delay line | 0.188 pJ | 0.188 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ |
-| data columns | 0.001 pJ | 2.655 pJ |
-| whole macro | 2.254 pJ | 4.917 pJ |
+| data columns | 0.001 pJ | 2.356 pJ |
+| whole macro | 2.230 pJ | 4.594 pJ |
 
-A changed bit costs 166.4 fJ, and a read of the same word costs 45.9% of a read of alternating words.
+A changed bit costs 147.7 fJ (166.4 fJ in CI of 579ebbc, before the column was made final), and a
+read of the same word costs 48.6% of a read of alternating words (45.9%). The figures are from CI of
+ea8d37a.
 The read sweeps run at ngspice's own tolerance with device bypass, and the search that sets their
 code at the converged setting (README, Time steps).
 On commit f6d0224, before the replica's write lines were each driven from TGL (L2 in the design
 review), the replica took 0.618 pJ and the whole macro 2.260 and 4.921 pJ. The project's own bounds
-for the macro, at most 1.6 pJ for the same word and at most 161 fJ a changed bit, are not met; both are open in the pending list, and the failure note on the fixed read energy
-of the whole macro gives the three attempts that took the same-word read from 3.28 pJ to 2.26 pJ. The fixed part is one row of
+for the macro are at most 1.6 pJ for the same word, which is not met and is open in the pending
+list, and at most 161 fJ a changed bit, which is met since the column was made final; the failure
+note on the fixed read energy of the whole macro gives the three attempts that took the same-word
+read from 3.28 pJ to 2.26 pJ, and the nine on the column that took the changed bit to 147.7 fJ. The fixed part is one row of
 RWL and RWLB, the half-scale dummy row, the strobe, RWLEN, LEN and the clock, both replica bitlines
 and the delay line.
 
@@ -232,11 +238,15 @@ its figures differ from that bench's by a few percent.
 
 ![Read energy against bit activity](read_energy.png)
 
-| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.561 mW (CI, power bench) |
+| power at tt_1v80_27C, 100 MHz, random data, a write and a read every cycle | 0.546 mW (CI, power bench) |
 |---|---|
 
-The column alone spends 17.6% as much on 16 reads of one word as on 16 reads of alternating
-words (CI, energy deck, extracted column), against the specification's 20%.
+The column alone spends 19.3% as much on 16 reads of one word as on 16 reads of alternating
+words (CI, energy deck, extracted column), against the specification's 20%: 34.6 fJ a read of the
+same word (RWL 11.2, RWLB 12.3, STB 11.0) over 179.3 fJ a read of alternating words. Before the column
+was made final (CI of 579ebbc) it was 17.6%, 34.4 over 195.3 fJ; the fight-free latch took 16 fJ off
+the alternating read, and the ratio row bounds how much more it may lose (README, The column for the
+array).
 
 ## Area
 
@@ -264,29 +274,30 @@ The trim engine is placed in the digital flow: its routed core is 60 × 60 um on
 ## Results
 
 Every row of the specification was met in CI at each of its corners, and every row of the project's
-own except the two on the whole macro's read energy (Energy and power), which are open in
-`signoff/pending`: CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml` and SIGNOFF PASS for
+own except the one on the whole macro's same-word read energy (Energy and power), which is open
+in `signoff/pending` (CI of ea8d37a): CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml` and SIGNOFF PASS for
 `signoff/rw_column.toml` and for the low-power mode's `signoff/low_power.toml` (its rows are in the
 mode's section).
 
 | row | limit | result | source |
 |---|---|---|---|
-| clock to latched output | at most 5.0 ns | 1.78 to 3.43 ns (ss_1v71_m20C) | schematic, CI (macro) |
+| clock to latched output | at most 5.0 ns | 1.83 to 3.53 ns (ss_1v71_m20C) | schematic, CI (macro) |
 | pattern bit errors, searched code | 0 | 0 at all five, the first read after an out-of-step power-up counted | schematic, CI (macro) |
-| capture margin after trim | at least 0.3 ns | 0.54 ns (ff_1v89_85C) to 1.14 ns | schematic, CI (macro) |
-| read-bitline access | at most 2.5 ns | 0.44 to 1.03 ns (ss_1v71_m20C) | extracted column, CI (column) |
+| capture margin after trim | at least 0.3 ns | 0.56 ns (ff_1v89_85C) to 1.17 ns | schematic, CI (macro) |
+| read-bitline access | at most 2.5 ns | 0.45 to 1.04 ns (ss_1v71_m20C) | extracted column, CI (column) |
+| latched Q moved before STB (own row) | 0 | 0 at all five | extracted column, CI (column) |
 | write margin, 50 samples, 1.71 V | at least 200 mV | 504.5 mV (ss, 85 C) | schematic, CI (cell) |
-| read energy, same word over alternating | at most 20% | 17.6% | extracted column, CI (energy) |
-| power, random data | at most 1 mW | 0.561 mW | schematic, CI (power) |
+| read energy, same word over alternating | at most 20% | 19.3% | extracted column, CI (energy) |
+| power, random data | at most 1 mW | 0.546 mW | schematic, CI (power) |
 | hold SNM, 50 samples, 1.71 V, 85 C (stretch) | at least 450 mV | 596.1 mV (ff) | schematic, CI (cell) |
-| model against transistors, clock to Q | at most 10% | 2.6 to 2.9% (sf_1v71_m20C) | model, CI (model) |
+| model against transistors, clock to Q | at most 10% | 1.6 to 2.6% (sf_1v71_m20C) | model, CI (model) |
 | trim engine's logic bench, reset test | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, CI (logic) |
 | trim engine routed, setup and hold slack, violations | at least 0, 0 | see Trim procedure | OpenROAD, CI (flow) |
-| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.485 ns (ff); 0.598 ns at sf | schematic, CI (readpath) |
-| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 1 (ff) to 3 (ss) | schematic, CI (replica) |
-| strobe peak over VDD, 10 mismatch samples at sf and 3 at ff | at least 0.95 | 1.003 | schematic, CI (readpath) |
-| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.25 pJ, missed, open | schematic, CI (breakdown) |
-| whole macro, energy a changed bit (own row) | at most 161 fJ | 166.4 fJ, missed, open | schematic, CI (breakdown) |
+| read-path margin, slowest of 16 columns, 10 mismatch samples at sf, 3 at ff and fs | at least 0.3 ns | 0.492 ns (ff); 0.661 ns at sf | schematic, CI (readpath) |
+| first passing code, 10 mismatch samples at ff and ss | 1 to 6 | 2 (ff) to 3 (ss) | schematic, CI (replica) |
+| strobe peak over VDD, 10 mismatch samples at sf and 3 at ff | at least 0.95 | 1.026 | schematic, CI (readpath) |
+| whole macro, energy a read of one word in every row (own row) | at most 1.6 pJ | 2.23 pJ, missed, open | schematic, CI (breakdown) |
+| whole macro, energy a changed bit (own row) | at most 161 fJ | 147.7 fJ | schematic, CI (breakdown) |
 
 The drawn column is clean in KLayout's and Magic's DRC and matches its schematic in netgen (CI,
 `signoff/rw_column.toml`).
@@ -303,17 +314,19 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v89_85C | 1.774 ns | 1.728 ns | 2.6% | 3 | 3 |
-| tt_1v80_27C | 2.281 ns | 2.217 ns | 2.8% | 3 | 3 |
-| fs_1v71_m20C | 2.541 ns | 2.469 ns | 2.9% | 3 | 3 |
-| sf_1v71_m20C | 2.657 ns | 2.580 ns | 2.9% | 3 | 4 |
-| ss_1v71_m20C | 3.424 ns | 3.326 ns | 2.9% | 4 | 4 |
+| ff_1v89_85C | 1.800 ns | 1.761 ns | 2.2% | 3 | 3 |
+| tt_1v80_27C | 2.315 ns | 2.264 ns | 2.2% | 3 | 4 |
+| fs_1v71_m20C | 2.793 ns | 2.747 ns | 1.6% | 4 | 4 |
+| sf_1v71_m20C | 2.945 ns | 2.869 ns | 2.6% | 4 | 4 |
+| ss_1v71_m20C | 3.467 ns | 3.395 ns | 2.1% | 4 | 4 |
 
-(CI, `model` bench, commit 579ebbc.) The model reads 46 to 99 ps early at every corner. The cause was not isolated;
-one candidate is the STB to Q of the column run, whose strobe comes from the bench's own driver. Its own search lands on the transistors' code at every
-corner but sf, where it finds code 4 against the transistors' 3; why was not looked into. The row
-compares clock to Q at the transistors' code, at which the model runs. Its energies at tt are 0.43 pJ an idle cycle, 1.54 pJ a read plus 153 fJ a changed bit, and
-1.73 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
+(CI, `model` bench, commit ea8d37a.) The model reads 39 to 76 ps early at every corner. The cause was
+not isolated; one candidate is the STB to Q of the column run, whose strobe comes from the bench's own
+driver. Its own search lands on the transistors' code at every corner but tt, where it finds code 4
+against the transistors' 3; in CI of 579ebbc, before the column was made final, the corner that
+differed was sf, and why was not looked into either time. The row compares clock to Q at the
+transistors' code, at which the model runs. Its energies at tt are 0.23 pJ an idle cycle, 1.67 pJ a
+read plus 139 fJ a changed bit, and 1.73 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
 activity run (Energy and power). The model's runs leave out the write decoder and the data columns'
 share of the wordline load, so its energies are estimates, below the whole macro's.
 
@@ -326,15 +339,17 @@ macro. Each column reads four cells, two of them with a rising bitline.
 
 | corner | draws | mean margin | sigma | least | mean less four sigma | source |
 |---|---|---|---|---|---|---|
-| sf_1v71_m20C | 10 | 0.700 ns | 0.084 ns | 0.598 ns | 0.37 ns | schematic, CI (readpath) |
-| ff_1v89_85C | 3 | 0.501 ns | 0.014 ns | 0.485 ns | 0.45 ns | schematic, CI (readpath) |
-| fs_1v71_m20C | 3 | 0.701 ns | 0.096 ns | 0.632 ns | 0.32 ns | schematic, CI (readpath) |
+| sf_1v71_m20C | 10 | 0.847 ns | 0.131 ns | 0.661 ns | 0.32 ns | schematic, CI (readpath) |
+| ff_1v89_85C | 3 | 0.522 ns | 0.029 ns | 0.492 ns | 0.41 ns | schematic, CI (readpath) |
+| fs_1v71_m20C | 3 | 0.867 ns | 0.030 ns | 0.837 ns | 0.75 ns | schematic, CI (readpath) |
 
-Three draws give only a rough sigma, so the ff and fs rows are an indication. At the converged
-integration setting (commit 579ebbc) the sf draws first pass at code 2 in nine draws and at 3 in
-one (0.877 ns), and one fs draw at 3 (0.811 ns), which sets most of those two sigmas: the draws fall
-on two codes about 0.2 ns apart. All three ff draws first pass at code 2; the replica bench at ff
-gives 1 in four of ten draws and 2 in six. At ngspice's default setting (commit 6073baf) the least
+Three draws give only a rough sigma, so the ff and fs rows are an indication. In CI of ea8d37a, with
+the column made final, the sf draws first pass at code 2 in four draws (0.661 to 0.751 ns) and at 3
+in six (0.861 to 1.023 ns), which sets most of that sigma: the draws fall on two codes about 0.2 ns
+apart. All three fs draws first pass at 3 and all three ff draws at 2; the replica bench gives 2 in
+all ten draws at ff and 3 in all ten at ss. In CI of 579ebbc the least draws were 0.598 ns at sf,
+0.485 ns at ff and 0.632 ns at fs, with nine sf draws at code 2, and the replica bench gave 1 in four
+draws and 2 in six at ff. At ngspice's default setting (commit 6073baf) the least
 draws were 0.653 ns at sf and 0.380 ns at ff, with the ff draws at code 1. The whole macro pattern
 with mismatch (`make pattern-mismatch`, three draws besides the nominal one at ff and sf) gave 0.400
 to 0.580 ns at ff and 0.702 to 0.752 ns at sf over the three draws, with no bit wrong (commit
@@ -347,9 +362,8 @@ The same macro, pins and trim engine run from 1.425 to 1.575 V at half the clock
 then costs about two thirds of one at 1.8 V, close to the square of the supply ratio (69%). The
 figures of this section are from the schematic blocks with the drawn column extracted, as at 1.8 V:
 "CI" is the mode's configuration, `signoff/low_power.toml`, in the clean-clone CI run
-of commit 579ebbc, and "low-power" is `make low-power` on commit 0fe2f36 (README, Runs outside CI),
-whose read decks still had their 40 ps bound; the mode's corners take the pattern's tolerance of
-0fe2f36, so its other figures stand.
+of commit ea8d37a, and "low-power" is `make low-power` on the same commit (README, Runs outside CI),
+both with the column made final.
 The mode's rows are the project's own; the specification gives the mode no rows.
 
 | quantity | min | max |
@@ -362,8 +376,8 @@ The clock is 50 MHz and not 100 MHz. At ss_1v425_m20C the replica's latch needs 
 5.8 ns after the clock, while RWLEN closes the pass flag's latch when CLK falls, 5 ns into a 10 ns
 cycle, so no trim code passes the search; and a read there needs 6.8 ns from the clock to Q, more
 than half a 10 ns cycle (L1 in the design review). The 3-bit code covers both supplies: the latest
-first pass of the mode, at ss_1v425_m20C, is 3 or 4 under mismatch, and the earliest of both supplies
-is at ff_1v89_85C, 1 or 2: both inside the usable 1 to 6, with the guard code above.
+first pass of the mode, at ss_1v425_m20C, is 4 in every draw under mismatch, and the earliest of both
+supplies is at ff_1v89_85C, 2 in every draw: both inside the usable 1 to 6, with the guard code above.
 
 To enter the mode, or to leave it:
 
@@ -381,24 +395,24 @@ Timing at 50 MHz:
 
 | figure | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C | sf_1v425_m20C | source |
 |---|---|---|---|---|---|
-| clock to Q, searched code | 2.46 ns | 3.84 ns | 6.76 ns | not run | schematic, low-power (macro) |
+| clock to Q, searched code | 2.52 ns | 3.94 ns | 6.93 ns | not run | schematic, low-power (macro) |
 | code used (first passing code) | 3 (2) | 4 (3) | 5 (4) | 4 to 5 (3 to 4), three draws | schematic, low-power (macro); CI (readpath) at sf |
-| capture margin after trim | 0.72 ns | 1.31 ns | 2.38 ns | 1.17 to 1.56 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
-| capture margin at the untrimmed code 4 | 0.95 ns | 1.32 ns | 1.83 ns | | schematic, low-power (macro) |
+| capture margin after trim | 0.75 ns | 1.34 ns | 2.40 ns | 1.33 to 1.77 ns, three draws | schematic, low-power (macro); CI (readpath) at sf |
+| capture margin at the untrimmed code 4 | 0.97 ns | 1.34 ns | 1.87 ns | | schematic, low-power (macro) |
 | delay step, one code | 0.200 to 0.221 ns | 0.312 to 0.328 ns | 0.545 to 0.566 ns | | schematic, low-power (model bench's delay run) |
 | end of a write to the next write's bitlines | 0.20 ns | 0.33 ns | 0.59 ns | | schematic, low-power (macro) |
-| clock to Q on the read-path fixture | 2.45 ns | 3.83 ns | 6.73 ns | | schematic, low-power (model bench reference) |
-| clock to Q | 2.39 ns | 3.73 ns | 6.57 ns | | model, low-power (model bench) |
+| clock to Q on the read-path fixture | 2.49 ns | 3.88 ns | 6.77 ns | | schematic, low-power (model bench reference) |
+| clock to Q | 2.43 ns | 3.80 ns | 6.69 ns | | model, low-power (model bench) |
 
 The clock-to-Q budget of the slowest read (macro bench):
 
 | segment | ff_1v575_85C | tt_1v50_27C | ss_1v425_m20C |
 |---|---|---|---|
 | CLK pin to RWLEN | 0.25 ns | 0.32 ns | 0.44 ns |
-| RWLEN to the selected RWL | 0.28 ns | 0.37 ns | 0.59 ns |
-| RWL to the latest RD | 0.67 ns | 1.09 ns | 2.32 ns |
-| latest RD to STB (margin in that read) | 1.05 ns | 1.77 ns | 2.94 ns |
-| STB to Q | 0.21 ns | 0.29 ns | 0.47 ns |
+| RWLEN to the selected RWL | 0.26 ns | 0.34 ns | 0.53 ns |
+| RWL to the latest RD | 0.68 ns | 1.10 ns | 2.38 ns |
+| latest RD to STB (margin in that read) | 1.07 ns | 1.79 ns | 2.96 ns |
+| STB to Q | 0.26 ns | 0.38 ns | 0.63 ns |
 
 The input latches close later at the mode's supply, because the clock buffer and the latch enable
 slow with it (CLK pin to RWLEN 0.44 ns at ss_1v425_m20C against 0.29 ns at ss_1v71_m20C). Setup and
@@ -420,34 +434,34 @@ of rows for its slack.
 
 The margin after trim is longer than at 1.8 V because the replica's allowance past the data columns
 is counted in delay steps, and a step at ss_1v425_m20C is twice one at ss_1v71_m20C. That allowance,
-2.94 ns from the latest RD to STB, is what lifts clock to Q at ss above 5 ns: the columns' latest RD
-comes 3.35 ns after the clock.
+2.96 ns from the latest RD to STB, is what lifts clock to Q at ss above 5 ns: the columns' latest RD
+comes 3.34 ns after the clock.
 
 Energy a read at tt_1v50_27C (breakdown bench, the same sweeps as at 1.8 V, low-power), beside the
 1.8 V figures (CI):
 
 | block group | same word, 1.5 V | same word, 1.8 V | alternating, 1.5 V | alternating, 1.8 V |
 |---|---|---|---|---|
-| replica column | 0.416 pJ | 0.611 pJ | 0.416 pJ | 0.611 pJ |
-| control, clock and strobe | 0.526 pJ | 0.793 pJ | 0.530 pJ | 0.802 pJ |
-| read decoder and wordline drivers | 0.456 pJ | 0.662 pJ | 0.456 pJ | 0.662 pJ |
-| strobe delay line | 0.120 pJ | 0.187 pJ | 0.120 pJ | 0.187 pJ |
+| replica column | 0.410 pJ | 0.599 pJ | 0.410 pJ | 0.599 pJ |
+| control, clock and strobe | 0.541 pJ | 0.817 pJ | 0.545 pJ | 0.825 pJ |
+| read decoder and wordline drivers | 0.430 pJ | 0.626 pJ | 0.430 pJ | 0.625 pJ |
+| strobe delay line | 0.119 pJ | 0.188 pJ | 0.119 pJ | 0.188 pJ |
 | write drivers and write decoder, WE low | 0.000 pJ | 0.000 pJ | 0.000 pJ | 0.000 pJ |
-| data columns | 0.001 pJ | 0.001 pJ | 1.812 pJ | 2.655 pJ |
-| whole macro | 1.519 pJ | 2.254 pJ | 3.334 pJ | 4.917 pJ |
+| data columns | 0.001 pJ | 0.001 pJ | 1.618 pJ | 2.356 pJ |
+| whole macro | 1.501 pJ | 2.230 pJ | 3.122 pJ | 4.594 pJ |
 
-At 1.5 V a read of the same word costs 67.4% of one at 1.8 V, a read of alternating words 67.8%,
-and a changed bit 113.5 fJ against 166.4 fJ (68.2%); the square of the supply ratio is 69.4%. The
-same word costs 45.6% of alternating words, against 45.9% at 1.8 V, and no bit was read wrong in
+At 1.5 V a read of the same word costs 67.3% of one at 1.8 V, a read of alternating words 68.0%,
+and a changed bit 101.3 fJ against 147.7 fJ (68.6%); the square of the supply ratio is 69.4%. The
+same word costs 48.1% of alternating words, against 48.6% at 1.8 V, and no bit was read wrong in
 either sweep.
 
 | power, random data, one write and one read every cycle | 1.5 V, 50 MHz, tt_1v50_27C | 1.8 V, 100 MHz, tt_1v80_27C |
 |---|---|---|
-| power | 0.189 mW (CI, power bench) | 0.561 mW (CI, power bench) |
-| energy of a cycle (power times period) | 3.78 pJ | 5.61 pJ |
+| power | 0.184 mW (CI, power bench) | 0.546 mW (CI, power bench) |
+| energy of a cycle (power times period) | 3.68 pJ | 5.46 pJ |
 
 Power falls with the clock as well as with the supply, so the energy of a cycle is the fairer
-comparison: a cycle at 1.5 V costs 67.4% of one at 1.8 V. No bit was read wrong in the 1.5 V power
+comparison: a cycle at 1.5 V costs 67.5% of one at 1.8 V (3.683 against 5.456 pJ). No bit was read wrong in the 1.5 V power
 run.
 
 Cell at 1.425 V, 50 fixed-seed mismatch draws (cell deck, low-power): the write margin is at least
@@ -459,41 +473,42 @@ runs as at 1.8 V, with the clock period of the corner.
 
 | corner | transistors | model | difference | code, transistors | code, model |
 |---|---|---|---|---|---|
-| ff_1v575_85C | 2.455 ns | 2.391 ns | 2.6% | 3 | 3 |
-| tt_1v50_27C | 3.830 ns | 3.733 ns | 2.5% | 4 | 4 |
-| ss_1v425_m20C | 6.731 ns | 6.574 ns | 2.3% | 5 | 5 |
+| ff_1v575_85C | 2.488 ns | 2.427 ns | 2.4% | 3 | 3 |
+| tt_1v50_27C | 3.878 ns | 3.797 ns | 2.1% | 4 | 4 |
+| ss_1v425_m20C | 6.770 ns | 6.691 ns | 1.2% | 5 | 5 |
 
 Mismatch: at sf_1v425_m20C the `readpath` bench (sixteen data columns against the
 replica and delay line of each draw, ten fixed-seed draws, low-power) gave a capture margin of
-0.932 to 2.196 ns, mean 1.516 ns and sigma 0.365 ns, with no Q wrong, first passing code 3 in five
-draws and 4 in five, and a strobe peak of 1.012 to 1.018 of VDD. CI runs the first three of these
-draws, which gave 1.171, 1.429 and 1.564 ns without the bound (1.193, 1.460 and 1.579 ns with it;
-the second moved 42 ps between the CI runs of 131de1b and 579ebbc, README, Time steps). The draws fall on two codes about 0.55 ns apart, which
-sets much of that sigma, so mean less four sigma (0.06 ns) is no bound on a margin whose least draw
-is 0.932 ns. The `replica` bench at ss_1v425_m20C, the mode's latest first pass, gave 3 in two of
-ten draws and 4 in eight, with every read strobed (low-power); at ff_1v89_85C, the earliest of both
-supplies, it gives 1 in four draws and 2 in six (CI).
+1.144 to 2.135 ns, mean 1.552 ns and sigma 0.349 ns, with no Q wrong, first passing code 3 in four
+draws and 4 in six, and a strobe peak of 1.044 to 1.053 of VDD. CI runs the first three of these
+draws, which gave 1.333, 1.452 and 1.766 ns (1.171, 1.429 and 1.564 ns in CI of 579ebbc, before the
+column was made final). The draws fall on two codes about 0.55 ns apart, which sets much of that
+sigma, so mean less four sigma (0.16 ns) is no bound on a margin whose least draw is 1.144 ns. The
+`replica` bench at ss_1v425_m20C, the mode's latest first pass, gave 4 in all ten draws (3 in two
+and 4 in eight on commit 0fe2f36), with every read strobed (low-power); at ff_1v89_85C, the earliest
+of both supplies, it gives 2 in all ten draws (CI). The code used at ss_1v425_m20C is then 5, with
+two codes of the 3-bit range above it.
 
 | row of the mode | limit | result | source |
 |---|---|---|---|
 | pattern bit errors, searched code | 0 | 0 at ff_1v575_85C, tt_1v50_27C and ss_1v425_m20C | schematic, low-power (macro) |
-| capture margin after trim | at least 0.3 ns | 0.72 ns (ff_1v575_85C) to 2.38 ns | schematic, low-power (macro) |
+| capture margin after trim | at least 0.3 ns | 0.75 ns (ff_1v575_85C) to 2.40 ns | schematic, low-power (macro) |
 | first passing code | 1 to 6 | 2 (ff) to 4 (ss) | schematic, low-power (macro) |
-| clock to Q | at most 10 ns, half the cycle | 2.46 to 6.76 ns (ss_1v425_m20C) | schematic, low-power (macro) |
+| clock to Q | at most 10 ns, half the cycle | 2.52 to 6.93 ns (ss_1v425_m20C) | schematic, low-power (macro) |
 | reads without a strobe, replica powered up out of step | 0 | 0 at all three | schematic, low-power (macro) |
-| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.171 ns | schematic, CI (readpath) |
-| the same, 10 draws | at least 0.3 ns | 0.932 ns | schematic, low-power (readpath) |
+| read-path margin, slowest of 16 columns, 3 draws at sf_1v425_m20C | at least 0.3 ns | 1.333 ns | schematic, CI (readpath) |
+| the same, 10 draws | at least 0.3 ns | 1.144 ns | schematic, low-power (readpath) |
 | read-path Q errors; reads without a strobe | 0; 0 | 0; 0 in ten draws | schematic, CI and low-power (readpath) |
 | read-path first passing code | 1 to 6 | 3 to 4 in CI's three draws and in ten | schematic, CI and low-power (readpath) |
-| replica first passing code, 10 draws at ss_1v425_m20C | 1 to 6 | 3 to 4 | schematic, low-power (replica) |
+| replica first passing code, 10 draws at ss_1v425_m20C | 1 to 6 | 4 in all ten | schematic, low-power (replica) |
 | write margin, 50 draws, 1.425 V, ss and sf at -20 and 85 C | at least 200 mV | 372.2 mV (ss, 85 C) | schematic, low-power (cell) |
 | hold SNM, 50 draws, 1.425 V, 85 C | printed | 514.9 mV (sf) | schematic, low-power (cell) |
-| whole macro, energy a read of the same word | printed | 1.519 pJ | schematic, low-power (breakdown) |
-| whole macro, energy a changed bit | printed | 113.5 fJ | schematic, low-power (breakdown) |
+| whole macro, energy a read of the same word | printed | 1.501 pJ | schematic, low-power (breakdown) |
+| whole macro, energy a changed bit | printed | 101.3 fJ | schematic, low-power (breakdown) |
 | wrong bits in the energy sweeps | 0 | 0 | schematic, low-power (breakdown) |
-| power, random data, 50 MHz | printed | 0.189 mW | schematic, CI (power) |
+| power, random data, 50 MHz | printed | 0.184 mW | schematic, CI (power) |
 | wrong bits in the power run | 0 | 0 | schematic, CI (power) |
-| model against transistors, clock to Q | at most 10% | 2.3 to 2.6% | model, low-power (model) |
+| model against transistors, clock to Q | at most 10% | 1.2 to 2.4% | model, low-power (model) |
 | trim engine routed, 50 MHz, setup and hold slack | at least 0 | 3.491 and 0.059 ns | OpenROAD, CI (flow) |
 
 Every row of the mode was met; the configuration ends in SIGNOFF PASS in CI. The cold runs of the
@@ -503,18 +518,21 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 ## Open items
 
 - Only the column is drawn; the area of the rest of the macro is an estimate.
-- At ff_1v89_85C the first passing code is 1 in four of ten draws, the lowest that the search
-  accepts. Code 0's slack there is about 0.13 ns short of a pass in those draws.
-- CI at the converged integration setting takes 85.6 minutes held to two cores, inside the
-  100-minute budget; the queued work fits it only with the cuts and limits of the README's budget
+- With the column made final the first passing code rose by one at ff (2 in every draw), sf and
+  fs, and the code used at ss_1v425_m20C is 5. The model's own search lands one code above the
+  transistors' at tt (Model).
+- CI at the converged integration setting takes 79.0 minutes held to two cores (commit ea8d37a;
+  85.6 on 579ebbc), inside the 100-minute budget; the queued work fits it only with the cuts and limits of the README's budget
   plan (CI jobs).
 - In the low-power mode, a ramp of VDD between the two supply ranges was not simulated, and the
   whole-macro pattern, energy, replica, cell and model rows run outside CI (`make low-power`); CI
   carries the mode's read path at sf_1v425_m20C and its power.
-- The whole macro's read energy misses the project's own bounds: 2.25 pJ for a read of one word in
-  every row against 1.6 pJ, and 166.4 fJ a changed bit against 161 fJ (Energy and power).
-- The crossings, the code found hot and used cold, the pattern under mismatch and the energy against
-  bit activity were last run at ngspice's default integration (commit f6d0224) and not again.
+- The whole macro's read energy misses the project's own bound for a read of one word in every
+  row: 2.23 pJ against 1.6 pJ (Energy and power). A changed bit, 147.7 fJ, meets its bound.
+- The column's read-energy ratio is 19.3% against the specification's 20%; a cheaper changed bit
+  would have to cut the same-word read with it.
+- The crossings, the code found hot and used cold and the pattern under mismatch were last run at
+  ngspice's default integration (commit f6d0224) and not again.
 
 ## Plots
 
@@ -529,6 +547,5 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 The plots are made by `make plots` (`doc/plot_datasheet.py`) from the run folders of the CI run
 (`build/signoff/reuse_window/spec`) and of `make energy-activity`, and `doc/rw_column.png` by
 `layout/plot_column.py`. The clock-to-Q, delay-code and butterfly plots were redrawn from the CI run
-of commit 0fe2f36, and again from that of 579ebbc by the script's own three functions, which wrote
-the same files byte for byte (the moves of a few ps are under a pixel); the read-energy
-plot is from `make energy-activity` on commit f6d0224, which was not run again.
+of commit 0fe2f36, again from that of 579ebbc, and with the read-energy plot from the CI run of
+ea8d37a and `make energy-activity` on the same commit.
