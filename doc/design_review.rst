@@ -434,7 +434,8 @@ with the drawn column extracted, nominal draws.
        queued first, the pattern at the tolerance found for each corner, the column deck at trtol
        0.25, each deck's operating point with cells preset on Q alone and gmin stepping from the
        start), not by fewer corners, samples or rows. The two-core runs of commits 131de1b and
-       579ebbc took 89.3 and 85.6 minutes (0fe2f36: 117.9). The budget plan for the queued work holds
+       579ebbc took 89.3 and 85.6 minutes (0fe2f36: 117.9), and that of ea8d37a, the column made
+       final, 79.0. The budget plan for the queued work holds
        only with four further cuts, by a margin smaller than the spread of its estimates, and it bars
        the queued work from adding a whole-macro run, a sixteen-column sample or a search to CI.
      - The README's CI jobs, with its CPU minutes by bench and the budget plan for the queued work
@@ -495,7 +496,7 @@ the extracted column.
      - moderate
      - rw_latch gates each storage pull-up with the datum that clears its node, so the cleared node
        is not held up; each capture stack has its own strobe device on top (A3). The changed bit
-       fell to 142.6 fJ (``breakdown`` at tt on the design).
+       fell to 147.7 fJ with A5's weak pull-ups (``breakdown`` in CI of ea8d37a).
      - ``breakdown`` row ``macro_energy_changed_bit`` in CI, and the attempts in the failure note
        *Fixed read energy of the macro*
    * - A3

@@ -488,9 +488,9 @@ ss_1v71_m20C, sf_1v71_m20C and ff_1v89_85C no Q was wrong and none had moved bef
 These runs are make targets on `sweeps/crossings.toml`, which includes the models configuration and
 adds corners, except the 1.5 V mode's on `sweeps/low_power.toml`, the duty cycle's on
 `sweeps/duty_cycle*.toml` and the integration study's on `sweeps/timestep.toml`; each leaves its
-table under `build/sweeps/`. The input timing and duty cycle ran on commit 0fe2f36 at the
-converged integration setting (Time steps), and the 1.5 V mode and the read energy against bit
-activity on commit ea8d37a, the column made final, at that setting. The crossings, the code found hot
+table under `build/sweeps/`. The input timing ran on commit 0fe2f36 at the converged integration
+setting (Time steps), the duty cycle on commit 6befb44, and the 1.5 V mode and the read energy
+against bit activity on commit ea8d37a, the column made final, at that setting. The crossings, the code found hot
 and the pattern under mismatch ran on commit f6d0224, at ngspice's default integration, and were not
 run again at the converged setting or on the final column: their codes and timing figures are those
 of the old setting, which moved the code by one at ss and ff and the strobe by up to 150 ps, so they
@@ -591,7 +591,11 @@ ss_1v71_m20C, 1.0 ns at ff_1v89_85C, 5 ns at ss_1v425_m20C and 2 ns at ff_1v575_
 phase run worked, down to 1 ns; at ss_1v425_m20C a 1 ns low phase moved the first pass from 4 to 5.
 The datasheet gives the table and the rules of use (high phase at least 3.5 ns, low phase at least
 1.5 ns; 7 and 2 ns in the mode). A first run of the same corners on the uncommitted tree before
-0fe2f36, at trtol 0.25, gave the same codes and the same shortest phases.
+0fe2f36, at trtol 0.25, gave the same codes and the same shortest phases. Run again on commit 6befb44
+(the column made final), every phase that had worked worked and every one that had failed failed,
+with the codes of a 50% clock at each corner and the margins within 11 ps of the 50% clock's at 1.8 V;
+at ss_1v425_m20C a 1 ns low phase still moved the first pass from 4 to 5. The datasheet's table gives
+that run.
 
 **The 1.5 V mode** (`make low-power`, `sweeps/low_power.toml`, 20 ns cycle): the macro and model
 benches at tt_1v50_27C, ss_1v425_m20C and ff_1v575_85C, the breakdown bench at tt_1v50_27C, the

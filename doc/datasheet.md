@@ -46,8 +46,8 @@ ohms with 0.1 ns edges, as in every bench.
 | clock frequency | | 100 MHz |
 
 The clock may depart from a 50% duty cycle within the phases below. Every bench runs at 50%, and
-`make duty-cycle` (commit 0fe2f36, read-path bench, schematic with the drawn column extracted, no
-mismatch) shortened the high phase and then the low phase, in steps of 0.5 ns at 10 ns and 1 ns at
+`make duty-cycle` (commit 6befb44, the column made final, read-path bench, schematic with the drawn
+column extracted, no mismatch; the same shortest phases as on commit 0fe2f36) shortened the high phase and then the low phase, in steps of 0.5 ns at 10 ns and 1 ns at
 the low-power mode's 20 ns. The high phase is set by the pass flag: RWLEN closes its latch when CLK
 falls, so the replica's read must be latched by then, and one step shorter than the table's least
 no trim code passed the search, while the sixteen data columns still read right at code 7. No low
@@ -58,12 +58,12 @@ higher (6, the last that leaves a guard code).
 | | ss_1v71_m20C | ff_1v89_85C | ss_1v425_m20C | ff_1v575_85C |
 |---|---|---|---|---|
 | clock period | 10 ns | 10 ns | 20 ns | 20 ns |
-| at 50%: code used (first pass), capture margin | 4 (3), 1.144 ns | 3 (2), 0.545 ns | 5 (4), 2.38 ns (macro, low-power) | 3 (2), 0.72 ns (macro, low-power) |
+| at 50%: code used (first pass), capture margin | 4 (3), 1.188 ns | 3 (2), 0.565 ns | 5 (4), 2.40 ns (macro, low-power) | 3 (2), 0.75 ns (macro, low-power) |
 | shortest high phase that works | 3.0 ns | 1.5 ns | 6 ns | 3 ns |
-| code used (first pass), capture margin there | 4 (3), 1.142 ns | 3 (2), 0.546 ns | 5 (4), 2.390 ns | 3 (2), 0.737 ns |
+| code used (first pass), capture margin there | 4 (3), 1.191 ns | 3 (2), 0.564 ns | 5 (4), 2.412 ns | 3 (2), 0.759 ns |
 | one step shorter | 2.5 ns, no code passes | 1.0 ns, no code passes | 5 ns, no code passes | 2 ns, no code passes |
 | shortest low phase run | 1.0 ns | 1.0 ns | 1 ns | 1 ns |
-| code used (first pass), capture margin there | 4 (3), 1.156 ns | 3 (2), 0.546 ns | 6 (5), 2.618 ns | 3 (2), 0.736 ns |
+| code used (first pass), capture margin there | 4 (3), 1.191 ns | 3 (2), 0.565 ns | 6 (5), 2.661 ns | 3 (2), 0.755 ns |
 
 The clock's high phase must therefore be at least 3.5 ns and its low phase at least 1.5 ns at 1.8 V,
 and at least 7 ns and 2 ns in the low-power mode: one step above the shortest working high phase,
