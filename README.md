@@ -119,7 +119,7 @@ and breakdown bench (whole macro):
 | | S: same word (RWL, RWLB, STB) | A: alternating words | S over A | changed bit, whole macro | same word, whole macro |
 |---|---|---|---|---|---|
 | commit 5ce27ec (CI of 579ebbc) | 34.4 fJ (12.5, 12.3, 9.5) | 195.3 fJ | 17.6% | 166.4 fJ | 2.25 pJ |
-| this column | 34.6 fJ (11.2, 12.3, 11.0) | 179.3 fJ | 19.3% | 147.7 fJ | 2.23 pJ |
+| the column made final (CI of ea8d37a) | 34.6 fJ (11.2, 12.3, 11.0) | 179.3 fJ | 19.3% | 147.7 fJ | 2.23 pJ |
 
 In a metered scratch copy of the deck the latch's storage pair took 41.6 fJ of A and takes 25.5 fJ; the strobe's share of S rose, as the
 column now draws its part of the STB wire (1.39 fF a column), while the wordline pair's fell. A
