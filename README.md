@@ -659,6 +659,7 @@ same-word read, left in `signoff/pending`.
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
 | commit ea8d37a: the column made final (fight-free latch, STB edge to edge), `make low-power` on cores 2 to 7 for its first 26 minutes | 79.0 minutes | 154 (9,172 s user, 85 s system) | 0.96 GB |
+| commit 7a3172b (code of ea8d37a; only documents changed after it), all eight cores, alone | 23.9 minutes | 155 (9,235 s user, 95 s system) | 0.96 GB |
 | commit 579ebbc: cells preset on Q alone, every operating point from gmin stepping | 85.6 minutes | 167 (9,926 s user, 90 s system) | 0.90 GB |
 | commit 6a3ddd8 (code of 579ebbc; only documents changed after it), all eight cores, alone but for one `make sim` on a fresh clone for its first 19 minutes | 26.5 minutes | 166 (9,837 s user, 102 s system) | 0.90 GB |
 | commit 131de1b: long runs queued first, the column deck and the pattern at the tolerance found for them | 89.3 minutes | 174 (10,357 s user, 92 s system) | 0.90 GB |
@@ -667,7 +668,7 @@ same-word read, left in `signoff/pending`.
 | commit 6073baf, ngspice's default integration | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-The eight-core run of 6a3ddd8 gave the same verdicts and exit 0; it is no measure of the budget. The head's two-core run (its code, commit ea8d37a) took 79.0 minutes, inside the 100 minutes that the budget allows and
+The eight-core runs of 6a3ddd8 and 7a3172b gave the same verdicts as their two-core runs and exit 0; they are no measure of the budget. The head's two-core run (its code, commit ea8d37a) took 79.0 minutes, inside the 100 minutes that the budget allows and
 41 minutes inside CI's two hours, with 13 fewer CPU minutes than that of 579ebbc (85.6 minutes); the
 column's change added no bench, so most of that difference is this machine's own speed (below). A
 two-core machine half again slower than this one would take about 119 minutes, at CI's two hours;
