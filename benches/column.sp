@@ -22,8 +22,8 @@ XMNX XB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMPB RWLB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the decoder's RWLB driver
 XMNB RWLB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 * wire of the other 15 columns, from the extracted column; this column brings its own
-CRWL RWL VSS 26f
-CRWLB RWLB VSS 23f
+CRWL RWL VSS 25f
+CRWLB RWLB VSS 24f
 XMLN VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ read-gate nfets of the other 15 columns
 XMLP VDD RWLB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ read-gate pfets of the other 15 columns
 .ends row_driver

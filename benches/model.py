@@ -179,7 +179,7 @@ def row_driver(name, gate, rwl, rwlb):
             # the other 15 columns: their read gates, and their wire from the extracted column
             f"XL{name}N 0 {rwl} 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18",
             f"XL{name}P vdd {rwlb} vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58",
-            f"C{name}W {rwl} 0 26f", f"C{name}B {rwlb} 0 23f"]
+            f"C{name}W {rwl} 0 25f", f"C{name}B {rwlb} 0 24f"]
 
 
 def pulses(cycles, open_at, close_at, vdd, active_low=True):

@@ -101,7 +101,7 @@ CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/dat
 The drawn column is 4.96 um wide and 71.47 um high (354.5 um2 from the LVS run of
 `signoff/rw_column.toml`; 70.06 um before the output latch's weak pull-ups took a row of their own).
 The cell is 3.815 um high, 0.42 um more than before its read port was made stronger, and its RBL
-wire is 22.0 fF in the extraction (`signoff extract`), against the 9 fF of wire that the schematic
+wire is 22.4 fF in the extraction (`signoff extract`), against the 9 fF of wire that the schematic
 had estimated before the column was drawn. STB, every wordline and the rails run from the column's
 left edge to its right at one height, so sixteen columns abutted join them
 (`tests/test_abutment.py`); STB is a 0.33 um track in the third metal in the latch row.
