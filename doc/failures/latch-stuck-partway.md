@@ -14,8 +14,9 @@ both its nodes always had a pull-up and a pull-down, and any partial state regen
 
 Fix: MP10 and MP11, pfets of 0.42/0.5 um with their gates on VSS, feed PU and RU, the nodes between
 each gated pull-up's two devices. With D cutting off its strong path, SB (or S) keeps a weak pull-up
-through its storage pfet, so the pair is bistable again and a partial state resolves. A capture stack
-overpowers the weak path at about a fifth of its own current. In a copy of that capture deck with the
+through its storage pfet, so the pair is bistable again and a partial state resolves. The weak path's
+length (0.5 um against the capture stack's 0.15) is what lets a stack overpower it; the ratio of their
+currents was not measured. In a copy of that capture deck with the
 two devices in its netlist (scratch, outside the repository) no latch ended between 15 and 85% of
 the supply, at 0.5 and at 1.0 um; the latest datum taken moved by one 30 ps step. They cost 4.4 fJ
 of the alternating read in the energy deck (A 179.32 fJ against 174.88), and keep the ratio at
