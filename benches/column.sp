@@ -237,41 +237,42 @@ let q_errors = q_errors + (abs(q15 - supply) gt 0.1*supply)
 print q_errors
 
 * Q as STB starts to rise, still the datum of the cycle before: the latch takes nothing ahead of its
-* strobe. At a tenth of the supply the strobe devices are still off.
+* strobe. At a tenth of the supply the strobe devices are still off. The count starts at all 16 reads and
+* each read found right takes one off, so a strobe that never rises leaves its read counted.
 let tenth = supply/10
-let q_early = 0
+let q_early = 16
 meas tran qs0 find v(q) when v(stb)=$&tenth rise=1 > /dev/null
-let q_early = q_early + (abs(qs0 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs0 - 0) le 0.1*supply)
 meas tran qs1 find v(q) when v(stb)=$&tenth rise=2 > /dev/null
-let q_early = q_early + (abs(qs1 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs1 - supply) le 0.1*supply)
 meas tran qs2 find v(q) when v(stb)=$&tenth rise=3 > /dev/null
-let q_early = q_early + (abs(qs2 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs2 - 0) le 0.1*supply)
 meas tran qs3 find v(q) when v(stb)=$&tenth rise=4 > /dev/null
-let q_early = q_early + (abs(qs3 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs3 - supply) le 0.1*supply)
 meas tran qs4 find v(q) when v(stb)=$&tenth rise=5 > /dev/null
-let q_early = q_early + (abs(qs4 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs4 - supply) le 0.1*supply)
 meas tran qs5 find v(q) when v(stb)=$&tenth rise=6 > /dev/null
-let q_early = q_early + (abs(qs5 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs5 - 0) le 0.1*supply)
 meas tran qs6 find v(q) when v(stb)=$&tenth rise=7 > /dev/null
-let q_early = q_early + (abs(qs6 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs6 - supply) le 0.1*supply)
 meas tran qs7 find v(q) when v(stb)=$&tenth rise=8 > /dev/null
-let q_early = q_early + (abs(qs7 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs7 - 0) le 0.1*supply)
 meas tran qs8 find v(q) when v(stb)=$&tenth rise=9 > /dev/null
-let q_early = q_early + (abs(qs8 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs8 - 0) le 0.1*supply)
 meas tran qs9 find v(q) when v(stb)=$&tenth rise=10 > /dev/null
-let q_early = q_early + (abs(qs9 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs9 - supply) le 0.1*supply)
 meas tran qs10 find v(q) when v(stb)=$&tenth rise=11 > /dev/null
-let q_early = q_early + (abs(qs10 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs10 - 0) le 0.1*supply)
 meas tran qs11 find v(q) when v(stb)=$&tenth rise=12 > /dev/null
-let q_early = q_early + (abs(qs11 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs11 - supply) le 0.1*supply)
 meas tran qs12 find v(q) when v(stb)=$&tenth rise=13 > /dev/null
-let q_early = q_early + (abs(qs12 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs12 - 0) le 0.1*supply)
 meas tran qs13 find v(q) when v(stb)=$&tenth rise=14 > /dev/null
-let q_early = q_early + (abs(qs13 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs13 - supply) le 0.1*supply)
 meas tran qs14 find v(q) when v(stb)=$&tenth rise=15 > /dev/null
-let q_early = q_early + (abs(qs14 - supply) gt 0.1*supply)
+let q_early = q_early - (abs(qs14 - supply) le 0.1*supply)
 meas tran qs15 find v(q) when v(stb)=$&tenth rise=16 > /dev/null
-let q_early = q_early + (abs(qs15 - 0) gt 0.1*supply)
+let q_early = q_early - (abs(qs15 - 0) le 0.1*supply)
 print q_early
 .endc
 
