@@ -451,7 +451,7 @@ the starts that were run:
 |---|---|---|
 | heavy and early replica bitlines (keeper latches) | high and high: power, activity, the read-path read deck | heavy low and early high: the macro bench's search; heavy high and early low: the macro pattern and the replica, read-path and model searches, all in CI; both low, with the replica latch preset high, once outside CI (below) |
 | replica latch RQ | low | high, in the run with both lines low |
-| data column RBL, RD and output latch | RBL high, RD and Q low: macro, power, activity, column deck | RD and Q opposite to the first datum read: the read-path read deck (CI); RD already at the first datum with Q opposite, so that the latch must take it without an RD edge: the column deck, once outside CI (below) |
+| data column RBL, RD and output latch (S and SB; the latch's inner nodes PU, RU, SM and RM are not preset, and the operating point finds them) | RBL high, RD and Q low: macro, power, activity, column deck | RD and Q opposite to the first datum read: the read-path read deck (CI); RD already at the first datum with Q opposite, so that the latch must take it without an RD edge: the column deck, once outside CI (below) |
 | cell contents, on Q alone since commit 579ebbc (QB set by the cell's own inverters) | written by the pattern before each read; seeded random for power; the read decks' four rows | the pattern writes every row before reading it, so no read depends on them; the power and breakdown runs and the read decks read the preset words back with no bit wrong in the CI run of 579ebbc, as with both nodes preset in that of 131de1b |
 | RPASS (not preset) | found by the operating point | low at power-up in every search and read deck of the CI runs of 131de1b and 579ebbc but one: the 1.5 V mode's read deck of draw 2 in the run of 131de1b started high, read right, and gave a margin 42 ps larger than the same draw started low (Time steps) |
 | strobe-load latches of the fixture | low | none; they only load STB |
