@@ -531,3 +531,9 @@ the extracted column.
        left partway by a late datum*).
      - the model bench's capture deck at every corner in CI and at the mode's three in ``make
        low-power``
+   * - A6
+     - Datasheet gave the search fixture's sf and fs code and timing as the macro's; a scratch search
+       on rw_macro first passes at 2, not 3.
+     - minor
+     - Named the fixture's (datasheet, Timing).
+     - none; no bench searches the macro

@@ -69,7 +69,7 @@ CI ends in SIGNOFF OPEN for `signoff/reuse_window.toml`. The datasheet, `doc/dat
 | pattern bit errors, first read after an out-of-step power-up counted | 0 | 0 | 0 at all five | macro |
 | capture margin after trim | at least 0.3 ns | 0.70 ns | 0.56 ns (ff_1v89_85C) | macro |
 | capture margin at the untrimmed code 4 | printed | 0.90 ns | 0.72 ns (ff_1v89_85C) | macro |
-| first passing trim code | 1 to 6 | 2 | 2 (ff) to 3 (ss, sf, fs) | macro |
+| first passing trim code | 1 to 6 | 2 | 2 (ff) to 3 (ss; sf and fs the search fixture's, datasheet, Timing) | macro |
 | RPASS changes in idle cycles | 0 | 0 | 0 at all five | macro |
 | reads without a strobe, replica powered up out of step | 0 | 0 | 0 at all five | macro |
 | read-path margin, slowest of 16 columns, 10 samples at sf | at least 0.3 ns | | 0.661 ns (sf) | readpath |
@@ -142,19 +142,23 @@ The clock-to-Q budget of the slowest read (macro bench):
 
 The replica is slower than the slowest data column by the hold of five starved inverters, so the
 trimmed margin is about three delay steps: 0.56 ns at ff, 0.70 ns at tt and 1.17 ns at ss. The
-stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica,
-built of the same cells and receivers, moved with it. With the column made final the nominal first
-pass is 2 at ff and tt and 3 at ss, sf and fs, and under mismatch the replica bench's first pass is 2
-in all ten draws at ff and 3 in all ten at ss (CI of ea8d37a); in CI of 579ebbc it was 2 at every
-corner but ss, and 1 or 2 at ff and 2 or 3 at ss under mismatch. The replica reads into the same
-output latch, whose clear is slower, and STB carries the drawn wire; which of the two moved the code
-was not separated. At ff the code below the first pass now fails with 33 to 78 ps of slack, where in
-CI of 579ebbc code 0 failed at 32 to 45 ps below zero. The codes used, 3 at ff and tt and 4 at ss, sf
-and fs, keep three codes above them at 1.8 V; the STB-to-Q segment grew by 0.06 ns at tt and 0.09 ns
-at ss, and sf and fs now read at code 4, so clock to Q there rose from 2.67 to 2.99 ns and from 2.54
-to 2.85 ns. The replica's dummy row is a data row at half scale, its drivers, cells
-and wordline wire alike (W3); the wire itself came in with T3 of the design review, before which the
-replica led the data rows by 0.14 ns at ss and clock to Q at ss was 4.01 ns.
+stronger read port took 0.3 ns (tt) to 0.9 ns (ss) off the RWL-to-RD segment, and the replica, built
+of the same cells and receivers, moved with it. With the column made final the nominal first pass on
+the search fixture is 2 at ff and tt and 3 at ss, sf and fs, and under mismatch the replica bench's
+first pass is 2 in all ten draws at ff and 3 in all ten at ss (CI of ea8d37a); in CI of 579ebbc it
+was 2 at every corner but ss, and 1 or 2 at ff and 2 or 3 at ss under mismatch. The fixture's strobe
+drives sixteen schematic latches without the columns' STB wire, so at sf and fs these are the
+fixture's codes, not a trimmed macro's (datasheet, Timing). The replica reads into the same output
+latch, whose clear is slower, and rw_ctrl's estimate of the strobe wire went from 10 to 2 fF, the
+part outside the drawn columns; in the macro STB carries the drawn wire as well. Which of these
+moved the fixture's code was not separated. At ff the code below the first pass now fails with 33 to
+78 ps of slack, where in CI of 579ebbc code 0 failed at 32 to 45 ps below zero. The codes used, 3 at
+ff and tt and 4 at ss, sf and fs, keep three codes above them at 1.8 V; the STB-to-Q segment grew by
+0.06 ns at tt and 0.09 ns at ss, and the macro bench now reads at sf and fs at the search fixture's
+code 4, so its clock to Q there rose from 2.67 to 2.99 ns and from 2.54 to 2.85 ns. The replica's
+dummy row is a data row at half scale, its drivers, cells and wordline wire alike (W3); the wire
+itself came in with T3 of the design review, before which the replica led the data rows by 0.14 ns
+at ss and clock to Q at ss was 4.01 ns.
 
 ### The 1.5 V mode
 

@@ -115,6 +115,11 @@ The rules of use are:
 | clock to Q on the read-path fixture | 1.80 ns | 2.32 ns | 2.79 ns | 2.95 ns | 3.47 ns | schematic, CI (model bench reference) |
 | clock to Q | 1.76 ns | 2.26 ns | 2.75 ns | 2.87 ns | 3.39 ns | model, CI (model bench) |
 
+At sf_1v71_m20C and fs_1v71_m20C the code, clock to Q and capture margin after trim are those of the
+search fixture, whose strobe drives sixteen schematic latches without the columns' STB wire. On the
+macro's heavier strobe the replica passes the search at a lower code there, so a trimmed macro at
+those corners reads with less capture margin and a shorter clock to Q than the table gives.
+
 The macro's clock to Q is the slowest read of the pattern over 16 columns. The read-path fixture has
 two columns, which is what the model is compared with.
 
@@ -310,9 +315,9 @@ enable to RWL, then the later of the bitline arriving at RD and the strobe (ARR,
 the code, plus the pulse), then STB to Q. The replica passes when its datum reaches its latch before
 the strobe closes. The `model` bench measures every parameter at its corner from short runs of the
 replica fixture, the delay line, the output latch and one data column, and compares the model's
-clock to Q with a transistor read at the code that the transistor search found:
+clock to Q with a transistor read at the code that the search fixture found:
 
-| corner | transistors | model | difference | code, transistors | code, model |
+| corner | transistors | model | difference | code, search fixture | code, model |
 |---|---|---|---|---|---|
 | ff_1v89_85C | 1.800 ns | 1.761 ns | 2.2% | 3 | 3 |
 | tt_1v80_27C | 2.315 ns | 2.264 ns | 2.2% | 3 | 4 |
@@ -322,10 +327,10 @@ clock to Q with a transistor read at the code that the transistor search found:
 
 (CI, `model` bench, commit ea8d37a.) The model reads 39 to 76 ps early at every corner. The cause was
 not isolated; one candidate is the STB to Q of the column run, whose strobe comes from the bench's own
-driver. Its own search lands on the transistors' code at every corner but tt, where it finds code 4
-against the transistors' 3; in CI of 579ebbc, before the column was made final, the corner that
+driver. Its own search lands on the search fixture's code at every corner but tt, where it finds code 4
+against the fixture's 3; in CI of 579ebbc, before the column was made final, the corner that
 differed was sf, and why was not looked into either time. The row compares clock to Q at the
-transistors' code, at which the model runs. Its energies at tt are 0.23 pJ an idle cycle, 1.67 pJ a
+fixture's code, at which the model runs. Its energies at tt are 0.23 pJ an idle cycle, 1.67 pJ a
 read plus 139 fJ a changed bit, and 1.73 pJ a write (CI, the model bench's parameter file), against the whole macro's figures in the
 activity run (Energy and power). The model's runs leave out the write decoder and the data columns'
 share of the wordline load, so its energies are estimates, below the whole macro's.
@@ -335,7 +340,9 @@ share of the wordline load, so its energies are estimates, below the whole macro
 The capture margin is checked with the kit's device mismatch on fixed seeds. Each draw of the
 `readpath` bench reads sixteen data columns, each with its own mismatch, against the replica and
 delay line of the same draw, so the figure of a draw is the slowest of sixteen columns, as in the
-macro. Each column reads four cells, two of them with a rising bitline.
+macro. Each column reads four cells, two of them with a rising bitline. Each draw's code comes from a
+search, with that draw's mismatch, on the macro bench's search fixture, whose strobe drives sixteen
+schematic latches without the columns' STB wire (Timing).
 
 | corner | draws | mean margin | sigma | least | mean less four sigma | source |
 |---|---|---|---|---|---|---|
@@ -471,7 +478,7 @@ least 514.9 mV (sf), 529.7 mV at ff and 556.2 mV at tt.
 Model: the model bench measures the model's parameters at the mode's corners from the same block
 runs as at 1.8 V, with the clock period of the corner.
 
-| corner | transistors | model | difference | code, transistors | code, model |
+| corner | transistors | model | difference | code, search fixture | code, model |
 |---|---|---|---|---|---|
 | ff_1v575_85C | 2.488 ns | 2.427 ns | 2.4% | 3 | 3 |
 | tt_1v50_27C | 3.878 ns | 3.797 ns | 2.1% | 4 | 4 |
@@ -518,9 +525,9 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 ## Open items
 
 - Only the column is drawn; the area of the rest of the macro is an estimate.
-- With the column made final the first passing code rose by one at ff (2 in every draw), sf and
-  fs, and the code used at ss_1v425_m20C is 5. The model's own search lands one code above the
-  transistors' at tt (Model).
+- With the column made final the search fixture's first passing code rose by one at ff (2 in
+  every draw), sf and fs (Timing), and the code used at ss_1v425_m20C is 5. The model's own search
+  lands one code above the search fixture's at tt (Model).
 - CI at the converged integration setting takes 79.0 minutes held to two cores (commit ea8d37a;
   85.6 on 579ebbc), inside the 100-minute budget; the queued work fits it only with the cuts and limits of the README's budget
   plan (CI jobs).
