@@ -533,7 +533,7 @@ the extracted column.
        low-power``
    * - A6
      - Datasheet gave the search fixture's sf and fs code and timing as the macro's; a scratch search
-       on rw_macro first passes at 2, not 3.
+       on rw_macro (extracted column) first passes at 2, not 3.
      - minor
      - Named the fixture's (datasheet, Timing).
      - none; no bench searches the macro

@@ -681,15 +681,16 @@ above the 75 minutes to which a two-core run on this machine is now held, and a 
 half again slower would take about 157 minutes, past CI's two hours. CI's budget is therefore not
 met on the head; the budget plan below was written against 100 minutes and is out of date with it.
 The run of ea8d37a had taken 79.0 minutes, with 13 fewer CPU minutes than that of 579ebbc (85.6
-minutes); the column's change added no bench, so most of that difference is this machine's own
-speed (below). The head's run spent 51 CPU minutes more than that of ea8d37a, every bench a third to
-a half more, though its benches differ from ea8d37a's only in the row-wire constants and the column
-deck's count. As a reference of this machine's speed, the `replica` bench at tt_1v80_27C (its search
-deck, 21,782 iterations), alone on one core, took 39.9 s of ngspice time before the run of d64fb28
-and 35.4 s after it; on ea8d37a's code the same deck took 21,785 iterations and 30.3 s alone, and
-50.9 s beside the head's (45.3 s) on another core. How much of the 51 minutes is this machine's
-speed and how much the code was not separated: no deck of the two runs was timed side by side but
-this one. The same search deck of the 1.5 V mode took 25 s of load time in the
+minutes); the column's change added no bench, so most of that difference is this machine's own speed
+(below). The head's run spent 51 CPU minutes more than that of ea8d37a, the 1.8 V benches a third to
+two thirds more and the 1.5 V mode's, which ran first, an eighth to a sixth more, though its benches
+differ from ea8d37a's only in the row-wire constants and the column deck's count. As a reference of
+this machine's speed, the `replica` bench at tt_1v80_27C (its search deck, 21,782 iterations), alone
+on one core, took 39.9 s of ngspice time before the run of d64fb28 and 35.4 s after it; on ea8d37a's
+code the same deck took 21,785 iterations and 30.3 s alone, and 50.9 s beside the head's (45.3 s) on
+another core. How much of the 51 minutes is this machine's speed and how much the code was not
+separated: no deck of the two runs was timed side by side but this one. The same search deck of the
+1.5 V mode took 25 s of load time in the
 run of 131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the
 project's running, so this machine's own speed moves by a third from run to run; the two figures
 are single runs.
