@@ -224,7 +224,9 @@ each configuration in `signoff/` and prints `signoff/pending`. `make sim` draws 
 runs the whole macro at typical, and `make test` only the Python tests. Each target installs what it
 needs on a fresh machine, and a Python test dry-runs every `make` command of this README in a copy of
 the tracked files. `make test` and `make sim` were run on a fresh `git clone` of commit 16560d1 and
-exited 0 (clock to Q 2.28 ns at tt, every row of the macro bench met). `make plots` installs matplotlib (which CI does not) and redraws the datasheet's
+exited 0 (clock to Q 2.28 ns at tt, every row of the macro bench met). `make sim` on a fresh clone of
+5f33125 with an empty HOME exited 0 in 15.4 minutes (schematic with the drawn column extracted,
+clock to Q 2.35 ns at tt, every row of the macro bench met). `make plots` installs matplotlib (which CI does not) and redraws the datasheet's
 plots: `doc/rw_column.png` from the built layout, and the others from the run folders of a finished
 `make check` and `make energy-activity` (`PLOT_SPEC` and `PLOT_ACTIVITY` name other folders).
 
