@@ -660,12 +660,14 @@ SIGNOFF OPEN for `signoff/reuse_window.toml` (only the two read-energy rows of t
 `signoff/pending`) and SIGNOFF PASS for `signoff/rw_column.toml`. The run of ea8d37a, the column made
 final, was made the same way with `make low-power` (three jobs, pinned to cores 2 to 7) beside it
 for its first 26 minutes; it ended with exit 0 and the same verdicts, with one read-energy row, the
-same-word read, left in `signoff/pending`. The run of d64fb28 was made on 2026-12-26 with nothing
-else of the project's running beside it; it ended with exit 0 and the same verdicts as that of
-ea8d37a.
+same-word read, left in `signoff/pending`. The runs of d64fb28 and ae11fac were made on 2026-12-26 with nothing
+else of the project's running beside them, the run of ae11fac on all eight cores straight after its
+two-core run; each ended with exit 0 and the same verdicts as that of ea8d37a.
 
 | run | wall time | CPU minutes | largest process |
 |---|---|---|---|
+| commit ae11fac (code of 06ece2f; only documents changed after it), alone | 108.8 minutes | 213 (12,646 s user, 119 s system) | 0.96 GB |
+| commit ae11fac, all eight cores, alone | 34.6 minutes | 226 (13,449 s user, 136 s system) | 0.96 GB |
 | commit d64fb28 (code of 06ece2f: after ea8d37a, the row-wire constants and the column deck's count), alone | 104.9 minutes | 205 (12,190 s user, 115 s system) | 0.96 GB |
 | commit ea8d37a: the column made final (fight-free latch, STB edge to edge), `make low-power` on cores 2 to 7 for its first 26 minutes | 79.0 minutes | 154 (9,172 s user, 85 s system) | 0.96 GB |
 | commit 7a3172b (code of ea8d37a; only documents changed after it), all eight cores, alone | 23.9 minutes | 155 (9,235 s user, 95 s system) | 0.96 GB |
@@ -677,25 +679,26 @@ ea8d37a.
 | commit 6073baf, ngspice's default integration | 92.2 minutes | 173 (10,265 s user, 113 s system) | 0.90 GB |
 | commit db53d2b, ngspice's default integration, all eight cores, alone | 31.2 minutes | 154 (9,114 s user, 110 s system) | 0.90 GB |
 
-The eight-core runs of 6a3ddd8 and 7a3172b gave the same verdicts as their two-core runs and exit 0;
-they are no measure of the budget. The head's two-core run (commit d64fb28) took 104.9 minutes,
-above the 75 minutes to which a two-core run on this machine is now held, and a two-core machine
-half again slower would take about 157 minutes, past CI's two hours. CI's budget is therefore not
-met on the head; the budget plan below was written against 100 minutes and is out of date with it.
-The run of ea8d37a had taken 79.0 minutes, with 13 fewer CPU minutes than that of 579ebbc (85.6
-minutes); the column's change added no bench, so most of that difference is this machine's own speed
-(below). The head's run spent 51 CPU minutes more than that of ea8d37a, the 1.8 V benches a third to
-two thirds more and the 1.5 V mode's, which ran first, an eighth to a sixth more, though its benches
+The eight-core runs of 6a3ddd8, 7a3172b and ae11fac gave the same verdicts as their two-core runs
+and exit 0; they are no measure of the budget. The head's two-core runs took 104.9 minutes (d64fb28)
+and 108.8 minutes (ae11fac, the same code), above the 100 minutes that a two-core run on this
+machine may take and above the 75 minutes to which it is now held; a two-core machine half again
+slower would take about 163 minutes, past CI's two hours. CI's budget is therefore not met on the
+head, and the budget plan below, written against 100 minutes from the run of ea8d37a, is out of date
+with it. The run of ea8d37a had taken 79.0 minutes, with 13 fewer CPU minutes than that of 579ebbc
+(85.6 minutes); the column's change added no bench, so most of that difference is this machine's own
+speed. The run of ae11fac spent 59 CPU minutes more than that of ea8d37a, the 1.8 V benches three
+tenths to four fifths more and the 1.5 V mode's, which ran first, a quarter more, though its benches
 differ from ea8d37a's only in the row-wire constants and the column deck's count. As a reference of
 this machine's speed, the `replica` bench at tt_1v80_27C (its search deck, 21,782 iterations), alone
-on one core, took 39.9 s of ngspice time before the run of d64fb28 and 35.4 s after it; on ea8d37a's
-code the same deck took 21,785 iterations and 30.3 s alone, and 50.9 s beside the head's (45.3 s) on
-another core. How much of the 51 minutes is this machine's speed and how much the code was not
-separated: no deck of the two runs was timed side by side but this one. The same search deck of the
-1.5 V mode took 25 s of load time in the
-run of 131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the
-project's running, so this machine's own speed moves by a third from run to run; the two figures
-are single runs.
+on one core, took 39.9 s of ngspice time before the run of d64fb28, 35.4 s after it and 44.0 s after
+the two-core run of ae11fac; on ea8d37a's code the same deck took 21,785 iterations and 30.3 s
+alone, and 50.9 s beside the head's (45.3 s) on another core. How much of the 59 minutes is this
+machine's speed and how much the code was not separated: no deck of the two runs was timed side by
+side but this one. The same search deck of the 1.5 V mode took 25 s of load time in the run of
+131de1b and 34 s in that of 579ebbc, with the same iterations and nothing else of the project's
+running, so this machine's own speed moves by a third or more from run to run; these figures are
+single runs.
 
 What took 0fe2f36's 118 minutes to 131de1b's 89:
 
@@ -718,22 +721,22 @@ The ngspice time by bench, summed from each run's log (its elapsed time, one run
 benches, the Python tests, Icarus, OpenROAD and the column's DRC, LVS and extraction print no time
 of their own; they are the rest of the CPU minutes.
 
-| job | runs | d64fb28 | ea8d37a | 579ebbc | 131de1b | 0fe2f36 |
+| job | runs | ae11fac | ea8d37a | 579ebbc | 131de1b | 0fe2f36 |
 |---|---|---|---|---|---|---|
-| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 91.2 | 68.9 | 77.8 | 73.8 | 98.7 |
-| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 42.9 | 29.9 | 32.1 | 40.3 | 49.3 |
-| replica: search to the first pass | 10 samples at ff and ss, and tt | 17.2 | 11.3 | 12.2 | 12.3 | 12.5 |
-| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 8.5 | 7.3 | 7.9 | 7.8 | 11.9 |
-| breakdown: search to the first pass, and the two read sweeps | tt | 7.4 | 5.6 | 5.9 | 7.0 | 7.3 |
-| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 5.5 | 4.9 | 5.4 | 5.5 | 6.8 |
-| model: search, delay, latch, column and read runs | 5 corners | 9.1 | 6.1 | 5.8 | 5.2 | 7.4 |
-| power: own search and 20 random cycles | tt | 4.8 | 3.6 | 3.5 | 4.2 | 4.8 |
-| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.0 | 1.8 | 1.4 | 2.0 | 1.9 |
-| all ngspice runs of the command benches | 107 | 189.6 | 139.5 | 151.9 | 158.2 | 200.6 |
-| cell, column, energy and delay decks, logic, flow, rw_column checks, Python tests, installs | | about 16 | about 15 | about 15 | about 16 | about 24 |
+| macro: search to the idle cycle after its first pass, and the pattern | 5 corners | 96.7 | 68.9 | 77.8 | 73.8 | 98.7 |
+| readpath: search to the first pass, and sixteen columns read | 10 samples at sf, 3 at ff and fs | 43.3 | 29.9 | 32.1 | 40.3 | 49.3 |
+| replica: search to the first pass | 10 samples at ff and ss, and tt | 18.7 | 11.3 | 12.2 | 12.3 | 12.5 |
+| 1.5 V mode, readpath | 3 samples at sf_1v425_m20C | 9.1 | 7.3 | 7.9 | 7.8 | 11.9 |
+| breakdown: search to the first pass, and the two read sweeps | tt | 7.3 | 5.6 | 5.9 | 7.0 | 7.3 |
+| 1.5 V mode, power: own search and 20 random cycles | tt_1v50_27C | 6.1 | 4.9 | 5.4 | 5.5 | 6.8 |
+| model: search, delay, latch, column and read runs | 5 corners | 8.4 | 6.1 | 5.8 | 5.2 | 7.4 |
+| power: own search and 20 random cycles | tt | 5.0 | 3.6 | 3.5 | 4.2 | 4.8 |
+| planted faults: toggle from RQ (replica, tt), starved delay (model, ss) | 2 | 3.2 | 1.8 | 1.4 | 2.0 | 1.9 |
+| all ngspice runs of the command benches | 107 | 197.9 | 139.5 | 151.9 | 158.2 | 200.6 |
+| cell, column, energy and delay decks, logic, flow, rw_column checks, Python tests, installs | | about 15 | about 15 | about 15 | about 16 | about 24 |
 
 The pattern is still the largest job: five runs of 11 to 17 ngspice minutes in the run of ea8d37a and
-13 to 21 in that of d64fb28, about two fifths of CI.
+14 to 21 in the two-core run of ae11fac, about two fifths of CI.
 
 ### Budget plan for the queued work
 

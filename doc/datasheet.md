@@ -528,9 +528,10 @@ sf_1v425_m20C (low-power, cell deck); the mode's hold row, as the specification'
 - With the column made final the search fixture's first passing code rose by one at ff (2 in
   every draw), sf and fs (Timing), and the code used at ss_1v425_m20C is 5. The model's own search
   lands one code above the search fixture's at tt (Model).
-- CI at the converged integration setting took 104.9 minutes held to two cores on commit d64fb28
-  (79.0 on ea8d37a, 85.6 on 579ebbc), above the 75 minutes to which a two-core run is held; the
-  README's budget plan (CI jobs) was written against 100 minutes and is out of date.
+- CI at the converged integration setting took 104.9 and 108.8 minutes held to two cores on
+  commits d64fb28 and ae11fac (79.0 on ea8d37a, 85.6 on 579ebbc), above the 100-minute budget and
+  the 75 minutes to which a two-core run is now held; the README's budget plan (CI jobs) is out of
+  date.
 - In the low-power mode, a ramp of VDD between the two supply ranges was not simulated, and the
   whole-macro pattern, energy, replica, cell and model rows run outside CI (`make low-power`); CI
   carries the mode's read path at sf_1v425_m20C and its power.
